@@ -1,0 +1,57 @@
+# HOLSA build
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
+CELLS := holsa_ta holsa_sc_core holsa_sf_buffer holsa_bias holsa_lo_buffer
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+CONFIG := signoff/holsa.toml
+BENCH ?= conversion
+CORNER ?= tt
+
+.PHONY: all netlists logic venv sim signoff test clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(@D) -N $(@F) $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; exit 1; }
+
+logic: $(BUILD)/logic/holsa_phase_gen.spice
+
+$(BUILD)/logic/holsa_phase_gen.json: rtl/holsa_phase_gen.sv synth/holsa_phase_gen.ys
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/yosys.log -s synth/holsa_phase_gen.ys
+
+$(BUILD)/logic/holsa_phase_gen.spice: $(BUILD)/logic/holsa_phase_gen.json scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $@
+
+# Python for the post scripts and tests
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
+
+# run one bench at one corner by hand
+sim: all venv
+	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+signoff: all venv
+	$(WITH_VENV) signoff run $(CONFIG)
+
+# unit tests of the measurement code and the logic benches
+test: logic venv
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

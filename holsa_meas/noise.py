@@ -1,0 +1,74 @@
+"""Noise-figure estimate of the mixer from .noise densities and sampled switch noise.
+
+The switch noise follows *A Study on Design of Low Noise Direct Sampling Mixer*,
+section 3: each sampled kT/C event is white over the output rate with a density
+set by the capacitors alone, and is shaped by the charge-sharing IIR that
+follows it.
+"""
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+SOURCE_OHM = 50.0
+
+
+def iir_output_part(frequency, fs, cr, cb):
+    """|H1|^2 of section 3.1, eq. (16): the dump noise held on CB."""
+    z1 = np.exp(-2j * np.pi * frequency / fs)
+    return abs(1.0 / (1.0 - cb / (cr + cb) * z1)) ** 2
+
+
+def iir_input_part(frequency, fs, cr, cb):
+    """|H2|^2 of section 3.2, eq. (17): the sampled CR noise read out through CB."""
+    z1 = np.exp(-2j * np.pi * frequency / fs)
+    return abs(cr / (cr + cb) * z1 / (1.0 - cb / (cr + cb) * z1)) ** 2
+
+
+def output_part_density(temperature, fs, cr, cb):
+    """One-sided white density on CB from the dump switches, section 3.1 (V^2/Hz)."""
+    return 2.0 * BOLTZMANN * temperature / fs * cr / (cb * (cr + cb))
+
+
+def input_part_density(temperature, fs, ch, cr):
+    """One-sided white density on CR from the switches to X, section 3.2 (V^2/Hz)."""
+    return 2.0 * BOLTZMANN * temperature / fs * ch / (cr * (ch + cr))
+
+
+def switch_noise(frequency, temperature, fs, ch, cr, cb):
+    """Differential density on CB from both sides' sampled switch noise (V^2/Hz)."""
+    per_side = (output_part_density(temperature, fs, cr, cb) * iir_output_part(frequency, fs, cr, cb)
+                + input_part_density(temperature, fs, ch, cr) * iir_input_part(frequency, fs, cr, cb))
+    return 2.0 * per_side
+
+
+def source_density(resistance=SOURCE_OHM, temperature=T0):
+    """Thermal density of the source resistance (V^2/Hz)."""
+    return 4.0 * BOLTZMANN * temperature * resistance
+
+
+def folded_noise_factor(excess, source, transconductance):
+    """Noise factor of the commutated amplifier, double sideband.
+
+    excess[k] and source[k] are output current densities (A^2/Hz) at the k-th
+    odd LO harmonic plus the IF, from the circuit and from the source at T0;
+    harmonic n is weighted 1/n^2 by the square-wave commutation, and only the
+    fundamental carries the signal.
+    """
+    orders = 2 * np.arange(len(excess)) + 1
+    weights = 1.0 / orders ** 2
+    folded = np.sum(weights * (np.asarray(excess) + np.asarray(source)))
+    return folded / source[0]
+
+
+def conversion_gain(frequency, gm, c0, g, ch, cr, cb, flo=400e6, fs=100e6):
+    """Differential gain from the RF pins to CB at an IF, from the plan's charge model.
+
+    1/Reff = 4 fLO C0 + fs CR + G per side; X carries CH + CR; the dump into CB
+    is the IIR of section 2, eq. (3), with N = 1 at the output rate.
+    """
+    reff = 1.0 / (4 * flo * c0 + fs * cr + g)
+    history = 1.0 / abs(1 + 2j * np.pi * frequency * reff * (ch + cr))
+    z1 = np.exp(-2j * np.pi * frequency / fs)
+    dump = abs(cr / (cr + cb * (1 - z1)))
+    return 2 / np.pi * gm * reff * history * dump

@@ -1,0 +1,116 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Source follower buffer} -400 -500 0 0 0.4 0.4 {}
+T {Each current source is eight units of the bias block's PMOS unit (W=8 L=0.5 nf=2), so keep L=0.5 and the finger width at 4 um.} -400 -440 0 0 0.2 0.2 {}
+T {The bias block pulls vb_sf to vdd in power-down, which leaves outp and outn undriven.} -400 -410 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=outp}
+C {devices/opin.sym} -400 -180 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=vb_sf}
+C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -400 -60 0 0 {name=p7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=Msrc_p
+L=0.5
+W=64
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l1 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=vb_sf}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {8 x 30 uA mirror units, 240 uA} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mfol_p
+L=0.35
+W=160
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=outp}
+T {lvt, wide for a low Vsg, 0.47 V on the source at ss_cold} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=Msrc_n
+L=0.5
+W=64
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l9 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l10 sig_type=std_logic lab=vb_sf}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {8 x 30 uA mirror units, 240 uA} 460 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Mfol_n
+L=0.35
+W=160
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l15 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l16 sig_type=std_logic lab=outn}
+T {lvt, wide for a low Vsg, 0.47 V on the source at ss_cold} 460 -20 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 -200 0 0 {name=cw_outp
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 800 -230 0 0 {name=l17 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 800 -170 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {route to the ADC pin} 830 -210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 -200 0 0 {name=cw_outn
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1000 -230 0 0 {name=l19 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1000 -170 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {route to the ADC pin} 1030 -210 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -200 0 0 {name=cw_vb_sf
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1200 -230 0 0 {name=l21 sig_type=std_logic lab=vb_sf}
+C {devices/lab_pin.sym} 1200 -170 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {bias line along both sources} 1230 -210 0 0 0.2 0.2 {}
