@@ -9,8 +9,8 @@ vpd pd 0 0
 rsp rfp 0 25
 rsn rfn 0 25
 
-xbias pd vbp vbp_in vbn_in vbp_cas vbn_cas vcm vdd 0 holsa_bias
-xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vcm trim_d trim_g vdd 0 holsa_ta
+xbias pd vbp vbp_in vbn_in vbp_cas vbn_cas vcm vref vdd 0 holsa_bias
+xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vref trim_d trim_g vdd 0 holsa_ta
 
 * loop break
 lbreak trim_d trim_g 1

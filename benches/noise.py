@@ -23,7 +23,7 @@ PREAMBLE = """\
 .include {netlist}
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xbias pd vbp vbp_in vbn_in vbp_cas vbn_cas vcm vdd 0 holsa_bias
+xbias pd vbp vbp_in vbn_in vbp_cas vbn_cas vcm vref vdd 0 holsa_bias
 """
 
 STATIC_PHASES = """\
@@ -45,7 +45,7 @@ OUTPUT_ADMITTANCE = PREAMBLE + STATIC_PHASES + """\
 * amplifier outputs driven differentially, LO switches open
 rsp rfp 0 25
 rsn rfn 0 25
-xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vcm vtrim vtrim vdd 0 holsa_ta
+xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vref vtrim vtrim vdd 0 holsa_ta
 vlop lo_p 0 0
 vlon lo_n 0 0
 xcore tap tan lo_p lo_n sa sa_b sb sb_b dump_a dump_a_b dump_b dump_b_b res_a res_a_b
@@ -73,7 +73,7 @@ vsrc srcp 0 dc 0 ac 0.5
 esrc srcn 0 srcp 0 -1
 rsp srcp rfp 25 noisy={noisy}
 rsn srcn rfn 25 noisy={noisy}
-xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vcm vtrim vtrim vdd 0 holsa_ta
+xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vref vtrim vtrim vdd 0 holsa_ta
 * the core as load, LO static, current sensed into it
 vlop lo_p 0 {vdd}
 vlon lo_n 0 0

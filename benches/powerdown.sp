@@ -14,7 +14,8 @@ rsn rfn 0 25
 
 * LO that stops at a level; the stop falls mid-level in either case
 vclock clock 0 pulse(0 {vdd} 0 100p 100p {0.5/flo-100p} {1/flo})
-blo slo 0 v = time < {lo_hold ? 210.6n : 211.85n} ? v(clock) : {lo_hold*vdd}
+.param lo_stop={211.85n - 1.25n*lo_hold}
+blo slo 0 v = v(clock)*(1 - u(time - lo_stop)) + lo_hold*vdd*u(time - lo_stop)
 rlo slo lo 50
 
 vpd pd 0 pwl(0 {vdd} 20.6n {vdd} 20.7n 0 200n 0 200.1n {vdd})

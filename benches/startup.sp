@@ -6,12 +6,12 @@ HOLSA bias start-up after supply ramps and a power-down release
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vpd pd 0 pwl(0 {tpd > 0 ? vdd : 0} {tpd} {tpd > 0 ? vdd : 0} {tpd + 100p} 0)
 
-xbias pd vbp vbp_in vbn_in vbp_cas vbn_cas vcm vdd 0 holsa_bias
+xbias pd vbp vbp_in vbn_in vbp_cas vbn_cas vcm vref vdd 0 holsa_bias
 
 * amplifier and buffers as the load
 rsp rfp 0 25
 rsn rfn 0 25
-xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vcm vtrim vtrim vdd 0 holsa_ta
+xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vref vtrim vtrim vdd 0 holsa_ta
 rtap ta_p vcm 20k
 rtan ta_n vcm 20k
 cgsf vbp 0 200f

@@ -3,8 +3,8 @@
 .subckt holsa vdd vss rfp rfn lo pd outp outn sclk
 
 * bias, amplifier and its trim loop
-xbias pd vbp vbp_in vbn_in vbp_cas vbn_cas vcm vdd vss holsa_bias
-xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vcm vtrim vtrim vdd vss holsa_ta
+xbias pd vbp vbp_in vbn_in vbp_cas vbn_cas vcm vref vdd vss holsa_bias
+xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vref vtrim vtrim vdd vss holsa_ta
 
 * LO path and phase generator
 xlo lo pd lo_p lo_n clk vdd vss holsa_lo_buffer
@@ -37,6 +37,7 @@ cw_res_b_b res_b_b vss 20f
 cw_cb_p cb_p vss 10f
 cw_cb_n cb_n vss 10f
 cw_vcm vcm vss 30f
+cw_vref vref vss 20f
 cw_vbp vbp vss 30f
 cw_outp outp vss 20f
 cw_outn outn vss 20f

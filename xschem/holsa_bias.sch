@@ -12,6 +12,7 @@ C {devices/opin.sym} -400 60 0 0 {name=p4 lab=vbn_in}
 C {devices/opin.sym} -400 80 0 0 {name=p5 lab=vbp_cas}
 C {devices/opin.sym} -400 100 0 0 {name=p6 lab=vbn_cas}
 C {devices/opin.sym} -400 120 0 0 {name=p7 lab=vcm}
+C {devices/opin.sym} -400 130 0 0 {name=p10 lab=vref}
 C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=vss}
 T {pd inverter} 0 -120 0 0 0.3 0.3 {}
@@ -206,7 +207,7 @@ T {ratio 0.7, 20 kohm, 90 uA, 4 kohm against the reset current} 2050 800 0 0 0.2
 C {devices/lab_pin.sym} 2020 770 0 0 {name=l132 lab=vt}
 C {devices/lab_pin.sym} 2020 830 0 0 {name=l133 lab=vcm}
 C {devices/lab_pin.sym} 2000 800 0 0 {name=l134 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 1000 0 0 {name=RB W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2020 1000 0 0 {name=RB W=0.69 L=13 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2020 970 0 0 {name=l135 lab=vcm}
 C {devices/lab_pin.sym} 2020 1030 0 0 {name=l136 lab=vss}
 C {devices/lab_pin.sym} 2000 1000 0 0 {name=l137 lab=vss}
@@ -218,3 +219,17 @@ C {devices/capa.sym} 2600 1000 0 0 {name=cw_vcm value=20f}
 T {VCM runs to all eight RES switches} 2630 1000 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2600 970 0 0 {name=l140 lab=vcm}
 C {devices/lab_pin.sym} 2600 1030 0 0 {name=l141 lab=vss}
+T {quiet CMFB reference, same ratio, 80 kohm} 2000 1200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 2020 1300 0 0 {name=RC W=0.69 L=104 model=res_high_po spiceprefix=X mult=1}
+T {no reset current reaches it} 2050 1300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2020 1270 0 0 {name=l142 lab=vt}
+C {devices/lab_pin.sym} 2020 1330 0 0 {name=l143 lab=vref}
+C {devices/lab_pin.sym} 2000 1300 0 0 {name=l144 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2020 1500 0 0 {name=RD W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2020 1470 0 0 {name=l145 lab=vref}
+C {devices/lab_pin.sym} 2020 1530 0 0 {name=l146 lab=vss}
+C {devices/lab_pin.sym} 2000 1500 0 0 {name=l147 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1500 0 0 {name=CR W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.45 pF against supply ripple} 2330 1500 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2300 1470 0 0 {name=l148 lab=vref}
+C {devices/lab_pin.sym} 2300 1530 0 0 {name=l149 lab=vss}

@@ -14,7 +14,7 @@ C {devices/ipin.sym} -400 100 0 0 {name=p6 lab=vbn_in}
 C {devices/ipin.sym} -400 120 0 0 {name=p7 lab=vbp_cas}
 C {devices/ipin.sym} -400 140 0 0 {name=p8 lab=vbn_cas}
 C {devices/ipin.sym} -400 160 0 0 {name=p9 lab=vbp}
-C {devices/ipin.sym} -400 180 0 0 {name=p10 lab=vcm}
+C {devices/ipin.sym} -400 180 0 0 {name=p10 lab=vref}
 C {devices/opin.sym} -400 240 0 0 {name=p13 lab=trim_d}
 C {devices/ipin.sym} -400 260 0 0 {name=p14 lab=trim_g}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vdd}
@@ -24,7 +24,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCPp W=35 L=40 MF=1 model=cap_mi
 T {Ccp, 2.8 pF against 60 fF of gate} 30 0 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=lp1 lab=gp_p}
 C {devices/lab_pin.sym} 0 30 0 0 {name=lp2 lab=rfp}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RBPp W=0.69 L=17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RBPp W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
 T {Rbp, 9 kohm, 28 ns with Ccp} 30 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 170 0 0 {name=lp3 lab=vbp_in}
 C {devices/lab_pin.sym} 0 230 0 0 {name=lp4 lab=gp_p}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 320 570 0 0 {name=lp22 lab=nc_p}
 C {devices/lab_pin.sym} 280 600 0 0 {name=lp23 lab=gn_p}
 C {devices/lab_pin.sym} 320 630 0 0 {name=lp24 lab=vss}
 C {devices/lab_pin.sym} 320 600 0 0 {name=lp25 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RBNp W=0.69 L=17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RBNp W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
 T {Rbn, as Rbp} 30 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 570 0 0 {name=lp26 lab=vbn_in}
 C {devices/lab_pin.sym} 0 630 0 0 {name=lp27 lab=gn_p}
@@ -77,7 +77,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CCPn W=35 L=40 MF=1 model=cap
 T {Ccp, 2.8 pF against 60 fF of gate} 1230 0 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=ln1 lab=gp_n}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=ln2 lab=rfn}
-C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=RBPn W=0.69 L=17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=RBPn W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
 T {Rbp, 9 kohm, 28 ns with Ccp} 1230 200 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=ln3 lab=vbp_in}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=ln4 lab=gp_n}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1520 570 0 0 {name=ln22 lab=nc_n}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=ln23 lab=gn_n}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=ln24 lab=vss}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=ln25 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RBNn W=0.69 L=17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RBNn W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
 T {Rbn, as Rbp} 1230 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=ln26 lab=vbn_in}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=ln27 lab=gn_n}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 2920 200 0 0 {name=lc12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 200 0 0 {name=MR W=12 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
 T {reference side, 2 x MSP} 3230 160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3220 170 0 0 {name=lc13 lab=tail}
-C {devices/lab_pin.sym} 3180 200 0 0 {name=lc14 lab=vcm}
+C {devices/lab_pin.sym} 3180 200 0 0 {name=lc14 lab=vref}
 C {devices/lab_pin.sym} 3220 230 0 0 {name=lc15 lab=trim_d}
 C {devices/lab_pin.sym} 3220 200 0 0 {name=lc16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MDL W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}

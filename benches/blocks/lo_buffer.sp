@@ -1,9 +1,5 @@
 LO buffer block bench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/xschem/holsa_lo_buffer.spice
-.param vdd=1.8
-.temp 27
 
 * lo_min and lo_max stop the LO for the power-down runs, and pd_release = 1 s keeps pd high.
 .param lo_min=0 lo_max=1 pd_release=3n

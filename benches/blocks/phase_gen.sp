@@ -1,10 +1,8 @@
 HOLSA phase generator gate-level smoke test
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/logic/holsa_phase_gen.spice
+.include $ROOT/build/logic/holsa_phase_gen.spice
 
-.param vsupply=1.8
-.temp 27
+.param vsupply={vdd}
 
 * Power the block
 Vdd vdd 0 DC {vsupply}
@@ -48,7 +46,7 @@ Csclk     sclk     0 30f
 set num_threads=1
 option noinit
 save sa sa_b dump_a res_a sclk overlap_a vdd#branch vclk#branch
-tran 20p 120n
+tran 100p 120n 0 100p
 
 * Preset every figure, because a failed meas keeps its old value
 let mid = vsupply / 2

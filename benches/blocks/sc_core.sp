@@ -1,10 +1,6 @@
 HOLSA switched-capacitor core testbench
 
 * models and corner for plain runs
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8
-.temp 27
-.include build/xschem/holsa_sc_core.spice
 
 * timing, in LO periods from the frame start
 .param lo_period=2.5n frame=20n edge=100p start=2.5n

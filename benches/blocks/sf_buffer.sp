@@ -1,9 +1,5 @@
 SF buffer block bench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include build/xschem/holsa_sf_buffer.spice
-.param vdd=1.8
-.temp 27
 .options sparse
 
 .param vin_cm=0.54 vin_diff=20m fsig=3.125meg
@@ -15,8 +11,8 @@ vss vss 0 0
 
 * feed the stand-in bias from its own supply to keep it out of idd
 vdd_bias vdd_bias 0 {vdd}
-xbias vb_sf vb_sf vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibias vb_sf 0 25u
+xbias vb_sf vb_sf vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+ibias vb_sf 0 30u
 
 * drive a differential sine at the buffer capacitor level
 * The 100 ohm legs are noiseless, so .noise shows the followers alone.

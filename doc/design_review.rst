@@ -1,0 +1,107 @@
+Design review of the HOLSA plan
+===============================
+
+The plan was reviewed before any circuit existed, by reviewers who had only the
+specification and the plan, and a second set of cases was read from the plan
+later. Each finding below is kept with its fix and with the test or run that now
+covers it. A status names the run that shows it; "open" means the part that
+would show it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - DR-1
+     - high
+     - A self-bias resistor from the amplifier output to the NMOS gate closes a
+       loop with 2 to 7 MHz output pole and 107 to 450 loop gain, which leaves 11 to
+       36 degrees of phase margin.
+     - No resistor to the output. Both input devices are biased open loop from
+       the bias block (PMOS mirror, NMOS from a replica half). One CMFB loop senses
+       (ta_p + ta_n)/2 and sinks a trim current from the PMOS cascode nodes.
+     - Loop bench (bias_loop_stability) at every corner. A transient step of the
+       common mode with the LO running is recorded in the CMFB note of this folder.
+   * - DR-2
+     - high
+     - Recovery of a self-biased gate after power-down takes 0.5 to 2.4 us, so the
+       conversion window reads gain and offset while the bias still moves.
+     - Gate bias RCs of about 28 ns, open loop. The conversion post fails when the
+       means of the first and last 16 samples of the output common mode differ by
+       more than 1 mV.
+     - Wake-up bench (wakeup_time) at every corner; the conversion post's unit test
+       ``test_unsettled_record_fails`` (and the reverse drift).
+   * - DR-3
+     - medium
+     - A static-LO .ac loop bench lacks the rotating capacitors' load, so its margin
+       differs from the running circuit's.
+     - The CMFB crossing is set by capacitance, which the LO state does not change.
+       The loop bench prints the smaller margin of the two static LO states.
+     - Loop bench; the transient step of DR-1.
+   * - DR-4
+     - medium
+     - NMOS switches with the source at 0.7 V at ss_cold have about 0.1 V of
+       overdrive.
+     - VCM at 0.3 VDD, switches low-Vt, sized at VSB = VCM, ss, -40 C.
+     - conversion_gain at ss_cold; the switch on-resistances at ss_cold from one
+       ``signoff sim`` run of the switches bench, recorded in the core note.
+   * - DR-5
+     - medium
+     - RES launched on the falling clock edge is a half-period path that fails at
+       ss_n40C_1v60.
+     - Every phase is launched on a rising edge, and each RES is gated against its
+       own DUMP after the flops.
+     - The logic bench checks that DUMP and RES of a bank never overlap and that
+       the bank's switch to X closes a whole period after its RES fell. The flow
+       that times ss_n40C_1v60 is not built yet (listed in signoff/pending).
+   * - DR-6
+     - medium
+     - A power-down bench that starts in power-down never sees a bias that keeps
+       running when power-down is entered from operation.
+     - The power-down deck runs active for 200 ns, asserts pd, stops the LO high
+       (and low in a second run) and measures 500 ns later.
+     - Power-down bench (powerdown_current) at every corner.
+   * - DR-7
+     - medium
+     - A wake-up measure against the last value of the run passes a bias that never
+       restarts.
+     - Proxies are the Mp_in and Mn_in gate voltages and the output common mode per
+       10 ns frame, against the mean of the last 200 ns. The post fails on drift in
+       that window, on a dead proxy and on a proxy that never settles. The
+       start-up deck adds a pd release.
+     - Wake-up post tests ``test_dead_nmos_bias_fails``,
+       ``test_bias_that_never_moves_fails``, ``test_drifting_trace_fails``,
+       ``test_ringing_trace_fails``; start-up bench (bias_startup).
+   * - DR-8
+     - medium
+     - The long transient runs overrun the CI time.
+     - Conversion run budget 3.5 CPU-min at tt.
+     - CPU minutes of each bench at tt are recorded in the README.
+   * - DR-9
+     - low
+     - kT/C totals understate the switch noise.
+     - The noise bench uses the sampled densities of the reference's section 3 for
+       the dump and the X-side switches, shaped by their IIRs.
+     - Noise bench prints its parts; ``tests/test_noise.py`` checks the densities
+       against the section 3 expressions and the shaping against a simulated
+       recursion.
+   * - DR-10
+     - low
+     - A reset node shared by both banks loses 0.4 to 0.7 dB of gain.
+     - Each bank's top plate has its own switches to X, CB and VCM.
+     - holsa_sc_core schematic; conversion_gain.
+   * - SR-1
+     - high
+     - The frame starts when the synchroniser releases the phase generator, so its
+       alignment to an outside 100 MHz clock changes with the instant that pd
+       falls, and an ADC clocked from outside may read during DUMP.
+     - The phase generator drives a sample clock port, sclk, whose rising edges lie
+       at t = 0 and 4, where the buffer capacitors hold. The conversion post samples
+       the outputs on sclk.
+     - Logic bench, which releases pd at five offsets within an LO period and checks
+       sclk against the phases; the conversion bench samples on sclk after a release
+       between LO edges.

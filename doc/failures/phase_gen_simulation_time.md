@@ -1,0 +1,23 @@
+# Conversion run time with the phase generator as transistors
+
+## Symptom
+
+The first whole-circuit conversion run at tt took 14.5 CPU-min, against the plan's
+3.5 CPU-min. The same run with the phases from pulse sources took 37 s.
+
+## Cause
+
+The first phase generator had 18 flip-flops (one for every phase and every
+complement, with buffers on all 15 outputs), about 550 transistors, more than four
+times the analog blocks. The kit's cell netlists carry no junction areas, so their
+internal nodes had almost no capacitance and forced short time steps. The deck's
+time step of 20 ps also capped ngspice's internal step.
+
+## Fix
+
+The frame counter is a four-bit Johnson ring, whose neighbouring bits decode every
+phase without glitches, so seven flip-flops remain. The complements come from
+inverters. gates_to_spice.py gives each kit transistor the drain and source areas
+of an unshared diffusion, as the kit's schematic symbols do. The deck steps at 100
+ps with a 200 ps ceiling and lets the truncation error set the rest. The conversion
+run at tt now takes 3.4 CPU-min.
