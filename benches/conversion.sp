@@ -2,7 +2,7 @@ HOLSA conversion gain, 403.125 MHz in, 3.125 MHz out
 .include $ROOT/spice/holsa.spice
 .include $ROOT/build/logic/holsa_phase_gen.spice
 
-.param flo=400e6 frf=403.125e6 vin=1m
+.param flo=400e6 frf=403.125e6 vin=1m trelease=20.6n
 
 * supply
 vdd vdd 0 {vdd}
@@ -18,7 +18,7 @@ vlo slo 0 pulse(0 {vdd} 0 100p 100p {0.5/flo-100p} {1/flo})
 rlo slo lo 50
 
 * power-down for 20 ns, released between LO edges
-vpd pd 0 pwl(0 {vdd} 20.6n {vdd} 20.7n 0)
+vpd pd 0 pwl(0 {vdd} {trelease} {vdd} {trelease+0.1n} 0)
 
 xmacro vdd 0 rfp rfn lo pd outp outn sclk holsa
 

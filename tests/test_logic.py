@@ -1,7 +1,5 @@
-"""Phase generator: Icarus benches on the RTL and the gate netlist, and the SPICE writer."""
+"""Phase generator: the Icarus benches on the RTL and the gates, and the SPICE writer."""
 
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,42 +7,22 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-GATES = ROOT / "build/logic/holsa_phase_gen.v"
-BENCHES = {
-    "tb_holsa_phase_gen.sv": "failures",
-    "tb_holsa_phase_gen_reset.sv": "unknown_outputs",
-}
 
 
-def simulate(bench, sources, tmp_path, defines=()):
-    binary = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", *defines, "-o", str(binary), *map(str, sources),
-                    str(ROOT / "tests/logic" / bench)], check=True, cwd=ROOT)
-    result = subprocess.run(["vvp", "-n", str(binary)], check=True, cwd=ROOT,
-                            capture_output=True, text=True)
-    print(result.stdout)
-    return result.stdout
+@pytest.mark.parametrize("bench, figure", [("bench", "failures"), ("reset", "unknown_outputs")])
+def test_logic_bench(bench, figure):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), bench],
+                            capture_output=True, text=True, cwd=ROOT)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert f"{figure}_rtl = 0" in result.stdout
+    assert f"{figure}_gates = 0" in result.stdout
 
 
-def figure(output, name):
-    values = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
-    assert values, f"bench printed no {name}"
-    return int(values[-1])
-
-
-@pytest.mark.parametrize("bench", BENCHES)
-def test_rtl(bench, tmp_path):
-    output = simulate(bench, [ROOT / "rtl/holsa_phase_gen.sv"], tmp_path)
-    assert figure(output, BENCHES[bench]) == 0
-
-
-@pytest.mark.parametrize("bench", BENCHES)
-def test_gate_netlist(bench, tmp_path):
-    assert GATES.is_file(), "run make logic first"
-    sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", GATES]
-    output = simulate(bench, sources, tmp_path, ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
-    assert figure(output, BENCHES[bench]) == 0
+def test_logic_bench_rejects_an_unknown_bench():
+    result = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), "unknown"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 2
 
 
 def writer(tmp_path, text):
@@ -64,3 +42,10 @@ def test_writer_fails_on_missing_json(tmp_path):
 def test_writer_fails_on_garbled_json(tmp_path):
     result = writer(tmp_path, '{"modules": {"holsa_phase_gen": ')
     assert result.returncode != 0 and result.stderr.strip()
+
+
+def test_writer_gives_kit_transistors_junction_areas():
+    text = (ROOT / "build/logic/holsa_phase_gen.spice").read_text()
+    devices = [line for line in text.splitlines() if " sky130_fd_pr__" in line and line.startswith("X")]
+    assert devices
+    assert all(" ad=" in line and " ps=" in line for line in devices)

@@ -26,12 +26,46 @@ sample-clock output that tells the ADC when the outputs hold.
 
 ## Results
 
-Each figure comes from the schematic netlists (xschem leaf cells, the gate netlist of
-the phase generator as kit transistors) in one `signoff sim` run of this tree, on the
-machine that made the CPU times below. Nothing here is from an extracted layout or
-from the model, neither of which exists yet.
+Every figure comes from the schematic netlists (the xschem leaf cells, the hand-written
+top level and the phase generator's gate netlist as kit transistors). None is from an
+extracted layout or from the model, neither of which exists yet.
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/holsa.toml` of commit 2f01d42, on
+the schematic netlists at the five corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot
+1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch samples
+at ss_cold. It took 28 minutes on 8 cores.
+
+| Row | Limit | Worst | Where | Range over the run |
+|---|---|---|---|---|
+| Conversion gain, typical corner | at least 24 dB | 28.55 dB | tt | |
+| Conversion gain, every corner | at least 24 dB | 26.00 dB | ss_hot | 26.00 to 30.78 dB |
+| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 10.47 dB | ss_hot | 7.05 to 10.47 dB |
+| Noise figure, stretch (gates nothing) | at most 9 dB | 10.47 dB, missed | ss_hot | met at 3 of 5 corners |
+| Active supply power | at most 10 mW | 8.46 mW | tt | |
+| Power-down supply current, LO stopped high and low | at most 2 uA | 0.48 uA | ff_hot | 0.05 to 0.48 uA |
+| Wake-up to 1% of final | at most 500 ns | 310 ns | ss_cold | 200 to 310 ns |
+| Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA |
+| CMFB phase margin, LO static in either state | at least 45 deg | 95.9 deg | ff_cold | 95.9 to 106.3 deg |
+| Gain in every one of 30 mismatch samples | at least 22 dB | 27.05 dB | ss_cold | 27.05 to 28.83 dB |
+| Differential output offset, mean and 3 sigma | within 30 mV | -8.74 mV | ss_cold | -8.74 to 6.76 mV |
+
+Not yet measured, and listed in `signoff/pending`: the model's agreement with the
+transistors, the logic bench and reset rows as sign-off benches, the phase
+generator's flow and slack rows, and everything that needs the drawn core
+(conversion gain on the extracted core, area). The noise figure is an estimate from
+.noise at the odd LO harmonics and the sampled switch densities, not a periodic noise
+analysis, which ngspice does not have.
+
+### CPU time of each bench at tt
+
+Each bench was run alone with `signoff sim ... --corner tt --samples 0` on this 8-core
+machine, one thread a run.
+
+CPU_TABLE
+
+![conversion at tt](doc/plots/conversion_tt.png)
+
+![wake-up at tt](doc/plots/wakeup_tt.png)
 
 ## Using it
 
