@@ -170,7 +170,7 @@ def main():
     gains = np.array([total[f"gain_{n}"] for n in HARMONICS])
     excess = np.array([quiet[f"density_{n}"] for n in HARMONICS])
     source = gains ** 2 * noise.source_density()
-    factor_amplifier = noise.folded_noise_factor(excess, source, gains[0])
+    factor_amplifier = noise.folded_noise_factor(excess, source)
 
     # Switch and follower noise referred to the source through the model gain
     ch = capacitance(settings["netlist"], "xch_p")

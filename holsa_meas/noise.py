@@ -47,7 +47,7 @@ def source_density(resistance=SOURCE_OHM, temperature=T0):
     return 4.0 * BOLTZMANN * temperature * resistance
 
 
-def folded_noise_factor(excess, source, transconductance):
+def folded_noise_factor(excess, source):
     """Noise factor of the commutated amplifier, double sideband.
 
     excess[k] and source[k] are output current densities (A^2/Hz) at the k-th

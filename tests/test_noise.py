@@ -50,9 +50,9 @@ def test_input_shaping_is_the_output_shaping_times_the_share():
 
 def test_folding_weights_odd_harmonics_by_one_over_n_squared():
     source = np.array([1.0, 1.0, 1.0])
-    noiseless = noise.folded_noise_factor(np.zeros(3), source, 1.0)
+    noiseless = noise.folded_noise_factor(np.zeros(3), source)
     assert noiseless == pytest.approx(1 + 1 / 9 + 1 / 25)
-    only_third = noise.folded_noise_factor(np.array([0.0, 9.0, 0.0]), source, 1.0)
+    only_third = noise.folded_noise_factor(np.array([0.0, 9.0, 0.0]), source)
     assert only_third - noiseless == pytest.approx(1.0)
 
 

@@ -48,20 +48,34 @@ at ss_cold. It took 28 minutes on 8 cores.
 | CMFB phase margin, LO static in either state | at least 45 deg | 95.9 deg | ff_cold | 95.9 to 106.3 deg |
 | Gain in every one of 30 mismatch samples | at least 22 dB | 27.05 dB | ss_cold | 27.05 to 28.83 dB |
 | Differential output offset, mean and 3 sigma | within 30 mV | -8.74 mV | ss_cold | -8.74 to 6.76 mV |
+| Logic bench failures, RTL and gate netlist | 0 | 0 | Icarus | |
+| Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus | |
 
-Not yet measured, and listed in `signoff/pending`: the model's agreement with the
-transistors, the logic bench and reset rows as sign-off benches, the phase
-generator's flow and slack rows, and everything that needs the drawn core
-(conversion gain on the extracted core, area). The noise figure is an estimate from
+The two logic rows come from `signoff sim signoff/holsa.toml logic_bench logic_reset`
+of commit 20574ca, which added them. Not yet measured, and listed in `signoff/pending`:
+the model's agreement with the transistors, the phase generator's flow and slack
+rows, and everything that needs the drawn core (conversion gain on the extracted
+core, area). The noise figure is an estimate from
 .noise at the odd LO harmonics and the sampled switch densities, not a periodic noise
 analysis, which ngspice does not have.
 
 ### CPU time of each bench at tt
 
-Each bench was run alone with `signoff sim ... --corner tt --samples 0` on this 8-core
-machine, one thread a run.
+Each bench was run alone with `signoff sim signoff/holsa.toml BENCH --corner tt
+--samples 0` at commit 20574ca on this 8-core machine, one thread a run, and timed
+with /usr/bin/time (user plus system time of the command and its children).
 
-CPU_TABLE
+| Bench | Simulated | CPU time |
+|---|---|---|
+| conversion | 850 ns transient of the whole macro | 3.3 min |
+| wakeup | 1.5 us transient of the whole macro | 5.8 min |
+| powerdown | two 810 ns transients of the whole macro | 3.0 min |
+| noise | four .noise and .ac decks | 5 s |
+| startup | three transients of the bias block and amplifier | 6 s |
+| loop | two .ac runs | 3 s |
+
+The conversion run meets the plan's budget of 3.5 CPU-min at tt. A whole `signoff run`
+makes 35 conversion runs, 5 of each other bench and the two logic benches.
 
 ![conversion at tt](doc/plots/conversion_tt.png)
 
