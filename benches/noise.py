@@ -123,7 +123,12 @@ echo "sf_input_density = $&sf_in"
 
 
 def capacitance(netlist, instance):
-    """Capacitance of a MIM capacitor of holsa_sc_core, from W, L and m in the netlist."""
+    """Capacitance of a MIM capacitor of holsa_sc_core, from W, L and m in the netlist.
+
+    The kit's typical 2 fF/um^2 is used at every corner. The sampled densities
+    go as 1/C, so the estimate reads about 12% high at the corners with high
+    capacitance and as much low at those with low capacitance.
+    """
     text = Path(netlist).read_text().lower()
     inside = text.split(".subckt holsa_sc_core", 1)
     if len(inside) < 2:

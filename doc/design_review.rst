@@ -24,8 +24,10 @@ would show it is not built yet.
      - No resistor to the output. Both input devices are biased open loop from
        the bias block (PMOS mirror, NMOS from a replica half). One CMFB loop senses
        (ta_p + ta_n)/2 and sinks a trim current from the PMOS cascode nodes.
-     - Loop bench (bias_loop_stability) at every corner. A transient step of the
-       common mode with the LO running is recorded in the CMFB note of this folder.
+     - Loop bench (bias_loop_stability) at every corner: met, at least 95.9 deg in
+       the signoff run of 2f01d42. The transient step with the LO running is
+       recorded in doc/cmfb.md; it settles within 10 ns but moves 32 mV, against the
+       plan's 20 mV (pending).
    * - DR-2
      - high
      - Recovery of a self-biased gate after power-down takes 0.5 to 2.4 us, so the
@@ -33,22 +35,26 @@ would show it is not built yet.
      - Gate bias RCs of about 28 ns, open loop. The conversion post fails when the
        means of the first and last 16 samples of the output common mode differ by
        more than 1 mV.
-     - Wake-up bench (wakeup_time) at every corner; the conversion post's unit test
-       ``test_unsettled_record_fails`` (and the reverse drift).
+     - Wake-up bench (wakeup_time) at every corner: met, at most 310 ns. The
+       conversion post's unit tests ``test_unsettled_record_fails`` and
+       ``test_drift_in_both_directions_fails``; the post failed a real run at
+       ss_cold once (doc/failures/vcm_reset_current.md).
    * - DR-3
      - medium
      - A static-LO .ac loop bench lacks the rotating capacitors' load, so its margin
        differs from the running circuit's.
      - The CMFB crossing is set by capacitance, which the LO state does not change.
        The loop bench prints the smaller margin of the two static LO states.
-     - Loop bench; the transient step of DR-1.
+     - Loop bench; the transient step of DR-1 settles as fast as the .ac crossing
+       predicts.
    * - DR-4
      - medium
      - NMOS switches with the source at 0.7 V at ss_cold have about 0.1 V of
        overdrive.
      - VCM at 0.3 VDD, switches low-Vt, sized at VSB = VCM, ss, -40 C.
-     - conversion_gain at ss_cold; the switch on-resistances at ss_cold from one
-       ``signoff sim`` run of the switches bench, recorded in the core note.
+     - conversion_gain at ss_cold: met, 28.16 dB. The switch on-resistances at
+       ss_cold, 365 to 781 ohm, from one ``signoff sim`` run of the switches bench,
+       are recorded in doc/sc_core.md.
    * - DR-5
      - medium
      - RES launched on the falling clock edge is a half-period path that fails at
@@ -56,15 +62,19 @@ would show it is not built yet.
      - Every phase is launched on a rising edge, and each RES is gated against its
        own DUMP after the flops.
      - The logic bench checks that DUMP and RES of a bank never overlap and that
-       the bank's switch to X closes a whole period after its RES fell. The flow
-       that times ss_n40C_1v60 is not built yet (listed in signoff/pending).
+       the bank's switch to X closes a whole period after its RES fell: met, 0
+       failures on the RTL and the gate netlist. The gate-level deck
+       benches/blocks/phase_gen.sp (signoff sim phase_gen) shows RES_A rising 344 ps after DUMP_A falls at
+       tt. The flow that times ss_n40C_1v60 is not built yet (listed in
+       signoff/pending).
    * - DR-6
      - medium
      - A power-down bench that starts in power-down never sees a bias that keeps
        running when power-down is entered from operation.
      - The power-down deck runs active for 200 ns, asserts pd, stops the LO high
        (and low in a second run) and measures 500 ns later.
-     - Power-down bench (powerdown_current) at every corner.
+     - Power-down bench (powerdown_current) at every corner: met, at most 0.48 uA
+       (ff_hot).
    * - DR-7
      - medium
      - A wake-up measure against the last value of the run passes a bias that never
@@ -75,25 +85,30 @@ would show it is not built yet.
        start-up deck adds a pd release.
      - Wake-up post tests ``test_dead_nmos_bias_fails``,
        ``test_bias_that_never_moves_fails``, ``test_drifting_trace_fails``,
-       ``test_ringing_trace_fails``; start-up bench (bias_startup).
+       ``test_ringing_trace_fails``: passing. Start-up bench (bias_startup): met,
+       at least 18.4 uA after both ramps and the pd release.
    * - DR-8
      - medium
      - The long transient runs overrun the CI time.
      - Conversion run budget 3.5 CPU-min at tt.
-     - CPU minutes of each bench at tt are recorded in the README.
+     - CPU minutes of each bench at tt are recorded in the README: the conversion
+       run takes 3.3 CPU-min, after the phase generator was cut down
+       (doc/failures/phase_gen_simulation_time.md). The whole signoff run took 28
+       minutes on 8 cores, and .ci/run prints its time on every landing.
    * - DR-9
      - low
      - kT/C totals understate the switch noise.
      - The noise bench uses the sampled densities of the reference's section 3 for
        the dump and the X-side switches, shaped by their IIRs.
-     - Noise bench prints its parts; ``tests/test_noise.py`` checks the densities
-       against the section 3 expressions and the shaping against a simulated
-       recursion.
+     - Noise bench prints its parts (noise_figure met, at most 10.47 dB);
+       ``tests/test_noise.py`` checks the densities against the section 3
+       expressions and the shaping against a simulated recursion.
    * - DR-10
      - low
      - A reset node shared by both banks loses 0.4 to 0.7 dB of gain.
      - Each bank's top plate has its own switches to X, CB and VCM.
-     - holsa_sc_core schematic; conversion_gain.
+     - holsa_sc_core schematic; conversion_gain: met, at least 26.00 dB (ss_hot).
+       model_agreement waits for the model.
    * - SR-1
      - high
      - The frame starts when the synchroniser releases the phase generator, so its
@@ -103,5 +118,6 @@ would show it is not built yet.
        at t = 0 and 4, where the buffer capacitors hold. The conversion post samples
        the outputs on sclk.
      - Logic bench, which releases pd at five offsets within an LO period and checks
-       sclk against the phases; the conversion bench samples on sclk after a release
-       between LO edges.
+       sclk against the phases: met, 0 failures. The conversion bench samples on
+       sclk; releasing pd one LO period later (23.1 ns for 20.6 ns) gave 28.551 dB
+       for 28.552 dB at tt.

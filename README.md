@@ -30,10 +30,11 @@ Every figure comes from the schematic netlists (the xschem leaf cells, the hand-
 top level and the phase generator's gate netlist as kit transistors). None is from an
 extracted layout or from the model, neither of which exists yet.
 
-The figures below come from one `signoff run signoff/holsa.toml` of commit 2f01d42, on
-the schematic netlists at the five corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot
-1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch samples
-at ss_cold. It took 28 minutes on 8 cores.
+The figures below come from the `signoff run signoff/holsa.toml` that `.ci/run` made on
+a clean clone of commit 01aa366, on the schematic netlists at the five corners (tt
+1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot
+1.98 V 85 C), with 30 fixed-seed mismatch samples at ss_cold. The sign-off took 28
+minutes on 8 cores and ended SIGNOFF OPEN, with only pending rows open.
 
 | Row | Limit | Worst | Where | Range over the run |
 |---|---|---|---|---|
@@ -51,8 +52,8 @@ at ss_cold. It took 28 minutes on 8 cores.
 | Logic bench failures, RTL and gate netlist | 0 | 0 | Icarus | |
 | Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus | |
 
-The two logic rows come from `signoff sim signoff/holsa.toml logic_bench logic_reset`
-of commit 20574ca, which added them. Not yet measured, and listed in `signoff/pending`:
+The two logic rows run the Icarus benches on the RTL and on the gate netlist. Not yet
+measured, and listed in `signoff/pending`:
 the model's agreement with the transistors, the phase generator's flow and slack
 rows, and everything that needs the drawn core (conversion gain on the extracted
 core, area). The noise figure is an estimate from

@@ -16,8 +16,8 @@ time step of 20 ps also capped ngspice's internal step.
 ## Fix
 
 The frame counter is a four-bit Johnson ring, whose neighbouring bits decode every
-phase without glitches, so seven flip-flops remain. The complements come from
-inverters. gates_to_spice.py gives each kit transistor the drain and source areas
+phase without glitches, so eight flip-flops remain (the synchroniser, the ring, a
+first-frame flag and the sample clock). The complements come from inverters. gates_to_spice.py gives each kit transistor the drain and source areas
 of an unshared diffusion, as the kit's schematic symbols do. The deck steps at 100
 ps with a 200 ps ceiling and lets the truncation error set the rest. The conversion
-run at tt now takes 3.4 CPU-min.
+run at tt now takes 3.3 CPU-min (README, CPU time table).
