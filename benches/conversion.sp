@@ -2,7 +2,7 @@ HOLSA conversion gain, 403.125 MHz in, 3.125 MHz out
 .include $ROOT/spice/holsa.spice
 .include $ROOT/build/logic/holsa_phase_gen.spice
 
-.param flo=400e6 frf=403.125e6 vin=1m trelease=20.6n
+.param flo=400e6 frf=403.125e6 vin=1m
 
 * supply
 vdd vdd 0 {vdd}
@@ -17,8 +17,12 @@ rsn srcn rfn 25
 vlo slo 0 pulse(0 {vdd} 0 100p 100p {0.5/flo-100p} {1/flo})
 rlo slo lo 50
 
-* power-down for 20 ns, released between LO edges
-vpd pd 0 pwl(0 {vdd} {trelease} {vdd} {trelease+0.1n} 0)
+* start from a settled bias, then reset the phase generator
+* The operating point is solved with pd low, so the bias and the amplifier
+* start where they run. It leaves the flip-flops undefined, so a 0.3 ns pd
+* pulse resets them, within the first LO low phase so that its release gives
+* no clk edge. The pulse is too short to move the bias far.
+vpd pd 0 pwl(0 0 1.4n 0 1.45n {vdd} 1.65n {vdd} 1.7n 0)
 
 xmacro vdd 0 rfp rfn lo pd outp outn sclk holsa
 
@@ -33,9 +37,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save outp outn sclk vdd vdd#branch
-tran 100p 850n 0 200p
-meas tran idd_avg avg vdd#branch from=520n to=840n
-meas tran vdd_avg avg v(vdd) from=520n to=840n
+tran 100p 470n 0 200p
+meas tran idd_avg avg vdd#branch from=140n to=460n
+meas tran vdd_avg avg v(vdd) from=140n to=460n
 let active_mw = -idd_avg*vdd_avg*1e3
 echo "active_mw = $&active_mw"
 wrdata conversion.dat outp outn sclk

@@ -1,10 +1,11 @@
 HOLSA power-down current, entered from operation with the LO stopped
-* The LO runs for 200 ns, pd rises, the LO stops (high in the first run, low
-* in the second), and the supply current is averaged 500 ns later.
+* The macro wakes from power-down, runs with the LO for 180 ns, and pd rises.
+* The LO stops high 10 ns later and the supply current is averaged 500 ns on;
+* the LO then steps low and the current is averaged again 500 ns later.
 .include $ROOT/spice/holsa.spice
 .include $ROOT/build/logic/holsa_phase_gen.spice
 
-.param flo=400e6 lo_hold=1
+.param flo=400e6 tstop=210n
 
 vdd vdd 0 {vdd}
 
@@ -12,11 +13,12 @@ vdd vdd 0 {vdd}
 rsp rfp 0 25
 rsn rfn 0 25
 
-* LO that stops at a level; the stop falls mid-level in either case
-vclock clock 0 pulse(0 {vdd} 0 100p 100p {0.5/flo-100p} {1/flo})
-.param lo_stop={211.85n - 1.25n*lo_hold}
-blo slo 0 v = v(clock)*(1 - u(time - lo_stop)) + lo_hold*vdd*u(time - lo_stop)
-rlo slo lo 50
+* LO that stops high after a count of periods, then steps low
+* A counted pulse leaves no breakpoints behind it, so the quiet part runs
+* with long time steps.
+vclock clock mid pulse({vdd} 0 0 100p 100p {0.5/flo-100p} {1/flo} {floor(tstop*flo+0.5)})
+vstep mid 0 pwl(0 0 810n 0 810.1n {-vdd})
+rlo clock lo 50
 
 vpd pd 0 pwl(0 {vdd} 20.6n {vdd} 20.7n 0 200n 0 200.1n {vdd})
 
@@ -25,33 +27,43 @@ cadcp outp 0 1p
 cadcn outn 0 1p
 cadck sclk 0 20f
 
+.csparam vsupply={vdd}
+
 .control
 set num_threads=1
 save vdd#branch lo
+tran 100p 1410n 0 1n
 
-* LO stopped high
-tran 50p 810n 0 200p
+* Preset the figures, because a failed meas keeps its old value
+let idd_active = 0
+let lo_high = -1
+let lo_low = -1
+let idd_high = 1
+let idd_low = 1
+
+meas tran idd_active avg vdd#branch from=150n to=190n
 meas tran lo_high avg lo from=710n to=810n
 meas tran idd_high avg vdd#branch from=710n to=810n
+meas tran lo_low avg lo from=1310n to=1410n
+meas tran idd_low avg vdd#branch from=1310n to=1410n
+
+* Report only a run that was active before pd and held each LO level
+let active_ma = -idd_active*1e3
 let idd_lo_high_ua = -idd_high*1e6
-echo "lo_high_v = $&lo_high"
-echo "idd_lo_high_ua = $&idd_lo_high_ua"
-set high = "$&idd_lo_high_ua"
-
-* LO stopped low
-alterparam lo_hold=0
-reset
-tran 50p 810n 0 200p
-meas tran lo_low avg lo from=710n to=810n
-meas tran idd_low avg vdd#branch from=710n to=810n
 let idd_lo_low_ua = -idd_low*1e6
+echo "active_ma = $&active_ma"
+echo "lo_high_v = $&lo_high"
 echo "lo_low_v = $&lo_low"
-echo "idd_lo_low_ua = $&idd_lo_low_ua"
-
-let idd_ua = $high
-if idd_lo_low_ua > idd_ua
-  let idd_ua = idd_lo_low_ua
+if active_ma > 1 and lo_high > 0.9*vsupply and lo_low < 0.1*vsupply
+  echo "idd_lo_high_ua = $&idd_lo_high_ua"
+  echo "idd_lo_low_ua = $&idd_lo_low_ua"
+  let idd_ua = idd_lo_high_ua
+  if idd_lo_low_ua > idd_ua
+    let idd_ua = idd_lo_low_ua
+  end
+  echo "idd_ua = $&idd_ua"
+else
+  echo "powerdown: the macro was not active before pd, or the LO did not hold its level"
 end
-echo "idd_ua = $&idd_ua"
 .endc
 .end
