@@ -13,7 +13,7 @@ CONFIG := signoff/holsa.toml
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all netlists logic venv sim signoff test clean
+.PHONY: all netlists logic layout layout_png venv sim signoff test clean
 
 all: netlists logic
 
@@ -33,6 +33,21 @@ $(BUILD)/logic/holsa_phase_gen.json: rtl/holsa_phase_gen.sv synth/holsa_phase_ge
 
 $(BUILD)/logic/holsa_phase_gen.spice: $(BUILD)/logic/holsa_phase_gen.json scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< $@
+
+# the switched-capacitor core, drawn by a Magic script with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(BUILD)/layout/holsa_sc_core.gds
+
+$(BUILD)/layout/holsa_sc_core.gds: layout/holsa_sc_core.tcl
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@, see $(@D)/magic.log"; exit 1; }
+
+# a small picture of it for the documents, rendered by KLayout in batch mode
+layout_png: doc/plots/holsa_sc_core_layout.png
+
+doc/plots/holsa_sc_core_layout.png: $(BUILD)/layout/holsa_sc_core.gds scripts/render_layout.py
+	klayout -zz -r scripts/render_layout.py -rd gds=$< -rd png=$@
 
 # Python for the post scripts and tests
 venv: $(VENV)/.done

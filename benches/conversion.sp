@@ -1,6 +1,10 @@
 HOLSA conversion gain, 403.125 MHz in, 3.125 MHz out
 .include $ROOT/spice/holsa.spice
 .include $ROOT/build/logic/holsa_phase_gen.spice
+.include $ROOT/build/xschem/holsa_ta.spice
+.include $ROOT/build/xschem/holsa_bias.spice
+.include $ROOT/build/xschem/holsa_sf_buffer.spice
+.include $ROOT/build/xschem/holsa_lo_buffer.spice
 
 .param flo=400e6 frf=403.125e6 vin=1m trelease=20.6n
 

@@ -512,84 +512,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 400 0 0 {name=Cb_m model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 2300 370 0 1 {name=l143 sig_type=std_logic lab=cb_n}
 C {devices/lab_pin.sym} 2300 430 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {CB 1 pF, 4 units} 2320 440 0 0 0.15 0.15 {}
-T {Wire loads (estimates)} 0 800 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 950 0 0 {name=cw_ta_p
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 920 0 1 {name=l145 sig_type=std_logic lab=ta_p}
-C {devices/lab_pin.sym} 0 980 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {TA output to four LO drains} 20 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 200 950 0 0 {name=cw_ta_n
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 920 0 1 {name=l147 sig_type=std_logic lab=ta_n}
-C {devices/lab_pin.sym} 200 980 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {TA output to four LO drains} 220 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 400 950 0 0 {name=cw_x_p
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 920 0 1 {name=l149 sig_type=std_logic lab=x_p}
-C {devices/lab_pin.sym} 400 980 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {X spans CH, both banks and LO} 420 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 600 950 0 0 {name=cw_x_m
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 920 0 1 {name=l151 sig_type=std_logic lab=x_m}
-C {devices/lab_pin.sym} 600 980 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {X spans CH, both banks and LO} 620 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 800 950 0 0 {name=cw_bank_a_p
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 920 0 1 {name=l153 sig_type=std_logic lab=bank_a_p}
-C {devices/lab_pin.sym} 800 980 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {local to its CR} 820 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1000 950 0 0 {name=cw_bank_b_p
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 920 0 1 {name=l155 sig_type=std_logic lab=bank_b_p}
-C {devices/lab_pin.sym} 1000 980 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {local to its CR} 1020 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 950 0 0 {name=cw_bank_a_m
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 920 0 1 {name=l157 sig_type=std_logic lab=bank_a_m}
-C {devices/lab_pin.sym} 1200 980 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {local to its CR} 1220 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1400 950 0 0 {name=cw_bank_b_m
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 920 0 1 {name=l159 sig_type=std_logic lab=bank_b_m}
-C {devices/lab_pin.sym} 1400 980 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {local to its CR} 1420 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1600 950 0 0 {name=cw_cb_p
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 920 0 1 {name=l161 sig_type=std_logic lab=cb_p}
-C {devices/lab_pin.sym} 1600 980 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {CB to both banks and SF gate} 1620 990 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1800 950 0 0 {name=cw_cb_n
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 920 0 1 {name=l163 sig_type=std_logic lab=cb_n}
-C {devices/lab_pin.sym} 1800 980 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {CB to both banks and SF gate} 1820 990 0 0 0.15 0.15 {}
+T {No wire capacitors: the extracted layout (layout/holsa_sc_core.tcl) brings the real ones} 0 800 0 0 0.3 0.3 {}
