@@ -10,12 +10,13 @@ WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 CELLS := holsa_ta holsa_sc_core holsa_sf_buffer holsa_bias holsa_lo_buffer
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/holsa.toml
+CONFIGS := signoff/holsa.toml signoff/holsa_sc_core.toml
 BENCH ?= conversion
 CORNER ?= tt
 
 .PHONY: all netlists logic layout layout_png venv sim signoff test clean
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -62,7 +63,7 @@ sim: all venv
 	$(WITH_VENV) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 signoff: all venv
-	$(WITH_VENV) signoff run $(CONFIG)
+	for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || exit 1; done
 
 # unit tests of the measurement code and the logic benches
 test: logic venv

@@ -58,7 +58,7 @@ def measure(time, outp, outn, sclk, vdd, start, amplitude):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", default=None)
-    parser.add_argument("--start", type=float, default=140e-9)
+    parser.add_argument("--start", type=float, default=170e-9)
     parser.add_argument("--amplitude", type=float, default=1e-3)
     args = parser.parse_args(argv)
     record = args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "conversion.dat"
