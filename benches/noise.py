@@ -17,6 +17,21 @@ FLO = 400e6
 FS = 100e6
 IF = 1e6
 HARMONICS = (1, 3, 5, 7)
+PHASES = ("sa", "sb", "dump_a", "dump_b", "res_a", "res_b")
+
+# port driven, LO switch pair closed, phases held high
+CORE_PROBES = {
+    "cb_p_idle": ("cb_p", "", ("res_a", "res_b")),
+    "cb_n_idle": ("cb_n", "", ("res_a", "res_b")),
+    "cb_p_dump_a": ("cb_p", "", ("dump_a", "res_b")),
+    "cb_n_dump_a": ("cb_n", "", ("dump_a", "res_b")),
+    "cb_p_dump_b": ("cb_p", "", ("dump_b", "res_a")),
+    "cb_n_dump_b": ("cb_n", "", ("dump_b", "res_a")),
+    "ta_p_idle": ("ta_p", "", ("res_a", "res_b")),
+    "ta_n_idle": ("ta_n", "", ("res_a", "res_b")),
+    "ta_p_lo": ("ta_p", "p", ("res_a", "res_b")),
+    "ta_n_lo": ("ta_n", "p", ("res_a", "res_b")),
+}
 
 PREAMBLE = """\
 .include {header}
@@ -103,6 +118,18 @@ let gain_{order} = mag(v(sense) - v(sensen))
 echo "gain_{order} = $&gain_{order}"
 """
 
+CORE_CAPACITANCE = PREAMBLE + """\
+* copies of the core with static phases, every port at the level of vcm
+ecm mid 0 vcm 0 1
+{cores}
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+{prints}
+.endc
+.end
+"""
+
 FOLLOWER_NOISE = PREAMBLE + """\
 * followers driven from the buffer capacitors' level
 vcb mid 0 dc 0 ac 0.5
@@ -122,26 +149,33 @@ echo "sf_input_density = $&sf_in"
 """
 
 
-def capacitance(netlist, instance):
-    """Capacitance of a MIM capacitor of holsa_sc_core, from W, L and m in the netlist.
+def core_state(name, lo="", closed=()):
+    """Port connections of holsa_sc_core with the LO pair and the phases in closed held high."""
+    words = ["ta_p_" + name, "ta_n_" + name]
+    words += ["vdd" if lo == "p" else "0", "vdd" if lo == "n" else "0"]
+    for phase in PHASES:
+        high = phase in closed
+        words += ["vdd" if high else "0", "0" if high else "vdd"]
+    words += ["mid", "cb_p_" + name, "cb_n_" + name, "0"]
+    return " ".join(words)
 
-    The kit's typical 2 fF/um^2 is used at every corner. The sampled densities
-    go as 1/C, so the estimate reads about 12% high at the corners with high
-    capacitance and as much low at those with low capacitance.
-    """
-    text = Path(netlist).read_text().lower()
-    inside = text.split(".subckt holsa_sc_core", 1)
-    if len(inside) < 2:
-        raise MeasurementError("holsa_sc_core is not in the netlist")
-    body = inside[1].split(".ends", 1)[0].replace("\n+", " ")
-    for line in body.splitlines():
-        words = line.split()
-        if words and words[0] == instance.lower():
-            values = dict(word.split("=", 1) for word in words if "=" in word)
-            width, length = float(values["w"]), float(values["l"])
-            count = float(values.get("m", "1"))
-            return 2e-15 * (width + 0.15) * (length + 0.15) * count
-    raise MeasurementError(f"no capacitor {instance} in holsa_sc_core")
+
+def capacitance_deck(settings):
+    """Deck that reads every port admittance that core_capacitances needs, one core copy each."""
+    lines = []
+    for key, (port, lo, closed) in CORE_PROBES.items():
+        lines.append(f"xcore_{key} {core_state(key, lo, closed)} holsa_sc_core")
+        for node in ("ta_p", "ta_n", "cb_p", "cb_n"):
+            if node == port:
+                lines.append(f"vprobe_{key} {node}_{key} mid dc 0 ac 1")
+            else:
+                lines.append(f"vhold_{node}_{key} {node}_{key} mid 0")
+    prints = "\n".join(
+        f"let y_{key}_re = real(-i(vprobe_{key}))\n"
+        f"let y_{key}_im = imag(-i(vprobe_{key}))\n"
+        f"echo \"y_{key}_re = $&y_{key}_re\"\n"
+        f"echo \"y_{key}_im = $&y_{key}_im\"" for key in CORE_PROBES)
+    return CORE_CAPACITANCE.format(cores="\n".join(lines), prints=prints, **settings)
 
 
 def main():
@@ -171,32 +205,37 @@ def main():
     follower = run_deck(FOLLOWER_NOISE.format(frequency=IF, **settings), folder, "follower",
                         ["sf_input_density"])
 
-    # Amplifier with harmonic folding
+    print("noise: core capacitances at the corner")
+    names = [f"y_{key}_{part}" for key in CORE_PROBES for part in ("re", "im")]
+    capacitances = run_deck(capacitance_deck({**settings, "frequency": IF}), folder, "capacitance", names)
+
+    # Amplifier densities at the odd harmonics
     gains = np.array([total[f"gain_{n}"] for n in HARMONICS])
     excess = np.array([quiet[f"density_{n}"] for n in HARMONICS])
     source = gains ** 2 * noise.source_density()
-    factor_amplifier = noise.folded_noise_factor(excess, source)
 
-    # Switch and follower noise referred to the source through the model gain
-    ch = capacitance(settings["netlist"], "xch_p")
-    cr = capacitance(settings["netlist"], "xcr_a_p")
-    cb = capacitance(settings["netlist"], "xcb_p")
+    # Switch and follower noise against the source noise of both sidebands
+    sides = noise.core_capacitances(
+        {key: complex(capacitances[f"y_{key}_re"], capacitances[f"y_{key}_im"]) for key in CORE_PROBES}, IF)
+    ch, cr, cb = np.mean([sides["p"], sides["n"]], axis=0)
     gain_cb = noise.conversion_gain(IF, gains[0], admittance["c0_ff"] * 1e-15,
                                     admittance["g_us"] * 1e-6, ch, cr, cb, FLO, FS)
-    source_at_cb = noise.source_density() * gain_cb ** 2
-    part_switches = noise.switch_noise(IF, temperature, FS, ch, cr, cb) / source_at_cb
-    part_follower = follower["sf_input_density"] / source_at_cb
+    switches = noise.switch_noise(IF, temperature, FS, sides.values())
+    parts = noise.noise_parts(excess, source, switches, follower["sf_input_density"], gain_cb)
 
-    factor = factor_amplifier + part_switches + part_follower
     print("nf_db is an estimate from .noise and sampled switch densities, not a periodic noise analysis")
     print(f"gm_ms = {gains[0] * 1e3:.3f}")
     print(f"c0_ff = {admittance['c0_ff']:.2f}")
     print(f"g_us = {admittance['g_us']:.2f}")
     print(f"model_gain_cb_db = {20 * np.log10(gain_cb):.2f}")
-    print(f"amplifier_part = {factor_amplifier - 1:.3f}")
-    print(f"switch_part = {part_switches:.3f}")
-    print(f"follower_part = {part_follower:.3f}")
-    print(f"nf_db = {10 * np.log10(factor):.3f}")
+    for side, (ch_side, cr_side, cb_side) in sides.items():
+        print(f"ch_{side}_ff = {ch_side * 1e15:.1f}")
+        print(f"cr_{side}_ff = {cr_side * 1e15:.1f}")
+        print(f"cb_{side}_ff = {cb_side * 1e15:.1f}")
+    print(f"amplifier_part = {parts['amplifier']:.3f}")
+    print(f"switch_part = {parts['switches']:.3f}")
+    print(f"follower_part = {parts['follower']:.3f}")
+    print(f"nf_db = {noise.noise_figure_db(parts):.3f}")
     return 0
 
 

@@ -25,13 +25,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save xmacro.xta.gp_p xmacro.xta.gn_p outp outn
-tran 100p 1.5u 0 200p
-linearize xmacro.xta.gp_p xmacro.xta.gn_p outp outn
-let gate_p = xmacro.xta.gp_p
-let gate_n = xmacro.xta.gn_p
+
+* save the input devices' drain currents and the outputs
+* These are the schematic's device names. An extracted amplifier renames its devices, and
+* the run then fails for want of the vectors.
+save outp outn @m.xmacro.xta.xmpp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmpn.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmnp.msky130_fd_pr__nfet_01v8[id] @m.xmacro.xta.xmnn.msky130_fd_pr__nfet_01v8[id]
+* stop 700 ns after release, so that the post's 200 ns final window begins at the
+* row's 500 ns limit
+tran 100p 720n 0 200p
+linearize outp outn @m.xmacro.xta.xmpp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmpn.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmnp.msky130_fd_pr__nfet_01v8[id] @m.xmacro.xta.xmnn.msky130_fd_pr__nfet_01v8[id]
+let mp_in_p = @m.xmacro.xta.xmpp.msky130_fd_pr__pfet_01v8[id]
+let mp_in_n = @m.xmacro.xta.xmpn.msky130_fd_pr__pfet_01v8[id]
+let mn_in_p = @m.xmacro.xta.xmnp.msky130_fd_pr__nfet_01v8[id]
+let mn_in_n = @m.xmacro.xta.xmnn.msky130_fd_pr__nfet_01v8[id]
 let out_p = outp
 let out_n = outn
-wrdata wakeup.dat gate_p gate_n out_p out_n
+wrdata wakeup.dat mp_in_p mp_in_n mn_in_p mn_in_n out_p out_n
 .endc
 .end

@@ -8,9 +8,12 @@ follows it.
 
 import numpy as np
 
+from . import MeasurementError
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 SOURCE_OHM = 50.0
+MIN_CAPACITANCE = 10e-15
 
 
 def iir_output_part(frequency, fs, cr, cb):
@@ -35,11 +38,18 @@ def input_part_density(temperature, fs, ch, cr):
     return 2.0 * BOLTZMANN * temperature / fs * ch / (cr * (ch + cr))
 
 
-def switch_noise(frequency, temperature, fs, ch, cr, cb):
-    """Differential density on CB from both sides' sampled switch noise (V^2/Hz)."""
-    per_side = (output_part_density(temperature, fs, cr, cb) * iir_output_part(frequency, fs, cr, cb)
-                + input_part_density(temperature, fs, ch, cr) * iir_input_part(frequency, fs, cr, cb))
-    return 2.0 * per_side
+def side_noise(frequency, temperature, fs, ch, cr, cb):
+    """Density on one side's CB from its sampled switch noise (V^2/Hz)."""
+    return (output_part_density(temperature, fs, cr, cb) * iir_output_part(frequency, fs, cr, cb)
+            + input_part_density(temperature, fs, ch, cr) * iir_input_part(frequency, fs, cr, cb))
+
+
+def switch_noise(frequency, temperature, fs, sides):
+    """Differential density on CB from the sampled switch noise of every side (V^2/Hz).
+
+    sides holds one (CH, CR, CB) triple for each side.
+    """
+    return sum(side_noise(frequency, temperature, fs, *side) for side in sides)
 
 
 def source_density(resistance=SOURCE_OHM, temperature=T0):
@@ -72,3 +82,58 @@ def conversion_gain(frequency, gm, c0, g, ch, cr, cb, flo=400e6, fs=100e6):
     z1 = np.exp(-2j * np.pi * frequency / fs)
     dump = abs(cr / (cr + cb * (1 - z1)))
     return 2 / np.pi * gm * reff * history * dump
+
+
+def two_sideband_source(gain, resistance=SOURCE_OHM, temperature=T0):
+    """Source noise of both sidebands at the fundamental, referred through a tone's gain (V^2/Hz)."""
+    return 2.0 * source_density(resistance, temperature) * gain ** 2
+
+
+def noise_parts(excess, source, switch_density, follower_density, gain_cb):
+    """Parts of the double-sideband noise factor above 1.
+
+    The amplifier part comes from the folded current densities; the switch and
+    follower densities on CB are referred to the source noise of both sidebands
+    through the tone gain to CB, as the amplifier part is.
+    """
+    reference = two_sideband_source(gain_cb)
+    return {
+        "amplifier": folded_noise_factor(excess, source) - 1.0,
+        "switches": switch_density / reference,
+        "follower": follower_density / reference,
+    }
+
+
+def noise_figure_db(parts):
+    """Noise figure from the parts of the noise factor (dB)."""
+    return 10.0 * np.log10(1.0 + sum(parts.values()))
+
+
+def core_capacitances(admittance, frequency):
+    """CH, CR and CB of each side from the core's port admittances (F).
+
+    admittance maps a port and a phase state to the complex admittance at that
+    port: cb_p and cb_n idle and with each bank dumping, ta_p and ta_n idle and
+    with their LO switches closed to X. Returns {"p": (CH, CR, CB), "n": ...},
+    with CR the mean of the two banks.
+    """
+    def capacitance(key):
+        if key not in admittance:
+            raise MeasurementError(f"no admittance for {key}")
+        value = complex(admittance[key]).imag / (2 * np.pi * frequency)
+        if not np.isfinite(value):
+            raise MeasurementError(f"admittance for {key} is not a number")
+        return value
+
+    sides = {}
+    for side in ("p", "n"):
+        cb = capacitance(f"cb_{side}_idle")
+        banks = [capacitance(f"cb_{side}_dump_{bank}") - cb for bank in ("a", "b")]
+        ch = capacitance(f"ta_{side}_lo") - capacitance(f"ta_{side}_idle")
+        values = {"CH": ch, "CR bank A": banks[0], "CR bank B": banks[1], "CB": cb}
+        for name, value in values.items():
+            if value < MIN_CAPACITANCE:
+                raise MeasurementError(
+                    f"{name} of side {side} reads {value * 1e15:.2f} fF: the port or phase is not connected")
+        sides[side] = (ch, float(np.mean(banks)), cb)
+    return sides

@@ -12,10 +12,10 @@ from .records import read_wrdata
 
 FRAME = 10e-9
 FINAL_WINDOW = 200e-9
-GATE_BAND_V = 1.3e-3
-CM_BAND = 0.01
-GATE_FLOOR_V = 0.3
+BAND = 0.01
+CURRENT_FLOOR_A = 100e-6
 CM_FLOOR_V = 0.3
+CURRENTS = ("mp_in_p", "mp_in_n", "mn_in_p", "mn_in_n")
 
 
 def frame_means(time, wave, start):
@@ -25,52 +25,53 @@ def frame_means(time, wave, start):
     return ends, means
 
 
-def settle_time(time, wave, band, release):
-    """Time after release from which wave stays within band of its final value.
+def settle_time(time, wave, release, name):
+    """Time after release from which wave stays within BAND of its final value.
 
     The final value is the mean over the last FINAL_WINDOW of the record. The
-    trace fails when it drifts by more than band within that window, or when it
-    never enters the band.
+    trace fails when it drifts by more than the band within that window, or
+    when it never enters the band before that window.
     """
     final_window = time >= time[-1] - FINAL_WINDOW
     if np.count_nonzero(final_window) < 3:
         raise MeasurementError("record too short for its final window")
     final = np.mean(wave[final_window])
-    slope = np.polyfit(time[final_window], wave[final_window], 1)[0]
-    if abs(slope) * FINAL_WINDOW > band:
+    band = BAND * abs(final)
+    drift = abs(np.polyfit(time[final_window], wave[final_window], 1)[0]) * FINAL_WINDOW
+    if drift > band:
         raise MeasurementError(
-            f"drifts {abs(slope) * FINAL_WINDOW * 1e3:.2f} mV over the final window")
+            f"{name} drifts by {drift / abs(final):.2%} of its final value over the final window")
     outside = np.nonzero(np.abs(wave - final) > band)[0]
     if len(outside) == 0:
-        raise MeasurementError("never left its final band after release")
+        raise MeasurementError(f"{name} never left its final band after release")
     last = outside[-1]
     if final_window[last]:
-        raise MeasurementError("never enters its band before the final window")
-    return time[last + 1] - release, final
+        raise MeasurementError(f"{name} never enters its band before the final window")
+    return time[last + 1] - release
 
 
-def wakeup_time(time, gate_p, gate_n, common_mode, vdd, release):
-    """Worst settling time of the three proxies after release, with the parts."""
+def wakeup_time(time, currents, common_mode, release):
+    """Worst settling time of the input devices' currents and the output common mode, with the parts."""
     after = time >= release
-    time, gate_p, gate_n, common_mode = time[after], gate_p[after], gate_n[after], common_mode[after]
-    ends, cm_frames = frame_means(time, common_mode, release)
+    time = time[after]
+    frames = {}
+    for name, current in currents.items():
+        ends, means = frame_means(time, current[after], release)
+        frames[name] = np.abs(means)
+    ends, frames["out_cm"] = frame_means(time, common_mode[after], release)
 
     # Check for a dead bias first
-    final_window = time >= time[-1] - FINAL_WINDOW
-    if vdd - np.mean(gate_p[final_window]) < GATE_FLOOR_V:
-        raise MeasurementError("Mp_in gate ends near vdd: the PMOS bias is dead")
-    if np.mean(gate_n[final_window]) < GATE_FLOOR_V:
-        raise MeasurementError("Mn_in gate ends near vss: the NMOS bias is dead")
-    final_cm = np.mean(cm_frames[ends >= ends[-1] - FINAL_WINDOW])
+    final_frames = ends >= ends[-1] - FINAL_WINDOW
+    for name in currents:
+        final = np.mean(frames[name][final_frames])
+        if final < CURRENT_FLOOR_A:
+            raise MeasurementError(f"{name} ends at {final * 1e6:.1f} uA: the amplifier bias is dead")
+    final_cm = np.mean(frames["out_cm"][final_frames])
     if final_cm < CM_FLOOR_V:
         raise MeasurementError(f"output common mode ends at {final_cm:.3f} V: the outputs are not driven")
 
-    # Settle each proxy into its band
-    times = {
-        "gate_p": settle_time(time, gate_p, GATE_BAND_V, release)[0],
-        "gate_n": settle_time(time, gate_n, GATE_BAND_V, release)[0],
-        "out_cm": settle_time(ends, cm_frames, CM_BAND * final_cm, release)[0],
-    }
+    # Settle each frame mean into its band
+    times = {name: settle_time(ends, means, release, name) for name, means in frames.items()}
     return max(times.values()), times
 
 
@@ -80,12 +81,11 @@ def main(argv=None):
     parser.add_argument("--release", type=float, default=20e-9)
     args = parser.parse_args(argv)
     record = args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "wakeup.dat"
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        columns = read_wrdata(record, ["gate_p", "gate_n", "out_p", "out_n"])
+        columns = read_wrdata(record, [*CURRENTS, "out_p", "out_n"])
         worst, parts = wakeup_time(
-            columns["time"], columns["gate_p"], columns["gate_n"],
-            (columns["out_p"] + columns["out_n"]) / 2, vdd, args.release)
+            columns["time"], {name: columns[name] for name in CURRENTS},
+            (columns["out_p"] + columns["out_n"]) / 2, args.release)
     except MeasurementError as error:
         print(f"wakeup post: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from holsa_meas import noise
+from holsa_meas import MeasurementError, noise
 
 K = 1.380649e-23
 FS = 100e6
@@ -62,3 +62,84 @@ def test_conversion_gain_of_the_plan_budget():
     assert 20 * np.log10(gain) == pytest.approx(32.4, abs=0.05)
     droop = noise.conversion_gain(3.125e6, 15e-3, 100e-15, 20e-6, 1e-12, 0.5e-12, 1e-12) / gain
     assert 20 * np.log10(droop) == pytest.approx(-0.9, abs=0.1)
+
+
+def test_switch_noise_sums_the_sides():
+    side = (1e-12, 0.5e-12, 1e-12)
+    single = noise.side_noise(1e6, 300.0, FS, *side)
+    assert noise.switch_noise(1e6, 300.0, FS, [side, side]) == pytest.approx(2 * single)
+    smaller = (1e-12, 0.25e-12, 0.5e-12)
+    assert noise.switch_noise(1e6, 300.0, FS, [side, smaller]) == pytest.approx(
+        single + noise.side_noise(1e6, 300.0, FS, *smaller))
+
+
+def test_noiseless_mixer_reads_0_db():
+    parts = noise.noise_parts(np.zeros(1), np.array([1e-20]), 0.0, 0.0, 20.0)
+    assert noise.noise_figure_db(parts) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_switch_noise_equal_to_both_sidebands_of_source_reads_3_db():
+    gain = 17.8
+    both_sidebands = 2 * 4 * K * 290.0 * 50.0 * gain ** 2
+    parts = noise.noise_parts(np.zeros(1), np.array([1e-20]), both_sidebands, 0.0, gain)
+    assert parts["switches"] == pytest.approx(1.0)
+    assert noise.noise_figure_db(parts) == pytest.approx(10 * np.log10(2), abs=1e-9)
+
+
+def test_every_part_is_referred_to_the_same_source_noise():
+    # amplifier noise equal to the source's at the fundamental weighs as much as
+    # switch or follower noise equal to the source's two-sideband noise on CB
+    gain = 17.8
+    both_sidebands = noise.two_sideband_source(gain)
+    parts = noise.noise_parts(np.array([1e-20]), np.array([1e-20]), both_sidebands, both_sidebands, gain)
+    assert parts == pytest.approx({"amplifier": 1.0, "switches": 1.0, "follower": 1.0})
+    assert noise.noise_figure_db(parts) == pytest.approx(10 * np.log10(4), abs=1e-9)
+
+
+def admittances(ch=1.0e-12, cr_a=0.5e-12, cr_b=0.5e-12, cb=1.0e-12, ta=10e-15, frequency=1e6):
+    omega = 2 * np.pi * frequency
+    side = {
+        "cb_{}_idle": 1j * omega * cb,
+        "cb_{}_dump_a": 1j * omega * (cb + cr_a),
+        "cb_{}_dump_b": 1j * omega * (cb + cr_b),
+        "ta_{}_idle": 1j * omega * ta,
+        "ta_{}_lo": 1j * omega * (ta + ch),
+    }
+    return {key.format(name): value for name in ("p", "n") for key, value in side.items()}
+
+
+def test_core_capacitances_from_port_admittances():
+    sides = noise.core_capacitances(admittances(ch=1.1e-12, cr_a=0.55e-12, cr_b=0.65e-12, cb=1.2e-12), 1e6)
+    for side in ("p", "n"):
+        assert sides[side] == pytest.approx((1.1e-12, 0.6e-12, 1.2e-12), rel=1e-9)
+
+
+def test_core_capacitances_keep_each_side():
+    values = admittances()
+    values["cb_n_idle"] *= 0.5
+    values["cb_n_dump_a"] -= values["cb_p_idle"] * 0.5
+    values["cb_n_dump_b"] -= values["cb_p_idle"] * 0.5
+    sides = noise.core_capacitances(values, 1e6)
+    assert sides["p"] == pytest.approx((1e-12, 0.5e-12, 1e-12), rel=1e-9)
+    assert sides["n"] == pytest.approx((1e-12, 0.5e-12, 0.5e-12), rel=1e-9)
+
+
+def test_unconnected_bank_fails():
+    values = admittances()
+    values["cb_p_dump_b"] = values["cb_p_idle"]
+    with pytest.raises(MeasurementError, match="CR bank B of side p"):
+        noise.core_capacitances(values, 1e6)
+
+
+def test_missing_admittance_fails():
+    values = admittances()
+    del values["ta_n_lo"]
+    with pytest.raises(MeasurementError, match="ta_n_lo"):
+        noise.core_capacitances(values, 1e6)
+
+
+def test_garbled_admittance_fails():
+    values = admittances()
+    values["cb_p_idle"] = complex(0, float("nan"))
+    with pytest.raises(MeasurementError, match="not a number"):
+        noise.core_capacitances(values, 1e6)
