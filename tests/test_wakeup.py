@@ -70,28 +70,28 @@ def test_common_mode_against_current_in_both_orders():
     assert parts_cm["out_cm"] == pytest.approx(frame_answer(60e-9), abs=1e-12)
 
 
-def test_dead_current_fails():
+def test_dead_nmos_bias_fails():
     currents, common_mode = traces()
     currents["mn_in_p"] = np.full_like(TIME, 2e-9)
     with pytest.raises(MeasurementError, match="mn_in_p .*dead"):
         wakeup_time(TIME, currents, common_mode, RELEASE)
 
 
-def test_current_that_never_moves_fails():
+def test_bias_that_never_moves_fails():
     currents, common_mode = traces()
     currents["mp_in_n"] = np.full_like(TIME, -1.0e-3)
     with pytest.raises(MeasurementError, match="mp_in_n never left"):
         wakeup_time(TIME, currents, common_mode, RELEASE)
 
 
-def test_drifting_current_fails():
+def test_drifting_trace_fails():
     currents, common_mode = traces()
     currents["mn_in_n"] = currents["mn_in_n"] * (1 + 0.05 * TIME / TIME[-1])
     with pytest.raises(MeasurementError, match="mn_in_n drifts"):
         wakeup_time(TIME, currents, common_mode, RELEASE)
 
 
-def test_ringing_current_fails():
+def test_ringing_trace_fails():
     currents, common_mode = traces()
     ringing = 1 + 0.03 * np.sin(2 * np.pi * 50e6 * TIME)
     currents["mp_in_p"] = currents["mp_in_p"] * ringing
