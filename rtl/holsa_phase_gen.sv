@@ -52,17 +52,20 @@ module holsa_phase_gen (
         else    sclk_q <= (run & ~ring[3]) ^ ring[1];
 
     // Decode the phases
-    assign sa     = ring[0];
-    assign sb     = started & ~ring[0];
     assign dump_b = ring[1] & ~ring[2];
     assign dump_a = ~ring[1] & ring[2];
     assign sclk   = sclk_q;
 
-    // Gate each RES against its own DUMP
-    // DUMP and RES of a bank change on the same edge at t = 2 and 6, so RES
-    // waits for DUMP to fall.
-    assign res_b = ring[2] & ~ring[3] & ~dump_b;
-    assign res_a = ~ring[2] & ring[3] & ~dump_a;
+    // Break each handover before it makes
+    // SA and SB hand over on the same edge at t = 0 and 4, and a bank's DUMP
+    // and RES at t = 2 and 6. The switch that closes waits for the gate of the
+    // one that opens, so the order holds at every corner. Each gate is a
+    // module of its own and is flattened only after mapping, because the
+    // synthesis tools would otherwise drop the RES gating as redundant.
+    holsa_phase_gate sa_gate (.enable(ring[0]), .block(sb), .y(sa));
+    holsa_phase_gate sb_gate (.enable(started & ~ring[0]), .block(sa), .y(sb));
+    holsa_phase_gate res_b_gate (.enable(ring[2] & ~ring[3]), .block(dump_b), .y(res_b));
+    holsa_phase_gate res_a_gate (.enable(~ring[2] & ring[3]), .block(dump_a), .y(res_a));
 
     // Drive the dummies
     assign sa_b     = ~sa;
@@ -72,4 +75,15 @@ module holsa_phase_gen (
     assign res_a_b  = ~res_a;
     assign res_b_b  = ~res_b;
 
+endmodule
+
+// Break-before-make gate
+
+(* keep_hierarchy *)
+module holsa_phase_gate (
+    input  logic enable,
+    input  logic block,
+    output logic y
+);
+    assign y = enable & ~block;
 endmodule

@@ -49,3 +49,162 @@ def test_writer_gives_kit_transistors_junction_areas():
     devices = [line for line in text.splitlines() if " sky130_fd_pr__" in line and line.startswith("X")]
     assert devices
     assert all(" ad=" in line and " ps=" in line for line in devices)
+
+
+def test_logic_bench_catches_an_overlap(tmp_path):
+    rtl = (ROOT / "rtl/holsa_phase_gen.sv").read_text()
+    gates = ("    holsa_phase_gate sa_gate (.enable(ring[0]), .block(sb), .y(sa));\n"
+             "    holsa_phase_gate sb_gate (.enable(started & ~ring[0]), .block(sa), .y(sb));\n")
+    assert gates in rtl
+    mutant = tmp_path / "mutant.sv"
+    mutant.write_text(rtl.replace(gates, "    assign sa = ring[0];\n    assign sb = started & ~ring[0];\n"))
+    binary = tmp_path / "mutant.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(mutant),
+                    str(ROOT / "tests/logic/tb_holsa_phase_gen.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    print(result.stdout)
+    assert "SA rose while SB was high" in result.stdout
+    assert "failures = 0" not in result.stdout
+
+
+# Switch overlap deck on ideal phases
+
+OVERLAP_DECK = ROOT / "benches/blocks/switch_overlap.sp"
+VDD = 1.8
+RAMP = 100e-12
+FRAME_START = 12.5e-9
+PERIOD = 2.5e-9
+DELAY = 300e-12
+LEVEL = 0.3 * VDD + 0.5
+PAIRS = {
+    "sa_sb": ("sa", (4, 12), "sb", (4, 12)),
+    "sb_sa": ("sb", (8, 16), "sa", (8, 16)),
+    "sa_dump_a": ("sa", (4, 12), "dump_a", (5, 13)),
+    "dump_a_res_a": ("dump_a", (6, 14), "res_a", (6, 14)),
+    "res_a_sa": ("res_a", (7, 15), "sa", (8, 16)),
+    "sb_dump_b": ("sb", (8, 16), "dump_b", (9, 17)),
+    "dump_b_res_b": ("dump_b", (10, 18), "res_b", (10, 18)),
+    "res_b_sb": ("res_b", (11, 19), "sb", (12, 20)),
+}
+
+
+def edge(k):
+    return FRAME_START + k * PERIOD
+
+
+def schedule(overlaps):
+    """Level crossings of each phase: {name: [(time, rising)]}, from the overlap at each handover."""
+    def rise(k, pair):
+        return edge(k) + DELAY - overlaps.get((pair, k), -200e-12)
+
+    return {
+        "sa": [(edge(0) + DELAY, True), (edge(4) + DELAY, False), (rise(8, "sb_sa"), True),
+               (edge(12) + DELAY, False), (rise(16, "sb_sa"), True), (edge(20) + DELAY, False)],
+        "sb": [(rise(4, "sa_sb"), True), (edge(8) + DELAY, False), (rise(12, "sa_sb"), True),
+               (edge(16) + DELAY, False), (rise(20, "sa_sb"), True)],
+        "dump_a": [(edge(k) + DELAY, k % 8 == 5) for k in (5, 6, 13, 14, 21)],
+        "res_a": [(rise(6, "dump_a_res_a"), True), (edge(7) + DELAY, False),
+                  (rise(14, "dump_a_res_a"), True), (edge(15) + DELAY, False)],
+        "dump_b": [(edge(k) + DELAY, k % 8 == 1) for k in (1, 2, 9, 10, 17, 18)],
+        "res_b": [(rise(2, "dump_b_res_b"), True), (edge(3) + DELAY, False),
+                  (rise(10, "dump_b_res_b"), True), (edge(11) + DELAY, False),
+                  (rise(18, "dump_b_res_b"), True), (edge(19) + DELAY, False)],
+    }
+
+
+def expected_overlaps(crossings):
+    def find(name, k, rising):
+        times = [time for time, up in crossings[name] if up == rising and edge(k) <= time < edge(k + 1)]
+        assert len(times) == 1
+        return times[0]
+
+    figures = {}
+    for pair, (outgoing, out_edges, incoming, in_edges) in PAIRS.items():
+        figures[f"overlap_{pair}_ps"] = max(
+            (find(outgoing, fall, False) - find(incoming, rise, True)) * 1e12
+            for fall, rise in zip(out_edges, in_edges))
+    figures["overlap_worst_ps"] = max(figures.values())
+    return figures
+
+
+def pwl(crossings):
+    """Linear 0 to VDD ramps that cross LEVEL at the given times."""
+    fraction = LEVEL / VDD
+    points = [(0.0, 0.0)]
+    for time, rising in sorted(crossings):
+        start = time - (fraction if rising else 1 - fraction) * RAMP
+        points += [(start, 0.0 if rising else VDD), (start + RAMP, VDD if rising else 0.0)]
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+
+def overlap_deck(crossings):
+    """The overlap deck with its circuit replaced by ideal phases and a known threshold."""
+    text = OVERLAP_DECK.read_text()
+    assert "\n* supply\n" in text and "\n.control\n" in text
+    header, rest = text.split("\n* supply\n", 1)
+    control = rest[rest.index(".control\n"):]
+    header = "\n".join(line for line in header.splitlines() if not line.startswith(".include"))
+    circuit = [f".param vdd={VDD}"]
+    for name in ("sa", "sb", "dump_a", "dump_b", "res_a", "res_b"):
+        circuit.append(f"v{name} {name} 0 pwl({pwl(crossings[name])})")
+        circuit.append(f"r{name} {name} 0 1meg")
+    # carry 100 nA W/L at exactly 0.5 V above VCM
+    circuit += ["vth_gate th_gate 0 0",
+                "vth_source th_source 0 {vcm_level}",
+                "vth_drain th_drain th_source 50m",
+                "bth th_drain th_source i = 100n * 4 / 0.15 * exp((v(th_gate) - v(th_source) - 0.5) / 0.04)"]
+    return header + "\n" + "\n".join(circuit) + "\n\n" + control
+
+
+def run_overlap(tmp_path, crossings):
+    deck = tmp_path / "overlap.sp"
+    deck.write_text(overlap_deck(crossings))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    print(result.stdout[-3000:], result.stderr[-2000:])
+    figures = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                figures[words[0]] = float(words[2])
+            except ValueError:
+                pass
+    return result, figures
+
+
+KNOWN = {("sa_sb", 4): 80e-12, ("sa_sb", 12): -150e-12, ("sb_sa", 8): -200e-12, ("sb_sa", 16): 30e-12,
+         ("dump_a_res_a", 6): -100e-12, ("dump_a_res_a", 14): -60e-12,
+         ("dump_b_res_b", 10): 20e-12, ("dump_b_res_b", 18): -40e-12}
+
+
+def test_overlap_deck_times_known_handovers(tmp_path):
+    crossings = schedule(KNOWN)
+    result, figures = run_overlap(tmp_path, crossings)
+    assert result.returncode == 0
+    assert "Error" not in result.stdout
+    assert figures["missing"] == 0
+    assert figures["vth_mv"] == pytest.approx(500, abs=1)
+    expected = expected_overlaps(crossings)
+    assert expected["overlap_sa_sb_ps"] == pytest.approx(80)
+    assert expected["overlap_sb_sa_ps"] == pytest.approx(30)
+    assert expected["overlap_res_a_sa_ps"] == pytest.approx(-2500 + 30)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1), name
+
+
+def test_overlap_deck_fails_on_a_missing_edge(tmp_path):
+    crossings = schedule(KNOWN)
+    crossings["res_b"] = crossings["res_b"][:4]
+    result, figures = run_overlap(tmp_path, crossings)
+    assert "missing crossing in DUMP_B to RES_B" in result.stdout
+    assert "Error: " in result.stdout
+    assert figures.get("missing", 0) >= 1
+
+
+def test_overlap_deck_fails_on_a_glitch(tmp_path):
+    crossings = schedule(KNOWN)
+    crossings["res_a"] += [(edge(5) + 1.0e-9, True), (edge(5) + 1.3e-9, False)]
+    result, figures = run_overlap(tmp_path, crossings)
+    assert figures["overlap_dump_a_res_a_ps"] == pytest.approx(-60, abs=1)
+    assert "Error: " in result.stdout
+    assert figures.get("missing", 0) >= 1

@@ -67,6 +67,7 @@ module tb_holsa_phase_gen;
                     fail($sformatf("unknown output %b %b", phases(), complements()));
                 else if (complements() !== ~switches())
                     fail($sformatf("complements %b against phases %b", complements(), switches()));
+                if (sa && sb) fail("SA and SB overlap");
                 if (dump_a && res_a) fail("DUMP_A and RES_A overlap");
                 if (dump_b && res_b) fail("DUMP_B and RES_B overlap");
                 if (sa && (dump_a || res_a)) fail("SA overlaps bank A dump or reset");
@@ -75,6 +76,16 @@ module tb_holsa_phase_gen;
             #GRID;
         end
     end
+
+    // Check break before make at every rise
+    // Each check runs in the time step of the rise, before any gate can answer
+    // it, so an overlap of zero width between two gate outputs is caught too.
+    always @(posedge sa) if (checking && sb !== 1'b0) fail("SA rose while SB was high");
+    always @(posedge sb) if (checking && sa !== 1'b0) fail("SB rose while SA was high");
+    always @(posedge res_a) if (checking && dump_a !== 1'b0) fail("RES_A rose while DUMP_A was high");
+    always @(posedge dump_a) if (checking && res_a !== 1'b0) fail("DUMP_A rose while RES_A was high");
+    always @(posedge res_b) if (checking && dump_b !== 1'b0) fail("RES_B rose while DUMP_B was high");
+    always @(posedge dump_b) if (checking && res_b !== 1'b0) fail("DUMP_B rose while RES_B was high");
 
     // Check the guard between RES and the switch to X
     always @(negedge res_a) if (checking) res_a_fall = $realtime;
