@@ -20,7 +20,7 @@ rlo slo lo 50
 * power-down, released between LO edges
 vpd pd 0 pwl(0 {vdd} {trelease} {vdd} {trelease+0.1n} 0)
 
-* VCM and the amplifier outputs
+* VCM, and the amplifier outputs as their output conductance to VCM
 vvcm vcm_source 0 {vcm_level}
 rvcm vcm_source vcm 10
 rta_p ta_p vcm_source 12k
@@ -59,7 +59,7 @@ cw_res_b_b res_b_b vss 20f
 cw_cb_p cb_p vss 10f
 cw_cb_n cb_n vss 10f
 
-* threshold device: one core switch with its source at VCM and 50 mV across it
+* threshold device, a core switch with its source at VCM and 50 mV across it
 vth_gate th_gate 0 0
 vth_source th_source 0 {vcm_level}
 vth_drain th_drain th_source 50m
