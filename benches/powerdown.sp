@@ -31,6 +31,10 @@ cadck sclk 0 20f
 
 .control
 set num_threads=1
+
+* Solve with KLU, which is about a fifth faster than Sparse on this
+* transient and gives the same figures; noise decks keep Sparse
+option klu
 save vdd#branch lo
 tran 100p 1410n 0 1n
 

@@ -22,6 +22,10 @@ cadck sclk 0 20f
 
 .control
 set num_threads=1
+
+* Solve with KLU, which is about a fifth faster than Sparse on this
+* transient and gives the same figures; noise decks keep Sparse
+option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
