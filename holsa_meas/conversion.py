@@ -11,6 +11,7 @@ from . import MeasurementError
 from .records import read_wrdata, rising_edges
 
 SAMPLES = 32
+START = 170e-9
 SETTLE_LIMIT_V = 1e-3
 
 
@@ -58,7 +59,7 @@ def measure(time, outp, outn, sclk, vdd, start, amplitude):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", default=None)
-    parser.add_argument("--start", type=float, default=170e-9)
+    parser.add_argument("--start", type=float, default=START)
     parser.add_argument("--amplitude", type=float, default=1e-3)
     args = parser.parse_args(argv)
     record = args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "conversion.dat"
