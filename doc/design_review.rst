@@ -121,3 +121,39 @@ would show it is not built yet.
        sclk against the phases: met, 0 failures. The conversion bench samples on
        sclk; releasing pd one LO period later (23.1 ns for 20.6 ns) gave 28.551 dB
        for 28.552 dB at tt.
+   * - RV-1
+     - low
+     - The wake-up row is defined on the amplifier's bias current, but the bench
+       settled the input devices' gate voltages into 1.3 mV, which is 1% of current
+       only near gm/Id = 7.7 /V.
+     - The wake-up deck saves the drain currents of Mp_in and Mn_in of both halves
+       and settles each, as 10 ns frame means, into 1% of its final value, together
+       with the output common mode. The post fails on a dead current, on drift in
+       the final 200 ns and on a current that never enters its band.
+     - Wake-up bench (wakeup_time) at every corner. ``signoff sim signoff/holsa.toml
+       wakeup`` at e8e8a56, schematic: 240 ns at tt and 310 ns at ss_cold, set by the
+       output common mode; the currents settle in 130 to 230 ns. The post's tests
+       ``test_known_wakeup_of_a_current``, ``test_worst_current_in_both_orders``,
+       ``test_dead_nmos_bias_fails`` and ``test_drifting_trace_fails``: passing.
+   * - RV-3
+     - low
+     - The noise bench took 2 fF/um2 for every capacitor at every corner, so the
+       sampled kT/C densities read up to 12% low where cap is low.
+     - CH, CR and CB of each side come from an .ac run of the core in the corner's
+       own deck, through its ports only, with the phases held static, so the
+       extracted core is measured the same way.
+     - Noise bench at every corner; ``signoff sim signoff/holsa.toml noise`` at
+       e8e8a56 measured CR from 456 fF (ff) to 588 fF (ss) and CB from 887 to
+       1147 fF. ``test_core_capacitances_from_port_admittances`` and the garbled
+       and missing admittance tests: passing.
+   * - RV-6
+     - low
+     - The switch and follower parts of the noise estimate were referred to the
+       source noise of one sideband, so the switch part read twice its value (3.4
+       instead of about 1.7 at ss_hot).
+     - Every part is referred to the source noise of both sidebands at the
+       fundamental.
+     - ``test_noiseless_mixer_reads_0_db`` and
+       ``test_switch_noise_equal_to_both_sidebands_of_source_reads_3_db``: passing.
+       Noise bench at e8e8a56, schematic: 6.86 to 9.66 dB over the five corners,
+       worst at ss_hot (was 10.47 dB), switch part 1.50 at ss_hot.
