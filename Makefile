@@ -13,7 +13,7 @@ CONFIG := signoff/holsa.toml
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all netlists logic layout layout_png venv sim signoff test clean
+.PHONY: all netlists logic layout layout_png venv sim signoff crossings test clean
 
 all: netlists logic
 
@@ -63,6 +63,10 @@ sim: all venv
 
 signoff: all venv
 	$(WITH_VENV) signoff run $(CONFIG)
+
+# each block's shortest bench and the macro at the corner crossings, outside CI
+crossings: all venv layout
+	$(WITH_VENV) python3 scripts/run_crossings.py --tt
 
 # unit tests of the measurement code and the logic benches
 test: logic venv
