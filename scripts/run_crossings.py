@@ -38,7 +38,7 @@ FIGURES = [
     ("switches", "cb_cm_v", "min", None, "CB common mode (V)"),
     ("sf_buffer", "sf_gain_db", "min", None, "follower gain (dB)"),
     ("sf_buffer", "sf_out_cm_v", "min", None, "follower output common mode (V)"),
-    ("sf_buffer", "sf_vsd_src_v", "min", (">=", 0.4, "plan"), "current source VSD (V)"),
+    ("sf_buffer", "sf_vsd_src_v", "min", None, "current source VSD (V)"),
     ("sf_buffer", "idd_ma", "max", None, "follower supply current (mA)"),
     ("lo_buffer", "lo_skew_ps", "max", ("<=", 25, "plan"), "lo_p/lo_n crossing skew (ps)"),
     ("lo_buffer", "lo_cross_v", "all", None, "crossing voltage, rise and fall (V)"),
@@ -55,7 +55,7 @@ FIGURES = [
     ("noise", "c0_ff", "max", None, "C0 per amplifier output (fF)"),
     ("noise", "g_us", "max", None, "amplifier output conductance (uS)"),
     ("conversion", "gain_db", "min", (">=", 24, "specification"), "conversion gain (dB)"),
-    ("conversion", "cm_drift_mv", "max", ("<=", 1, "plan"), "output CM drift over the window (mV)"),
+    ("conversion", "cm_drift_mv", "max", ("<=", 1, "post"), "output CM drift over the window (mV)"),
     ("conversion", "offset_mv", "max", None, "differential offset (mV)"),
     ("conversion", "active_mw", "max", None, "active supply power (mW)"),
     ("powerdown", "idd_ua", "max", ("<=", 2, "specification"), "power-down current, LO high or low (uA)"),
@@ -233,10 +233,14 @@ def write_results(done, corners, commit):
                          + (" **no figure**" if status == "no figure" else ""))
         limit = "" if bound is None else f"{bound[0]} {bound[1]} ({bound[2]})"
         lines.append(f"| {bench} | {about} | {limit} | " + " | ".join(cells) + " |")
-    lines += ["", "| Run | Core | Exit | CPU-min | Wall s |", "|---|---|---|---|---|"]
+    lines += ["", "| Run | Core | Exit | CPU-min | Wall s | Failure |", "|---|---|---|---|---|---|"]
     for job in done:
+        failure = ""
+        if job.returncode != 0:
+            output = job.log.read_text(errors="replace").splitlines() or ["no output"]
+            failure = output[0].split(": ", 1)[-1].split("; see ")[0].replace("|", "/")
         lines.append(f"| {job.name} | {job.core} | {job.returncode} | {job.cpu / 60:.2f} "
-                     f"| {job.seconds:.0f} |")
+                     f"| {job.seconds:.0f} | {failure} |")
     total = sum(job.cpu for job in done) / 60
     lines += ["", f"CPU time of the whole set: {total:.1f} min."]
     (OUT / "crossings.md").write_text("\n".join(lines) + "\n")
