@@ -45,8 +45,10 @@ with them.
 The crossing set was run at commit 8e26de9 with `python3 scripts/run_crossings.py --tt`. No
 design file differs from commit c125f0d. The core is extracted in every run except noise, which
 is schematic. The tt column comes from signoff/holsa.toml. Rows marked probe come from the
-probe benches at commit 14d9618 with benches/crossings_probe.toml (tt there is the copy of the
-locked corner).
+probe benches of commit 14d9618 with benches/crossings_probe.toml (tt there is the copy of the
+locked corner). They were run from the working tree just before that commit, whose decks differ
+only in a line of ta_op that printed nothing and, for the conversion_long runs at ff_low_hot,
+ss_cold_rc_low and ss_cold, in writing 7 digits instead of 10.
 
 | Bench | Figure | Limit | tt | ff_low_hot | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
