@@ -14,7 +14,7 @@ CONFIGS := signoff/holsa.toml signoff/holsa_sc_core.toml
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all netlists logic layout layout_png venv sim signoff test clean
+.PHONY: all netlists logic layout layout_png venv sim signoff crossings test clean
 
 all: netlists logic layout
 
@@ -64,6 +64,10 @@ sim: all venv
 
 signoff: all venv
 	for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || exit 1; done
+
+# each block's shortest bench and the macro at the corner crossings, outside CI
+crossings: all venv layout
+	$(WITH_VENV) python3 scripts/run_crossings.py --tt
 
 # unit tests of the measurement code and the logic benches
 test: logic venv
