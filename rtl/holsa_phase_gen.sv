@@ -21,69 +21,92 @@ module holsa_phase_gen (
     logic [1:0] sync;
     logic       run;
     logic [3:0] ring;
-    logic       started;
-    logic       sclk_q;
+    logic       ring_next;
+    logic       sa_n, sb_n, dump_a_n, dump_b_n, res_a_n, res_b_n;
 
     // Synchronise the pd release
+    // The first flop takes ~pd rather than a constant. The two are equal
+    // whenever the flop is out of reset, and ~pd already exists for the
+    // flops' reset pins, so no tie cell is needed.
     always_ff @(posedge clk or posedge pd)
         if (pd) sync <= 2'b00;
-        else    sync <= {sync[0], 1'b1};
+        else    sync <= {sync[0], ~pd};
 
     assign run = sync[1];
 
     // Count the frame in a Johnson ring
     // ring runs 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001, and t = 0 is
     // the state 1000. Exactly one bit moves on each edge, so every decode of
-    // two neighbouring bits below is free of glitches.
+    // two bits below is free of glitches.
+    assign ring_next = run & ~ring[3];
+
     always_ff @(posedge clk or posedge pd)
         if (pd) ring <= 4'b0000;
-        else    ring <= {ring[2:0], run & ~ring[3]};
+        else    ring <= {ring[2:0], ring_next};
 
-    // Mark the first frame, so SB stays low until bank A has run once
-    always_ff @(posedge clk or posedge pd)
-        if (pd) started <= 1'b0;
-        else    started <= started | ring[0];
+    // Decode the sample clock
+    // sclk rises at t = 0 with ring[0] and at t = 4 with its fall, while
+    // ring[2] holds, so both rising edges come from the same bit.
+    assign sclk = ring[0] ^ ring[2];
 
-    // Register the sample clock
-    // sclk is ring[0] ^ ring[2], taken from the ring's next state so that both
-    // of its rising edges come from one flop and lie exactly 10 ns apart.
-    always_ff @(posedge clk or posedge pd)
-        if (pd) sclk_q <= 1'b0;
-        else    sclk_q <= (run & ~ring[3]) ^ ring[1];
-
-    // Decode the phases
-    assign dump_b = ring[1] & ~ring[2];
-    assign dump_a = ~ring[1] & ring[2];
-    assign sclk   = sclk_q;
+    // Decode the dumps
+    // Each dump has a gate of its own, so that both banks see the same cells.
+    holsa_phase_gate #(.WIDTH(1)) dump_b_gate (.enable(ring[1]), .block(ring[2]), .gate_n(dump_b_n));
+    holsa_phase_gate #(.WIDTH(1)) dump_a_gate (.enable(ring[2]), .block(ring[1]), .gate_n(dump_a_n));
 
     // Break each handover before it makes
     // SA and SB hand over on the same edge at t = 0 and 4, and a bank's DUMP
-    // and RES at t = 2 and 6. The switch that closes waits for the gate of the
-    // one that opens, so the order holds at every corner. Each gate is a
+    // and RES at t = 2 and 6. The switch that closes waits for the line of
+    // the one that opens, so the order holds at every corner. Each gate is a
     // module of its own and is flattened only after mapping, because the
     // synthesis tools would otherwise drop the RES gating as redundant.
-    holsa_phase_gate sa_gate (.enable(ring[0]), .block(sb), .y(sa));
-    holsa_phase_gate sb_gate (.enable(started & ~ring[0]), .block(sa), .y(sb));
-    holsa_phase_gate res_b_gate (.enable(ring[2] & ~ring[3]), .block(dump_b), .y(res_b));
-    holsa_phase_gate res_a_gate (.enable(~ring[2] & ring[3]), .block(dump_a), .y(res_a));
+    // SB is enabled by run rather than by a first-frame flag, so it is low in
+    // power-down and rises one LO period before the first frame. ring_next
+    // stands in for ~ring[3] at RES_B, since ring[2] is high only while run is.
+    holsa_phase_gate #(.WIDTH(1)) sa_gate (.enable(ring[0]), .block(sb), .gate_n(sa_n));
+    holsa_phase_gate #(.WIDTH(2)) sb_gate (.enable({run, ~ring[0]}), .block(sa), .gate_n(sb_n));
+    holsa_phase_gate #(.WIDTH(2)) res_b_gate (.enable({ring[2], ring_next}), .block(dump_b),
+                                              .gate_n(res_b_n));
+    holsa_phase_gate #(.WIDTH(2)) res_a_gate (.enable({ring[3], ~ring[2]}), .block(dump_a),
+                                              .gate_n(res_a_n));
+
+    // Drive the switch lines
+    holsa_line_driver sa_driver     (.a(sa_n),     .y(sa));
+    holsa_line_driver sb_driver     (.a(sb_n),     .y(sb));
+    holsa_line_driver dump_a_driver (.a(dump_a_n), .y(dump_a));
+    holsa_line_driver dump_b_driver (.a(dump_b_n), .y(dump_b));
+    holsa_line_driver res_a_driver  (.a(res_a_n),  .y(res_a));
+    holsa_line_driver res_b_driver  (.a(res_b_n),  .y(res_b));
 
     // Drive the dummies
-    assign sa_b     = ~sa;
-    assign sb_b     = ~sb;
-    assign dump_a_b = ~dump_a;
-    assign dump_b_b = ~dump_b;
-    assign res_a_b  = ~res_a;
-    assign res_b_b  = ~res_b;
+    holsa_line_driver sa_b_driver     (.a(sa),     .y(sa_b));
+    holsa_line_driver sb_b_driver     (.a(sb),     .y(sb_b));
+    holsa_line_driver dump_a_b_driver (.a(dump_a), .y(dump_a_b));
+    holsa_line_driver dump_b_b_driver (.a(dump_b), .y(dump_b_b));
+    holsa_line_driver res_a_b_driver  (.a(res_a),  .y(res_a_b));
+    holsa_line_driver res_b_b_driver  (.a(res_b),  .y(res_b_b));
 
 endmodule
 
 // Break-before-make gate
 
 (* keep_hierarchy *)
-module holsa_phase_gate (
-    input  logic enable,
-    input  logic block,
+module holsa_phase_gate #(
+    parameter int WIDTH = 1
+) (
+    input  logic [WIDTH-1:0] enable,
+    input  logic             block,
+    output logic             gate_n
+);
+    assign gate_n = ~(&enable & ~block);
+endmodule
+
+// Line driver
+
+(* keep_hierarchy *)
+module holsa_line_driver (
+    input  logic a,
     output logic y
 );
-    assign y = enable & ~block;
+    assign y = ~a;
 endmodule

@@ -51,20 +51,30 @@ def test_writer_gives_kit_transistors_junction_areas():
     assert all(" ad=" in line and " ps=" in line for line in devices)
 
 
-def test_logic_bench_catches_an_overlap(tmp_path):
+def run_mutant(tmp_path, original, replacement):
     rtl = (ROOT / "rtl/holsa_phase_gen.sv").read_text()
-    gates = ("    holsa_phase_gate sa_gate (.enable(ring[0]), .block(sb), .y(sa));\n"
-             "    holsa_phase_gate sb_gate (.enable(started & ~ring[0]), .block(sa), .y(sb));\n")
-    assert gates in rtl
+    assert original in rtl
     mutant = tmp_path / "mutant.sv"
-    mutant.write_text(rtl.replace(gates, "    assign sa = ring[0];\n    assign sb = started & ~ring[0];\n"))
+    mutant.write_text(rtl.replace(original, replacement))
     binary = tmp_path / "mutant.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(mutant),
                     str(ROOT / "tests/logic/tb_holsa_phase_gen.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     print(result.stdout)
-    assert "SA rose while SB was high" in result.stdout
     assert "failures = 0" not in result.stdout
+    return result.stdout
+
+
+def test_logic_bench_catches_an_overlap(tmp_path):
+    gates = ("    holsa_phase_gate #(.WIDTH(1)) sa_gate (.enable(ring[0]), .block(sb), .gate_n(sa_n));\n"
+             "    holsa_phase_gate #(.WIDTH(2)) sb_gate (.enable({run, ~ring[0]}), .block(sa), .gate_n(sb_n));\n")
+    output = run_mutant(tmp_path, gates, "    assign sa_n = ~ring[0];\n    assign sb_n = ~(run & ~ring[0]);\n")
+    assert "SA rose while SB was high" in output or "SB rose while SA was high" in output
+
+
+def test_logic_bench_catches_sb_in_power_down(tmp_path):
+    output = run_mutant(tmp_path, ".enable({run, ~ring[0]})", ".enable({1'b1, ~ring[0]})")
+    assert "pd did not reset the outputs" in output
 
 
 # Switch overlap deck on ideal phases
@@ -75,7 +85,9 @@ RAMP = 100e-12
 FRAME_START = 12.5e-9
 PERIOD = 2.5e-9
 DELAY = 300e-12
+COMPLEMENT_SKEW = 50e-12
 LEVEL = 0.3 * VDD + 0.5
+LINES = ("sa", "sb", "dump_a", "dump_b", "res_a", "res_b")
 PAIRS = {
     "sa_sb": ("sa", (4, 12), "sb", (4, 12)),
     "sb_sa": ("sb", (8, 16), "sa", (8, 16)),
@@ -114,7 +126,7 @@ def schedule(overlaps):
 
 def expected_overlaps(crossings):
     def find(name, k, rising):
-        times = [time for time, up in crossings[name] if up == rising and edge(k) <= time < edge(k + 1)]
+        times = [time for time, up, *_ in crossings[name] if up == rising and edge(k) <= time < edge(k + 1)]
         assert len(times) == 1
         return times[0]
 
@@ -127,18 +139,36 @@ def expected_overlaps(crossings):
     return figures
 
 
-def pwl(crossings):
-    """Linear 0 to VDD ramps that cross LEVEL at the given times."""
-    fraction = LEVEL / VDD
+def ramps(crossings):
+    """Points of ramps at VDD / RAMP that cross LEVEL at the given times.
+
+    A rising crossing may carry the top of its pulse; it is VDD otherwise.
+    """
+    slope = VDD / RAMP
     points = [(0.0, 0.0)]
-    for time, rising in sorted(crossings):
-        start = time - (fraction if rising else 1 - fraction) * RAMP
-        points += [(start, 0.0 if rising else VDD), (start + RAMP, VDD if rising else 0.0)]
+    top = VDD
+    for time, rising, *peak in sorted(crossings):
+        if rising:
+            top = peak[0] if peak else VDD
+            start = time - LEVEL / slope
+        else:
+            start = time - (top - LEVEL) / slope
+        points += [(start, 0.0 if rising else top), (start + top / slope, top if rising else 0.0)]
+    return points
+
+
+def pwl(points):
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
 
-def overlap_deck(crossings):
+def complement(crossings, skew=COMPLEMENT_SKEW):
+    """The mirror of a phase about VDD / 2, later by skew."""
+    return [(0.0, VDD)] + [(time + skew, VDD - level) for time, level in ramps(crossings)]
+
+
+def overlap_deck(crossings, complements=None, left_out=()):
     """The overlap deck with its circuit replaced by ideal phases and a known threshold."""
+    complements = complements or {}
     text = OVERLAP_DECK.read_text()
     assert "\n* supply\n" in text and "\n.control\n" in text
     header, rest = text.split("\n* supply\n", 1)
@@ -146,8 +176,13 @@ def overlap_deck(crossings):
     header = "\n".join(line for line in header.splitlines() if not line.startswith(".include"))
     circuit = [f".param vdd={VDD}"]
     for name in ("sa", "sb", "dump_a", "dump_b", "res_a", "res_b"):
-        circuit.append(f"v{name} {name} 0 pwl({pwl(crossings[name])})")
+        circuit.append(f"v{name} {name} 0 pwl({pwl(ramps(crossings[name]))})")
         circuit.append(f"r{name} {name} 0 1meg")
+        if f"{name}_b" in left_out:
+            continue
+        points = complements.get(name) or complement(crossings[name])
+        circuit.append(f"v{name}_b {name}_b 0 pwl({pwl(points)})")
+        circuit.append(f"r{name}_b {name}_b 0 1meg")
     # carry 100 nA W/L at exactly 0.5 V above VCM
     circuit += ["vth_gate th_gate 0 0",
                 "vth_source th_source 0 {vcm_level}",
@@ -156,9 +191,9 @@ def overlap_deck(crossings):
     return header + "\n" + "\n".join(circuit) + "\n\n" + control
 
 
-def run_overlap(tmp_path, crossings):
+def run_overlap(tmp_path, crossings, **options):
     deck = tmp_path / "overlap.sp"
-    deck.write_text(overlap_deck(crossings))
+    deck.write_text(overlap_deck(crossings, **options))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     print(result.stdout[-3000:], result.stderr[-2000:])
     figures = {}
@@ -190,6 +225,11 @@ def test_overlap_deck_times_known_handovers(tmp_path):
     assert expected["overlap_res_a_sa_ps"] == pytest.approx(-2500 + 30)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1), name
+    for line in LINES:
+        for suffix in ("", "_b"):
+            assert figures[f"swing_{line}{suffix}_pct"] == pytest.approx(100, abs=0.5), line + suffix
+            assert figures[f"rest_{line}{suffix}_pct"] == pytest.approx(0, abs=0.5), line + suffix
+    assert figures["short"] == 0
 
 
 def test_overlap_deck_fails_on_a_missing_edge(tmp_path):
@@ -208,3 +248,51 @@ def test_overlap_deck_fails_on_a_glitch(tmp_path):
     assert figures["overlap_dump_a_res_a_ps"] == pytest.approx(-60, abs=1)
     assert "Error: " in result.stdout
     assert figures.get("missing", 0) >= 1
+
+
+def with_peaks(crossings, name, peaks):
+    """Give the rising crossings of one phase, from the given edges on, their own tops."""
+    crossings = dict(crossings)
+    changed = []
+    for time, rising, *rest in crossings[name]:
+        for k, top in peaks.items():
+            if rising and edge(k) <= time < edge(k + 1):
+                rest = [top]
+        changed.append((time, rising, *rest))
+    crossings[name] = changed
+    return crossings
+
+
+@pytest.mark.parametrize("peaks", [{9: 0.80 * VDD, 17: 0.95 * VDD}, {9: 0.95 * VDD, 17: 0.80 * VDD}])
+def test_overlap_deck_finds_the_lower_peak(tmp_path, peaks):
+    crossings = with_peaks(schedule(KNOWN), "dump_b", peaks)
+    result, figures = run_overlap(tmp_path, crossings)
+    assert figures["missing"] == 0
+    assert figures["swing_dump_b_pct"] == pytest.approx(80, abs=0.5)
+    assert figures["swing_dump_b_b_pct"] == pytest.approx(80, abs=0.5)
+    assert figures["swing_dump_a_pct"] == pytest.approx(100, abs=0.5)
+    assert figures["swing_worst_pct"] == pytest.approx(80, abs=0.5)
+    assert figures["short"] == 1
+    assert "Error: 1 of the swing checks failed" in result.stdout
+
+
+@pytest.mark.parametrize("late_frame", [0, 1])
+def test_overlap_deck_finds_a_late_return(tmp_path, late_frame):
+    crossings = schedule(KNOWN)
+    # hold RES_A_B low for one more period after one of its windows
+    late = edge(7 + 8 * late_frame) + DELAY
+    delayed = [(time + PERIOD if time == late else time, rising) for time, rising in crossings["res_a"]]
+    result, figures = run_overlap(tmp_path, crossings, complements={"res_a": complement(delayed)})
+    assert figures["missing"] == 0
+    assert figures["rest_res_a_b_pct"] == pytest.approx(100, abs=0.5)
+    assert figures["rest_res_a_pct"] == pytest.approx(0, abs=0.5)
+    assert figures["rest_worst_pct"] == pytest.approx(100, abs=0.5)
+    assert figures["short"] == 1
+    assert "Error: " in result.stdout
+
+
+def test_overlap_deck_fails_on_a_missing_complement(tmp_path):
+    result, figures = run_overlap(tmp_path, schedule(KNOWN), left_out=("sb_b",))
+    assert "missing swing of sb" in result.stdout
+    assert figures.get("missing", 0) >= 1
+    assert "Error: " in result.stdout

@@ -84,7 +84,7 @@ set level = "$&threshold_gate"
 set vth_mv = "$&vth_mv"
 echo "conduction above $level V on the switch gates"
 
-save sa sb dump_a dump_b res_a res_b
+save sa sa_b sb sb_b dump_a dump_a_b dump_b dump_b_b res_a res_a_b res_b res_b_b
 tran 10p 66n 0 10p
 let missing = 0
 if $level lt 0
@@ -377,6 +377,84 @@ if stray gt 1p
   let missing = missing + 1
 end
 
+* Find the swing of each line in its windows
+* A window runs from the edge that opens it to half a period after the edge
+* that closes it, because a line turns only after that edge. The peak of a
+* phase and the trough of its complement are taken there, and each line's
+* distance from its resting rail one LO period after the closing edge. Both
+* are in percent of the supply, the worse of two frames.
+let opens_sa = 8
+let span_sa = 4
+let opens_sb = 4
+let span_sb = 4
+let opens_dump_a = 5
+let span_dump_a = 1
+let opens_res_a = 6
+let span_res_a = 1
+let opens_dump_b = 9
+let span_dump_b = 1
+let opens_res_b = 10
+let span_res_b = 1
+let short = 0
+let swing_worst_pct = 1k
+let rest_worst_pct = -1k
+foreach line sa sb dump_a dump_b res_a res_b
+  let swing_phase = 1k
+  let swing_complement = 1k
+  let rest_phase = -1k
+  let rest_complement = -1k
+  foreach shift 0 8
+    let from = frame + (opens_$line + $shift) * period
+    let to = from + (span_$line + 0.5) * period
+    let settled = from + (span_$line + 1) * period
+    let peak = -1k
+    let trough = -1k
+    let phase_level = -1k
+    let complement_level = -1k
+    meas tran peak max v($line) from=$&from to=$&to
+    meas tran trough min v({$line}_b) from=$&from to=$&to
+    meas tran phase_level find v($line) at=$&settled
+    meas tran complement_level find v({$line}_b) at=$&settled
+    let found = (peak gt -1) and (trough gt -1) and (phase_level gt -1) and (complement_level gt -1)
+    if found = 0
+      echo "missing swing of $line"
+      let missing = missing + 1
+    end
+    let swing = peak / vsupply * 100
+    let swing_phase = swing_phase + (swing - swing_phase) * (swing lt swing_phase)
+    let swing = (vsupply - trough) / vsupply * 100
+    let swing_complement = swing_complement + (swing - swing_complement) * (swing lt swing_complement)
+    let rest = phase_level / vsupply * 100
+    let rest_phase = rest_phase + (rest - rest_phase) * (rest gt rest_phase)
+    let rest = (vsupply - complement_level) / vsupply * 100
+    let rest_complement = rest_complement + (rest - rest_complement) * (rest gt rest_complement)
+  end
+  echo "swing_{$line}_pct = $&swing_phase"
+  echo "swing_{$line}_b_pct = $&swing_complement"
+  echo "rest_{$line}_pct = $&rest_phase"
+  echo "rest_{$line}_b_pct = $&rest_complement"
+  if swing_phase lt swing_worst_pct
+    let swing_worst_pct = swing_phase
+  end
+  if swing_complement lt swing_worst_pct
+    let swing_worst_pct = swing_complement
+  end
+  if rest_phase gt rest_worst_pct
+    let rest_worst_pct = rest_phase
+  end
+  if rest_complement gt rest_worst_pct
+    let rest_worst_pct = rest_complement
+  end
+end
+if swing_worst_pct lt 90
+  echo "a line swings less than 90% of the supply in its window"
+  let short = short + 1
+end
+if rest_worst_pct gt 10
+  echo "a line is more than 10% of the supply from its rail a period after its window"
+  let short = short + 1
+end
+
 * Report the longest overlap of each pair, positive for an overlap
 echo "vth_mv = $vth_mv"
 let overlap_sa_sb_ps = vecmax(sa_sb) * 1e12
@@ -418,11 +496,17 @@ echo "overlap_sb_dump_b_ps = $&overlap_sb_dump_b_ps"
 echo "overlap_dump_b_res_b_ps = $&overlap_dump_b_res_b_ps"
 echo "overlap_res_b_sb_ps = $&overlap_res_b_sb_ps"
 echo "overlap_worst_ps = $&overlap_worst_ps"
+echo "swing_worst_pct = $&swing_worst_pct"
+echo "rest_worst_pct = $&rest_worst_pct"
 echo "missing = $&missing"
+echo "short = $&short"
 
-* Void the run when a measure is missing
+* Void the run when a measure is missing or a line falls short
 if missing gt 0
   echo "Error: $&missing of the overlap measures failed"
+end
+if short gt 0
+  echo "Error: $&short of the swing checks failed"
 end
 quit
 .endc

@@ -127,6 +127,7 @@ module tb_holsa_phase_gen;
     // Release pd at one clk phase and check several frames
     task automatic run_release(input real offset, input real reassert);
         int edges;
+        bit early;
 
         @(posedge clk);
         #(reassert) pd = 1'b1;
@@ -138,13 +139,17 @@ module tb_holsa_phase_gen;
         frame_start = -1.0;
         repeat (3) @(posedge clk);
 
+        // Only SB may rise before the first frame, and only for the period
+        // before it, because run enables SB.
         #(offset) pd = 1'b0;
         edges = 0;
         do begin
             @(posedge clk);
             edges++;
             #1.2;
-            if (!sa && (phases() !== 7'b0 || complements() !== 6'b111111))
+            early = (edges == LATENCY - 1);
+            if (!sa && (phases() !== {1'b0, early, 5'b0}
+                        || complements() !== {1'b1, !early, 4'b1111}))
                 fail($sformatf("outputs moved before the first frame: %b %b",
                                phases(), complements()));
         end while (!sa && edges < 10);
