@@ -65,6 +65,21 @@ def children(joined, subckts):
     return found
 
 
+def transistors(kind, subckts):
+    """MOS devices in one kit subckt, those of the subckts it calls included."""
+    count = 0
+    for line in subckts[kind][2]:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        names = [word for word in words[1:] if "=" not in word]
+        if names and names[-1] in subckts:
+            count += transistors(names[-1], subckts)
+        elif any("fet" in word for word in names):
+            count += 1
+    return count
+
+
 DEVICE = re.compile(r"^(X\S+\s.*\ssky130_fd_pr__\S+\s.*\bw=)([0-9.e+-]+)u(\s.*)?$", re.IGNORECASE)
 
 
@@ -178,6 +193,7 @@ def convert(json_path, spice_path, kit_path):
 
     # Write one X line per cell
     lines = []
+    total = 0
     used = set()
     instance_names = set()
     for count, (cell_name, cell) in enumerate(sorted(module["cells"].items()), start=1):
@@ -219,6 +235,7 @@ def convert(json_path, spice_path, kit_path):
         instance_names.add(instance.lower())
         lines.append(f"{instance} {' '.join(nodes)} {kind}")
         used.add(kind)
+        total += transistors(kind, subckts)
 
     # Pull in the kit subckts that the used ones call
     pending = list(used)
@@ -246,8 +263,8 @@ def convert(json_path, spice_path, kit_path):
     os.makedirs(os.path.dirname(os.path.abspath(spice_path)), exist_ok=True)
     with open(spice_path, "w") as handle:
         handle.write("\n".join(out))
-    print(f"gates_to_spice: wrote {spice_path} with {len(lines)} instances "
-          f"and {len(used)} kit subckts")
+    print(f"gates_to_spice: wrote {spice_path} with {len(lines)} instances, "
+          f"{total} transistors and {len(used)} kit subckts")
 
 
 def main(argv):

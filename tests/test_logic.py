@@ -1,5 +1,6 @@
 """Phase generator: the Icarus benches on the RTL and the gates, and the SPICE writer."""
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -42,6 +43,41 @@ def test_writer_fails_on_missing_json(tmp_path):
 def test_writer_fails_on_garbled_json(tmp_path):
     result = writer(tmp_path, '{"modules": {"holsa_phase_gen": ')
     assert result.returncode != 0 and result.stderr.strip()
+
+
+def test_writer_counts_transistors(tmp_path):
+    design = {"modules": {"top": {
+        "attributes": {"top": "00000000000000000000000000000001"},
+        "ports": {"clk": {"direction": "input", "bits": [2]}, "d": {"direction": "input", "bits": [3]},
+                  "q": {"direction": "output", "bits": [4]}},
+        "cells": {"flop": {"type": "sky130_fd_sc_hd__dfrtp_1",
+                           "connections": {"CLK": [2], "D": [5], "RESET_B": [3], "Q": [4]}},
+                  "driver": {"type": "sky130_fd_sc_hd__inv_2", "connections": {"A": [3], "Y": [5]}}},
+        "netnames": {"clk": {"bits": [2]}, "d": {"bits": [3]}, "q": {"bits": [4]}, "d_n": {"bits": [5]}}}}}
+    result = writer(tmp_path, json.dumps(design))
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "with 2 instances, 32 transistors" in result.stdout
+
+
+def test_generator_stays_within_its_transistor_budget():
+    text = (ROOT / "build/logic/holsa_phase_gen.spice").read_text()
+    devices, current, top = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            current = words[1]
+            devices[current] = 0
+        elif words[:1] == [".ends"]:
+            current = None
+        elif current == "holsa_phase_gen" and line.startswith("X"):
+            top.append(words[-1])
+        elif current and line.startswith("X") and "fet_01v8" in line:
+            devices[current] += 1
+    total = sum(devices[kind] for kind in top)
+    print(f"{len(top)} cells, {total} transistors")
+    assert top and all(devices[kind] > 0 for kind in top)
+    assert total <= 290
 
 
 def test_writer_gives_kit_transistors_junction_areas():
