@@ -27,3 +27,9 @@ pass can simplify. In the netlist RES_B is now and2b_2 with DUMP_B on its
 inverted input. At commit 026ef65 RES_B rises 371 ps (tt), 691 ps (ss_cold) and
 257 ps (ff_hot) after DUMP_B stops conducting, and the logic benches report 0
 failures on the RTL and on the gate netlist.
+
+The gates were later rebuilt to drive the drawn core (see phase_gen_line_drive.md).
+RES_B now comes from a nand3_1 whose DUMP_B input enters through an inv_1, and an
+inv_2 drives the line. At commit 0d56a72 RES_B rises 606 ps (tt), 1213 ps
+(ss_cold) and 431 ps (ff_hot) after DUMP_B stops conducting, with the extracted
+core.

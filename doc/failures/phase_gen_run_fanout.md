@@ -13,5 +13,5 @@ Every phase, complement and counter flop was written with `else if (run)`. The k
 While `run` is low the counter is held at 0, and at count 0 every decode except SA, SA_B and sclk already equals its reset value. Only those three flops and the counter now look at `run`, so it drives 6 loads and the enable muxes are gone. The worst setup slack at ss_n40C_1v60 is now +0.81 ns and the worst hold slack is +0.69 ns. The testbenches pass unchanged on the RTL and on the gate netlist.
 
 The phase generator was later rebuilt around a Johnson ring to cut its simulation
-time (see the note on that), and there only the ring's first bit and the sample
-clock read `run`.
+time (see the note on that). There `run` feeds only the gate ahead of the ring's
+first bit and the gate of SB.

@@ -21,3 +21,11 @@ first-frame flag and the sample clock). The complements come from inverters. gat
 of an unshared diffusion, as the kit's schematic symbols do. The deck steps at 100
 ps with a 200 ps ceiling and lets the truncation error set the rest. The conversion
 run at tt now takes 3.3 CPU-min (README, CPU time table).
+
+The break-before-make gates later raised the generator to 347 transistors (345
+and the tie cell's two resistors). The sample clock and the first-frame flag
+then lost their flops (sclk is decoded from the ring, and run enables SB), the
+tie cell went (the synchroniser takes ~pd), and every line got a driver of its
+own. The generator is now 290 transistors, and a unit test holds it there. The
+conversion run at tt with the extracted core took 122 CPU-s at commit 0d56a72,
+against 138 CPU-s at commit 1931055, run one after the other on this machine.

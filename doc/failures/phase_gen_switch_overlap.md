@@ -52,3 +52,21 @@ schematic) moved from 28.552 dB at commit 1836eac to 28.438 dB at commit 026ef65
 The four added cells raise the generator from 299 to 347 transistors, and the
 conversion run from 247 to 293 CPU-s (user plus sys, both runs at once on this
 machine).
+
+## With the drawn core
+
+The extracted core adds 37 to 41 fF to each phase line, which slowed every
+line and left DUMP_A and DUMP_B below the switch level at ss_cold (see
+phase_gen_line_drive.md). With line drivers of their own and gates whose
+blocking line enters through an inv_1, every pair is again a gap
+(`signoff sim signoff/holsa.toml switch_overlap`, extracted core), in ps:
+
+| Pair | tt, 1931055 | tt, 0d56a72 | ss_cold, 1931055 | ss_cold, 0d56a72 | ff_hot, 1931055 | ff_hot, 0d56a72 |
+|---|---|---|---|---|---|---|
+| SA to SB, t = 4 | -384 | -397 | -696 | -713 | -273 | -288 |
+| SB to SA, t = 0 | -400 | -371 | -728 | -691 | -285 | -268 |
+| DUMP_A to RES_A | -661 | -606 | no crossing | -1209 | -453 | -431 |
+| DUMP_B to RES_B | -662 | -606 | no crossing | -1213 | -455 | -431 |
+
+The gap between SA and SB, in which CH integrates alone, is within 40 ps of
+its former length at every corner.
