@@ -60,13 +60,15 @@ would show it is not built yet.
      - RES launched on the falling clock edge is a half-period path that fails at
        ss_n40C_1v60.
      - Every phase is launched on a rising edge, and each RES is gated against its
-       own DUMP after the flops.
-     - The logic bench checks that DUMP and RES of a bank never overlap and that
-       the bank's switch to X closes a whole period after its RES fell: met, 0
-       failures on the RTL and the gate netlist. The gate-level deck
-       benches/blocks/phase_gen.sp (signoff sim phase_gen) shows RES_A rising 344 ps after DUMP_A falls at
-       tt. The flow that times ss_n40C_1v60 is not built yet (listed in
-       signoff/pending).
+       own DUMP after the flops. The gating stage is a module of its own, mapped
+       alone and flattened after mapping, because Yosys had removed it as
+       redundant (doc/failures/phase_gen_res_gating.md).
+     - The logic bench checks at every rise of RES that its bank's DUMP is low, and
+       that the bank's switch to X closes a whole period after its RES fell: met, 0
+       failures on the RTL and the gate netlist. The switch overlap deck (signoff
+       sim switch_overlap at 0d56a72, extracted core) shows DUMP to RES gaps of
+       606, 1209 and 431 ps at tt, ss_cold and ff_hot. The flow that times
+       ss_n40C_1v60 is not built yet (listed in signoff/pending).
    * - DR-6
      - medium
      - A power-down bench that starts in power-down never sees a bias that keeps
@@ -115,12 +117,14 @@ would show it is not built yet.
        alignment to an outside 100 MHz clock changes with the instant that pd
        falls, and an ADC clocked from outside may read during DUMP.
      - The phase generator drives a sample clock port, sclk, whose rising edges lie
-       at t = 0 and 4, where the buffer capacitors hold. The conversion post samples
-       the outputs on sclk.
+       at t = 0 and 4, where the buffer capacitors hold. It is ring[0] xor ring[2]
+       of the Johnson ring, which moves one bit per edge, so sclk has no glitch and
+       both its rising edges follow ring[0]. The conversion post samples the
+       outputs on sclk.
      - Logic bench, which releases pd at five offsets within an LO period and checks
-       sclk against the phases: met, 0 failures. The conversion bench samples on
-       sclk; releasing pd one LO period later (23.1 ns for 20.6 ns) gave 28.551 dB
-       for 28.552 dB at tt.
+       sclk against the phases: met, 0 failures at 0d56a72. In the conversion run
+       at tt the two rising edges of a frame lie 10 ns apart within 30 ps (60 ps at
+       ss_cold), and the post checks that its 32 edges are evenly spaced.
    * - RV-1
      - low
      - The wake-up row is defined on the amplifier's bias current, but the bench
@@ -135,6 +139,24 @@ would show it is not built yet.
        output common mode; the currents settle in 130 to 230 ns. The post's tests
        ``test_known_wakeup_of_a_current``, ``test_worst_current_in_both_orders``,
        ``test_dead_nmos_bias_fails`` and ``test_drifting_trace_fails``: passing.
+   * - RV-2
+     - medium
+     - SA and SB switched on one clock edge through different gates, so the banks
+       did not break before they made: SB stayed above the conduction level for
+       112, 27 and 130 ps after SA rose through it (tt, ss_cold, ff_hot).
+     - SA = ring[0] and not SB, SB = run and not ring[0] and not SA, and each RES
+       waits for its own DUMP, so the switch that closes waits for the gate of the
+       one that opens. Every line has its own inverter driver, sized for the drawn
+       core's lines (doc/failures/phase_gen_switch_overlap.md and
+       phase_gen_line_drive.md).
+     - Switch overlap deck (bench switch_overlap), conduction taken at VCM plus the
+       switch threshold at each corner. At 0d56a72 with the extracted core every
+       pair is a gap: SA and SB 397, 713 and 288 ps, DUMP and RES 606, 1209 and
+       431 ps at tt, ss_cold and ff_hot, every line above 99% of VDD in its window.
+       The logic bench checks the order at every rise. Conversion gain at tt:
+       28.55 dB with the old generator and the schematic core (1836eac), 27.35 dB
+       with the extracted core and the old x1 DUMP drivers (1931055), 28.53 dB
+       with this generator and the extracted core (0d56a72).
    * - RV-3
      - low
      - The noise bench took 2 fF/um2 for every capacitor at every corner, so the
