@@ -13,10 +13,12 @@ The bench reads CH, CR and CB from the netlist by the schematic's instance names
 xcr_a_p, xcb_p). The extracted netlist that signoff hands to a command bench for a cell with
 a layout key names its devices X0, X1 and so on, and holds one 0.25 pF unit a device.
 
-## Proposed fix
+## Fix
 
-Sum the MIM devices by the net on their top plate (x_p, bank_a_p, cb_p), which the extracted
-netlist keeps, so that the same code reads both netlists. The specification defines the noise
-row on the schematic, so running the bench with `--schematic` is the other way, but a
-`signoff run` has no such switch for one bench. The crossings were run with `--schematic`
-for this bench.
+The bench no longer reads the netlist. CH, CR and CB of each side come from an .ac run of the
+core in the corner's own deck, through its ports, with the phases held static (the fix of
+RV-3 in doc/design_review.rst), so the schematic and the extracted core are measured the same
+way. `signoff sim signoff/holsa.toml noise --corner ss_hot --samples 0` at commit 3733d1d, with
+the extracted core, gives CH = 1243 fF, CR = 649 fF and CB = 1212 fF per side and 9.60 dB. The
+crossing set still runs this bench with `--schematic`, because the specification defines the
+noise estimate on the schematic.

@@ -35,10 +35,12 @@ followed by a clkinv_1 and reaches the rail at every corner.
 The phase generator's own bench loads each output with 30 fF and finds every event at every
 crossing, so it does not show this.
 
-## Proposed fix
+## Fix
 
-Buffer every phase and complement with a cell that can drive about 80 fF within a quarter of
-the LO period at ss, -40 C, 1.62 V (a clkinv_2 or buf_2 after each decode, as DUMP_B already
-has an inverter), and load the phase generator's bench with the extracted phase line, the
-top-level wire estimate and the switch gates. The bench should then check each phase's high
-level and its time above VCM plus the switch threshold, not only its mid-rail crossings.
+Every phase and complement now has its own inverter driver (inv_4 for SA and SB, inv_2 or
+clkinv_2 for the others), and the switch overlap deck, which loads the generator with the
+extracted core, fails a run in which any line swings less than 90% of VDD in its window (see
+*DUMP lines that do not swing with the drawn core*). With commit 0d56a72 DUMP_A reaches 100.9% of VDD at tt,
+ss_cold and ff_hot. The crossing set of commit 99d783f (`make crossings`) gives a conversion
+gain of 29.00 dB at ss_cold_rc_low and 28.53 dB at tt, with the post's common-mode drift at
+most 0.21 mV at every crossing.

@@ -48,6 +48,14 @@ With the common mode held at VCM, Mn_cas leaves saturation instead (0.21 V acros
 0.21 V of saturation voltage), so the gain does not recover. Holding the common mode only moves
 the compression from one cascode to the other.
 
+## Status
+
+With the phase generator's line drivers of commit 0d56a72, the conversion post passes at
+ff_low_hot and the gain is 24.67 dB (crossing set of commit 99d783f, `make crossings`,
+extracted core), so the row is met there with 0.67 dB of margin, against 4.5 dB at tt. The
+headroom shortage itself stands: G is still 377 uS per output and the noise estimate 10.68 dB
+there. The repair below is not made yet.
+
 ## Proposed fix
 
 The four devices share 0.21 V of margin at ff, 1.62 V, 85 C, and every one of them needs some.
