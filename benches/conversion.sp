@@ -45,9 +45,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save outp outn sclk vdd vdd#branch
-tran 100p 500n 0 200p
-meas tran idd_avg avg vdd#branch from=170n to=490n
-meas tran vdd_avg avg v(vdd) from=170n to=490n
+tran 100p 560n 0 200p
+meas tran idd_avg avg vdd#branch from=230n to=550n
+meas tran vdd_avg avg v(vdd) from=230n to=550n
 let active_mw = -idd_avg*vdd_avg*1e3
 echo "active_mw = $&active_mw"
 wrdata conversion.dat outp outn sclk

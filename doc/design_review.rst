@@ -168,6 +168,19 @@ would show it is not built yet.
        e8e8a56 measured CR from 456 fF (ff) to 588 fF (ss) and CB from 887 to
        1147 fF. ``test_core_capacitances_from_port_admittances`` and the garbled
        and missing admittance tests: passing.
+   * - RV-5
+     - medium
+     - The specification's ranges allow crossings that no locked corner holds: ff at
+       1.62 V and 85 C, and the passives against the transistors.
+     - Each block's shortest bench, the conversion and power-down benches and the
+       noise estimate run once, outside CI, at ff_low_hot, ss_cold_rc_low and
+       ff_hot_rc_high (benches/crossings.toml, ``make crossings``).
+     - doc/crossings.md, crossing set of 99d783f with the extracted core: every row
+       met at every crossing. The conversion gain at ff_low_hot is 24.67 dB, a thin
+       margin set by the amplifier's headroom (doc/failures/ta_headroom_fast_low_supply.md,
+       repair not made yet). The first crossing set found the weak DUMP drivers,
+       which also failed the locked ss_cold corner, and the noise bench that could
+       not read the extracted core; both are repaired.
    * - RV-6
      - low
      - The switch and follower parts of the noise estimate were referred to the
