@@ -2,10 +2,11 @@ Design review of the HOLSA plan
 ===============================
 
 The plan was reviewed before any circuit existed, by reviewers who had only the
-specification and the plan, and a second set of cases was read from the plan
-later. Each finding below is kept with its fix and with the test or run that now
-covers it. A status names the run that shows it; "open" means the part that
-would show it is not built yet.
+specification and the plan, and a second set of cases (SR) was read from the plan
+later. A third set (RV) was found by reading the first landed circuit, its benches
+and its records. Each finding below is kept with its fix and with the test or run
+that now covers it. A status names the run that shows it; "open" means the part
+that would show it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,8 @@ would show it is not built yet.
      - No resistor to the output. Both input devices are biased open loop from
        the bias block (PMOS mirror, NMOS from a replica half). One CMFB loop senses
        (ta_p + ta_n)/2 and sinks a trim current from the PMOS cascode nodes.
-     - Loop bench (bias_loop_stability) at every corner: met, at least 95.9 deg in
-       the signoff run of 2f01d42. The transient step with the LO running is
+     - Loop bench (bias_loop_stability) at every corner: met, at least 94.7 deg in
+       the CI run of 8b6b4a4, with the extracted core as the load. The transient step with the LO running is
        recorded in doc/cmfb.md; it settles within 10 ns but moves 32 mV, against the
        plan's 20 mV (pending).
    * - DR-2
@@ -35,10 +36,11 @@ would show it is not built yet.
      - Gate bias RCs of about 28 ns, open loop. The conversion post fails when the
        means of the first and last 16 samples of the output common mode differ by
        more than 1 mV.
-     - Wake-up bench (wakeup_time) at every corner: met, at most 310 ns. The
-       conversion post's unit tests ``test_unsettled_record_fails`` and
+     - Wake-up bench (wakeup_time) at every corner: met, at most 310 ns in the CI
+       run of 8b6b4a4. The conversion post's unit tests ``test_unsettled_record_fails`` and
        ``test_drift_in_both_directions_fails``; the post failed a real run at
-       ss_cold once (doc/failures/vcm_reset_current.md).
+       ss_cold once (doc/failures/vcm_reset_current.md) and two mismatch samples
+       once (doc/failures/conversion_settling_mismatch.md).
    * - DR-3
      - medium
      - A static-LO .ac loop bench lacks the rotating capacitors' load, so its margin
@@ -52,7 +54,8 @@ would show it is not built yet.
      - NMOS switches with the source at 0.7 V at ss_cold have about 0.1 V of
        overdrive.
      - VCM at 0.3 VDD, switches low-Vt, sized at VSB = VCM, ss, -40 C.
-     - conversion_gain at ss_cold: met, 28.16 dB. The switch on-resistances at
+     - conversion_gain at ss_cold: met, 28.02 dB with the extracted core in the CI
+       run of 8b6b4a4. The switch on-resistances at
        ss_cold, 365 to 781 ohm, from one ``signoff sim`` run of the switches bench,
        are recorded in doc/sc_core.md.
    * - DR-5
@@ -73,18 +76,20 @@ would show it is not built yet.
      - medium
      - A power-down bench that starts in power-down never sees a bias that keeps
        running when power-down is entered from operation.
-     - The power-down deck runs active for 200 ns, asserts pd, stops the LO high
-       (and low in a second run) and measures 500 ns later.
-     - Power-down bench (powerdown_current) at every corner: met, at most 0.48 uA
-       (ff_hot).
+     - The power-down deck wakes the macro, runs it with the LO for 180 ns, asserts
+       pd, stops the LO high and measures 500 ns later, then steps the LO low and
+       measures again 500 ns later. It prints no figure unless the macro drew more
+       than 1 mA before pd.
+     - Power-down bench (powerdown_current) at every corner: met, at most 0.43 uA
+       (ff_hot) in the CI run of 8b6b4a4.
    * - DR-7
      - medium
      - A wake-up measure against the last value of the run passes a bias that never
        restarts.
-     - Proxies are the Mp_in and Mn_in gate voltages and the output common mode per
-       10 ns frame, against the mean of the last 200 ns. The post fails on drift in
-       that window, on a dead proxy and on a proxy that never settles. The
-       start-up deck adds a pd release.
+     - The drain currents of Mp_in and Mn_in (the gate voltages until RV-1) and the
+       output common mode per 10 ns frame, against the mean of the last 200 ns. The
+       post fails on drift in that window, on a dead current and on a trace that
+       never settles. The start-up deck adds a pd release.
      - Wake-up post tests ``test_dead_nmos_bias_fails``,
        ``test_bias_that_never_moves_fails``, ``test_drifting_trace_fails``,
        ``test_ringing_trace_fails``: passing. Start-up bench (bias_startup): met,
@@ -93,24 +98,24 @@ would show it is not built yet.
      - medium
      - The long transient runs overrun the CI time.
      - Conversion run budget 3.5 CPU-min at tt.
-     - CPU minutes of each bench at tt are recorded in the README: the conversion
-       run takes 3.3 CPU-min, after the phase generator was cut down
-       (doc/failures/phase_gen_simulation_time.md). The whole signoff run took 28
-       minutes on 8 cores, and .ci/run prints its time on every landing.
+     - The conversion run takes 2.7 CPU-min at tt in the CI run of 8b6b4a4. The
+       whole CI is the subject of RV-4.
    * - DR-9
      - low
      - kT/C totals understate the switch noise.
      - The noise bench uses the sampled densities of the reference's section 3 for
        the dump and the X-side switches, shaped by their IIRs.
-     - Noise bench prints its parts (noise_figure met, at most 10.47 dB);
+     - Noise bench prints its parts (noise_figure met, at most 9.60 dB in the CI run
+       of 8b6b4a4);
        ``tests/test_noise.py`` checks the densities against the section 3
        expressions and the shaping against a simulated recursion.
    * - DR-10
      - low
      - A reset node shared by both banks loses 0.4 to 0.7 dB of gain.
      - Each bank's top plate has its own switches to X, CB and VCM.
-     - holsa_sc_core schematic; conversion_gain: met, at least 26.00 dB (ss_hot).
-       model_agreement waits for the model.
+     - holsa_sc_core, drawn; conversion_gain: met, at least 25.90 dB (ss_hot) with
+       the extracted core in the CI run of 8b6b4a4. model_agreement waits for the
+       model.
    * - SR-1
      - high
      - The frame starts when the synchroniser releases the phase generator, so its
@@ -168,6 +173,21 @@ would show it is not built yet.
        e8e8a56 measured CR from 456 fF (ff) to 588 fF (ss) and CB from 887 to
        1147 fF. ``test_core_capacitances_from_port_admittances`` and the garbled
        and missing admittance tests: passing.
+   * - RV-4
+     - high
+     - A machine of this project may have 2 cores, and CI must end within 120
+       minutes. The landed CI took 229 CPU-min, about 5 of them for each of the
+       30 mismatch conversion runs.
+     - The conversion run starts from a settled operating point with a 0.2 ns pd
+       pulse to reset the logic, and samples from 230 ns (850 ns became 560 ns).
+       The wake-up run ends at 620 ns, the power-down deck measures both LO levels
+       in one run with a counted LO, the transient decks solve with KLU, the phase
+       generator has 290 transistors, and signoff runs on half the cores. The
+       conversion post's settling check passes on every run (at most 0.43 mV).
+     - CI run of 8b6b4a4 on a clean clone: green, 139.0 CPU-min and 39 minutes on
+       8 cores, recorded in the README. The 120 CPU-min budget is missed and stands
+       in signoff/pending with its records; CPU time varies by about a quarter
+       between runs of the same decks here.
    * - RV-5
      - medium
      - The specification's ranges allow crossings that no locked corner holds: ff at

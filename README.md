@@ -26,70 +26,97 @@ sample-clock output that tells the ADC when the outputs hold.
 
 ## Results
 
-Every figure comes from the schematic netlists (the xschem leaf cells, the hand-written
-top level and the phase generator's gate netlist as kit transistors). None is from an
-extracted layout or from the model, neither of which exists yet.
+The figures below come from the `.ci/run` on a clean clone of commit 8b6b4a4 (empty HOME,
+shared documents beside it), which ran `signoff run` on signoff/holsa.toml and
+signoff/holsa_sc_core.toml at the five locked corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C;
+ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch
+samples at ss_cold. In every whole-macro run the switched-capacitor core is simulated from its
+extracted layout (capacitance only) and the other blocks from their schematics, with the phase
+generator as kit transistors; that is what "extracted core" means below. The noise and loop
+benches take the amplifier and the bias block from their schematics with the extracted core
+as the load, and the start-up bench has the bias block and the amplifier alone. Both
+sign-offs ended SIGNOFF OPEN, with only pending rows open.
 
-The figures below come from the `signoff run signoff/holsa.toml` that `.ci/run` made on
-a clean clone of commit 01aa366, on the schematic netlists at the five corners (tt
-1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot
-1.98 V 85 C), with 30 fixed-seed mismatch samples at ss_cold. The sign-off took 28
-minutes on 8 cores and ended SIGNOFF OPEN, with only pending rows open.
+| Row | Limit | Worst | Where | Range over the run | Margin | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain, typical corner | at least 24 dB | 28.53 dB | tt | | 4.53 dB | extracted core |
+| Conversion gain, every corner | at least 24 dB | 25.90 dB | ss_hot | 25.90 to 30.64 dB | 1.90 dB | extracted core |
+| Conversion gain, the core's own configuration | at least 24 dB | 27.04 dB | ff_hot | 27.04 to 28.62 dB (tt, ss_cold, ff_hot) | 3.04 dB | extracted core and extracted logic cells |
+| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 9.60 dB | ss_hot | 6.85 to 9.60 dB | 3.40 dB | schematic, extracted core as load |
+| Noise figure, stretch (gates nothing) | at most 9 dB | 9.60 dB, missed | ss_hot | met at 4 of 5 corners | -0.60 dB | schematic, extracted core as load |
+| Active supply power | at most 10 mW | 8.57 mW | tt | | 1.43 mW | extracted core |
+| Power-down supply current, LO stopped high and low | at most 2 uA | 0.43 uA | ff_hot | 0.05 to 0.43 uA | 1.57 uA | extracted core |
+| Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 310 ns | ss_cold | 190 to 310 ns | 190 ns | extracted core |
+| Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA | 16.4 uA | schematic |
+| CMFB phase margin, LO static in either state | at least 45 deg | 94.7 deg | ff_cold | 94.7 to 105.9 deg | 49.7 deg | schematic, extracted core as load |
+| Gain in every one of 30 mismatch samples | at least 22 dB | 26.81 dB | ss_cold, sample 18 | 26.81 to 28.71 dB | 4.81 dB | extracted core |
+| Differential output offset, mean and 3 sigma | within 30 mV | -6.50 mV | ss_cold | -6.50 to 6.29 mV | 23.5 mV | extracted core |
+| Logic bench failures, RTL and gate netlist | 0 | 0 | Icarus | | | RTL and gate netlist |
+| Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus | | | RTL and gate netlist |
+| Core area (gates nothing) | none | 14,083 um2 | | | | layout |
 
-| Row | Limit | Worst | Where | Range over the run |
-|---|---|---|---|---|
-| Conversion gain, typical corner | at least 24 dB | 28.55 dB | tt | |
-| Conversion gain, every corner | at least 24 dB | 26.00 dB | ss_hot | 26.00 to 30.78 dB |
-| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 10.47 dB | ss_hot | 7.05 to 10.47 dB |
-| Noise figure, stretch (gates nothing) | at most 9 dB | 10.47 dB, missed | ss_hot | met at 3 of 5 corners |
-| Active supply power | at most 10 mW | 8.46 mW | tt | |
-| Power-down supply current, LO stopped high and low | at most 2 uA | 0.48 uA | ff_hot | 0.05 to 0.48 uA |
-| Wake-up to 1% of final | at most 500 ns | 310 ns | ss_cold | 200 to 310 ns |
-| Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA |
-| CMFB phase margin, LO static in either state | at least 45 deg | 95.9 deg | ff_cold | 95.9 to 106.3 deg |
-| Gain in every one of 30 mismatch samples | at least 22 dB | 27.05 dB | ss_cold | 27.05 to 28.83 dB |
-| Differential output offset, mean and 3 sigma | within 30 mV | -8.74 mV | ss_cold | -8.74 to 6.76 mV |
-| Logic bench failures, RTL and gate netlist | 0 | 0 | Icarus | |
-| Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus | |
-
-The two logic rows run the Icarus benches on the RTL and on the gate netlist. Not yet
-measured, and listed in `signoff/pending`:
-the model's agreement with the transistors, the phase generator's flow and slack
-rows, and everything that needs the drawn core (conversion gain on the extracted
-core, area). The noise figure is an estimate from
-.noise at the odd LO harmonics and the sampled switch densities, not a periodic noise
-analysis, which ngspice does not have.
-
-### CPU time of each bench at tt
-
-Each bench was run alone with `signoff sim signoff/holsa.toml BENCH --corner tt
---samples 0` at commit 20574ca on this 8-core machine, one thread a run, and timed
-with /usr/bin/time (user plus system time of the command and its children).
-
-| Bench | Simulated | CPU time |
-|---|---|---|
-| conversion | 850 ns transient of the whole macro | 3.3 min |
-| wakeup | 1.5 us transient of the whole macro | 5.8 min |
-| powerdown | two 810 ns transients of the whole macro | 3.0 min |
-| noise | four .noise and .ac decks | 5 s |
-| startup | three transients of the bias block and amplifier | 6 s |
-| loop | two .ac runs | 3 s |
-
-The conversion run meets the plan's budget of 3.5 CPU-min at tt. A whole `signoff run`
-makes 35 conversion runs, 5 of each other bench and the two logic benches.
+The gain margin at the worst corner is 1.90 dB, at ss_hot (25.90 dB against 24 dB). The noise figure is an estimate from .noise at
+the odd LO harmonics and the sampled switch densities, not a periodic noise analysis, which
+ngspice does not have. Not yet measured, and listed in `signoff/pending`: the model's
+agreement with the transistors, the phase generator's flow and slack rows, and the two planted
+faults that need the model and the flow. The corner crossings are run outside CI and recorded
+in doc/crossings.md; every row is met there, with the thinnest gain margin (24.67 dB) at ff,
+1.62 V, 85 C.
 
 ![conversion at tt](doc/plots/conversion_tt.png)
 
 ![wake-up at tt](doc/plots/wakeup_tt.png)
 
+### Layout
+
+The switched-capacitor core is drawn by layout/holsa_sc_core.tcl with Magic's own device
+generators: a 10 x 5 array of 0.25 pF MIM units, common-centroid for CH, CR and CB of both
+sides with a ring of dummies, the bank switches of each side in a row beside it, mirrored, and
+the four LO switches together above its centre. It measures 196.4 um x 71.7 um
+(14,083 um2, signoff's holsa_sc_core.area_um2), passes the kit's KLayout DRC deck and Magic's
+full rules with no error, and matches its schematic in LVS. doc/sc_core.md describes the
+floorplan, the matching and the extracted capacitances.
+
+![holsa_sc_core layout](doc/plots/holsa_sc_core_layout.png)
+
+### CPU time
+
+The whole `.ci/run` of commit 8b6b4a4 took 139.0 CPU-min (user plus system, children
+included, as `.ci/run` prints at its end) and 39 minutes of wall time on this 8-core
+machine, with `signoff run -j 4`. A run of signoff/holsa.toml makes 35 conversion runs (five
+corners and 30 mismatch samples) and five of each other bench; signoff/holsa_sc_core.toml makes
+three more conversion runs.
+
+| Bench | Simulated | CPU time at tt |
+|---|---|---|
+| conversion | 560 ns transient of the whole macro | 2.7 min |
+| wakeup | 620 ns transient of the whole macro | 3.6 min |
+| powerdown | 1.41 us transient of the whole macro, mostly in power-down | 1.4 min |
+| noise | .ac and .noise decks | 8 s |
+| startup | three transients of the bias block and amplifier | 4 s |
+| loop | two .ac runs | 1 s |
+
+Each time in the table is the run's wall time in that CI run, where four runs shared eight
+cores, which is close to its CPU time. The 139.0 CPU-min miss the budget of 120 CPU-min that
+keeps CI within 120 minutes on a 2-core machine with room for the model and the flow; on two
+cores of the same speed this CI would take about 70 minutes. CPU time varies by about a
+quarter from run to run on this machine: the unchanged power-down deck took 50 s in the CI run
+of commit 70b0f91 and 82 s in this one. The CI took 229 CPU-min before this release. What
+brought it down: the conversion run starts from a settled operating point instead of a
+wake-up (850 ns became 560 ns), the wake-up run ends at 620 ns instead of 1.5 us, the
+power-down deck measures both LO levels in one run, the transient decks solve with KLU (about
+a sixth less time for the same figures), and the phase generator has 290 transistors instead
+of 347. The excess stands in `signoff/pending`.
+
 ## Using it
 
 You need the `signoff` command, which is the project's sign-off tool, and the chip
-machine's tools (ngspice, xschem, Yosys, Icarus Verilog) with the SKY130 kit under
-`$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off;
-while rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+machine's tools (ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen and KLayout) with the
+SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+off; while rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Build everything and run the conversion bench at the typical corner:
+Build everything (netlists, the phase generator's gate netlist and the core's layout) and run
+the conversion bench at the typical corner:
 
     make sim BENCH=conversion CORNER=tt
 
@@ -97,7 +124,21 @@ Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does.
+`make signoff` runs both sign-off configurations, `make crossings` runs the corner crossings
+outside CI, and `.ci/run` does what CI does.
+
+## Known limits
+
+- The conversion gain at ff, 1.62 V, 85 C (a crossing, outside the locked corners) is
+  24.67 dB, because the amplifier runs short of headroom there
+  (doc/failures/ta_headroom_fast_low_supply.md).
+- signoff/holsa.toml simulates the phase generator's cells from the kit's own SPICE, without
+  the junction areas that scripts/gates_to_spice.py gives them. signoff/holsa_sc_core.toml
+  simulates them extracted from the kit's layouts. This stands in signoff/pending as a
+  `tool:` row.
+- The noise figure is an estimate, and it misses the 9 dB stretch goal at ss_hot.
+- The CMFB holds the common mode within 32 to 36 mV against a 3% imbalance step, against the
+  plan's 20 mV (doc/cmfb.md).
 
 ## Ports
 
@@ -119,10 +160,11 @@ sclk, on its rising edge.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one block a schematic |
-| rtl/, synth/, scripts/ | the phase generator, its Yosys script and the gate-netlist writer |
+| layout/ | the Magic script that draws holsa_sc_core |
+| rtl/, synth/, scripts/ | the phase generator, its Yosys script, the gate-netlist writer and the plot, render and crossing scripts |
 | spice/ | the hand-written top level |
-| benches/ | ngspice decks and command benches; benches/blocks/ holds each block's own bench |
+| benches/ | ngspice decks and command benches; benches/blocks/ holds each block's own bench, benches/crossings.toml the crossing corners |
 | holsa_meas/ | measurement code of the post scripts and command benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests, logic benches, and test inputs in tests/cases/ |
-| doc/ | the design review table and the notes on design failures |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | unit tests, logic benches, planted faults in tests/faults/, and test inputs in tests/cases/ |
+| doc/ | the design review table, block notes, the crossings and the notes on design failures |
