@@ -16,8 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = "benches/crossings.toml"
 SIGNOFF = "signoff/holsa.toml"
 CORNERS = ["ff_low_hot", "ss_cold_rc_low", "ff_hot_rc_high"]
-# The noise row is defined on the schematic, and the noise bench reads the core's
-# capacitors by their schematic names, which the extracted netlist does not keep.
+# Run the noise estimate on the schematic, where the specification defines it
 SCHEMATIC = {"noise"}
 BENCHES = ["loop", "startup", "switches", "sf_buffer", "lo_buffer", "phase_gen", "noise",
            "conversion", "powerdown"]
