@@ -32,10 +32,14 @@ signoff/holsa_sc_core.toml at the five locked corners (tt 1.80 V 27 C; ss_cold 1
 ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch
 samples at ss_cold. In every whole-macro run the switched-capacitor core is simulated from its
 extracted layout (capacitance only) and the other blocks from their schematics, with the phase
-generator as kit transistors; that is what "extracted core" means below. The noise and loop
+generator as kit transistors; that is what "extracted core" means below (signoff's own
+table says "met on the schematic" for these rows, because the other blocks stay schematic).
+The noise and loop
 benches take the amplifier and the bias block from their schematics with the extracted core
-as the load, and the start-up bench has the bias block and the amplifier alone. Both
-sign-offs ended SIGNOFF OPEN, with only pending rows open.
+as the load, and the start-up bench has the bias block and the amplifier alone.
+signoff/holsa_sc_core.toml ended SIGNOFF PASS (DRC, LVS, extraction, the layout fault and
+the extracted conversion gain), and signoff/holsa.toml ended SIGNOFF OPEN, with only pending
+rows open.
 
 | Row | Limit | Worst | Where | Range over the run | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -58,8 +62,10 @@ sign-offs ended SIGNOFF OPEN, with only pending rows open.
 The gain margin at the worst corner is 1.90 dB, at ss_hot (25.90 dB against 24 dB). The noise figure is an estimate from .noise at
 the odd LO harmonics and the sampled switch densities, not a periodic noise analysis, which
 ngspice does not have. Not yet measured, and listed in `signoff/pending`: the model's
-agreement with the transistors, the phase generator's flow and slack rows, and the two planted
-faults that need the model and the flow. The corner crossings are run outside CI and recorded
+agreement with the transistors, the phase generator's flow and slack rows, the planted fault
+that moves a model figure and the planted logic fault. Two faults are planted and caught: a
+start-up device left off the bias block's schematic (start-up bench) and an LO switch gate on
+the wrong phase in the core's layout (LVS). The corner crossings are run outside CI and recorded
 in doc/crossings.md; every row is met there, with the thinnest gain margin (24.67 dB) at ff,
 1.62 V, 85 C.
 
