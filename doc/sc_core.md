@@ -42,7 +42,7 @@ To check it:
     make netlists layout
     signoff extract signoff/holsa_sc_core.toml holsa_sc_core        # LVS and build/extracted/holsa_sc_core.spice, seconds
     signoff run signoff/holsa_sc_core.toml --only drc,lvs,pex       # kit KLayout deck and Magic full rules, about 15 s
-    signoff sim signoff/holsa_sc_core.toml conversion --corner tt   # the macro with the extracted core, 6 CPU-min
+    signoff sim signoff/holsa_sc_core.toml conversion --corner tt   # the macro with the extracted core, about 3 CPU-min
 
 `signoff/holsa.toml` gives the core its `layout` key too, so every run of that configuration
 simulates the extracted core; the other blocks stay schematic.
@@ -107,10 +107,13 @@ about 6% of their 0.5 to 1 pF; about 4 fF per unit of it is a plate-to-plate ter
 adds beside each MIM device. The phase lines carry 37 to 41 fF each, about 13 fF of it to the
 next line, and vcm 43 fF.
 
-Conversion gain at tt: 28.66 dB with the extracted core (`signoff sim signoff/holsa_sc_core.toml
-conversion --corner tt`), 28.60 dB from `signoff/holsa.toml` with the extracted core (which takes
-the kit's SPICE for the phase generator's cells rather than their extraction), against 28.55 dB
-on the schematic with its wire estimates. The specification asks for at least 24 dB.
+Conversion gain at tt, at commit 1a89f13 with the first phase generator and the 850 ns run:
+28.66 dB with the extracted core (`signoff sim signoff/holsa_sc_core.toml conversion --corner
+tt`), 28.60 dB from `signoff/holsa.toml` with the extracted core (which takes the kit's SPICE
+for the phase generator's cells rather than their extraction), against 28.55 dB on the
+schematic with its wire estimates. In the CI run of commit 8b6b4a4, with the current phase
+generator, signoff/holsa_sc_core.toml gives 28.62 dB at tt, 28.62 dB at ss_cold and 27.04 dB
+at ff_hot. The specification asks for at least 24 dB.
 
 A planted layout fault (tests/faults/lo_gate_wrong_phase.patch: the inner LO switches' gate vias
 on the lo_n line) is caught by LVS in `signoff run signoff/holsa_sc_core.toml --only faults`.
