@@ -66,7 +66,7 @@ signoff: all venv
 	for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || exit 1; done
 
 # each block's shortest bench and the macro at the corner crossings, outside CI
-crossings: all venv layout
+crossings: all venv
 	$(WITH_VENV) python3 scripts/run_crossings.py --tt
 
 # unit tests of the measurement code and the logic benches

@@ -23,7 +23,7 @@ rlo slo lo 50
 
 * start from a settled bias, then reset the phase generator
 * The operating point is solved with pd low, so the bias and the amplifier
-* start where they run. It leaves the flip-flops undefined, so a 0.3 ns pd
+* start where they run. It leaves the flip-flops undefined, so a 0.2 ns pd
 * pulse resets them, within the first LO low phase so that its release gives
 * no clk edge. The pulse is too short to move the bias far.
 vpd pd 0 pwl(0 0 1.4n 0 1.45n {vdd} 1.65n {vdd} 1.7n 0)
