@@ -1,11 +1,11 @@
 HOLSA power-down current, entered from operation with the LO stopped
-* The macro wakes from power-down, runs with the LO for 180 ns, and pd rises.
-* The LO stops high 10 ns later and the supply current is averaged 500 ns on;
-* the LO then steps low and the current is averaged again 500 ns later.
+* The macro starts from its operating point, runs with the LO for 60 ns, and
+* pd rises. The LO stops high 10 ns later and the supply current is averaged
+* 500 ns on; the LO then steps low and the current is averaged again 500 ns later.
 .include $ROOT/spice/holsa.spice
 .include $ROOT/build/logic/holsa_phase_gen.spice
 
-.param flo=400e6 tstop=210n
+.param flo=400e6 tstop=70n
 
 vdd vdd 0 {vdd}
 
@@ -17,10 +17,13 @@ rsn rfn 0 25
 * A counted pulse leaves no breakpoints behind it, so the quiet part runs
 * with long time steps.
 vclock clock mid pulse({vdd} 0 0 100p 100p {0.5/flo-100p} {1/flo} {floor(tstop*flo+0.5)})
-vstep mid 0 pwl(0 0 810n 0 810.1n {-vdd})
+vstep mid 0 pwl(0 0 670n 0 670.1n {-vdd})
 rlo clock lo 50
 
-vpd pd 0 pwl(0 {vdd} 20.6n {vdd} 20.7n 0 200n 0 200.1n {vdd})
+* reset the phase generator, then enter power-down
+* The operating point leaves the flip-flops undefined, so a 0.2 ns pd pulse
+* resets them within the first LO low phase.
+vpd pd 0 pwl(0 0 0.4n 0 0.45n {vdd} 0.65n {vdd} 0.7n 0 60n 0 60.1n {vdd})
 
 xmacro vdd 0 rfp rfn lo pd outp outn sclk holsa
 cadcp outp 0 1p
@@ -36,7 +39,7 @@ set num_threads=1
 * transient and gives the same figures; noise decks keep Sparse
 option klu
 save vdd#branch lo
-tran 100p 1410n 0 1n
+tran 100p 1270n 0 1n
 
 * Preset the figures, because a failed meas keeps its old value
 let idd_active = 0
@@ -45,11 +48,11 @@ let lo_low = -1
 let idd_high = 1
 let idd_low = 1
 
-meas tran idd_active avg vdd#branch from=150n to=190n
-meas tran lo_high avg lo from=710n to=810n
-meas tran idd_high avg vdd#branch from=710n to=810n
-meas tran lo_low avg lo from=1310n to=1410n
-meas tran idd_low avg vdd#branch from=1310n to=1410n
+meas tran idd_active avg vdd#branch from=40n to=60n
+meas tran lo_high avg lo from=570n to=670n
+meas tran idd_high avg vdd#branch from=570n to=670n
+meas tran lo_low avg lo from=1170n to=1270n
+meas tran idd_low avg vdd#branch from=1170n to=1270n
 
 * Report only a run that was active before pd and held each LO level
 let active_ma = -idd_active*1e3

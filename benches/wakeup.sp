@@ -34,9 +34,9 @@ option numdgt=7
 * These are the schematic's device names. An extracted amplifier renames its devices, and
 * the run then fails for want of the vectors.
 save outp outn @m.xmacro.xta.xmpp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmpn.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmnp.msky130_fd_pr__nfet_01v8[id] @m.xmacro.xta.xmnn.msky130_fd_pr__nfet_01v8[id]
-* stop 600 ns after release, so that the post's 200 ns final window begins 400 ns
+* stop 500 ns after release, so that the post's 100 ns final window begins 400 ns
 * after it; a wake-up longer than that fails the post rather than passing
-tran 100p 620n 0 200p
+tran 100p 520n 0 200p
 linearize outp outn @m.xmacro.xta.xmpp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmpn.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmnp.msky130_fd_pr__nfet_01v8[id] @m.xmacro.xta.xmnn.msky130_fd_pr__nfet_01v8[id]
 let mp_in_p = @m.xmacro.xta.xmpp.msky130_fd_pr__pfet_01v8[id]
 let mp_in_n = @m.xmacro.xta.xmpn.msky130_fd_pr__pfet_01v8[id]

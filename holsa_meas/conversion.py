@@ -11,7 +11,7 @@ from . import MeasurementError
 from .records import read_wrdata, rising_edges
 
 SAMPLES = 32
-START = 230e-9
+START = 100e-9
 SETTLE_LIMIT_V = 1e-3
 
 

@@ -11,7 +11,8 @@ from . import MeasurementError
 from .records import read_wrdata
 
 FRAME = 10e-9
-FINAL_WINDOW = 200e-9
+FINAL_WINDOW = 100e-9
+DRIFT_SPAN = 200e-9
 BAND = 0.01
 CURRENT_FLOOR_A = 100e-6
 CM_FLOOR_V = 0.3
@@ -29,18 +30,19 @@ def settle_time(time, wave, release, name):
     """Time after release from which wave stays within BAND of its final value.
 
     The final value is the mean over the last FINAL_WINDOW of the record. The
-    trace fails when it drifts by more than the band within that window, or
-    when it never enters the band before that window.
+    trace fails when its slope there would carry it across the band within
+    DRIFT_SPAN, or when it never enters the band before that window.
     """
     final_window = time >= time[-1] - FINAL_WINDOW
     if np.count_nonzero(final_window) < 3:
         raise MeasurementError("record too short for its final window")
     final = np.mean(wave[final_window])
     band = BAND * abs(final)
-    drift = abs(np.polyfit(time[final_window], wave[final_window], 1)[0]) * FINAL_WINDOW
+    drift = abs(np.polyfit(time[final_window], wave[final_window], 1)[0]) * DRIFT_SPAN
     if drift > band:
         raise MeasurementError(
-            f"{name} drifts by {drift / abs(final):.2%} of its final value over the final window")
+            f"{name} drifts by {drift / abs(final):.2%} of its final value per "
+            f"{DRIFT_SPAN * 1e9:.0f} ns in the final window")
     outside = np.nonzero(np.abs(wave - final) > band)[0]
     if len(outside) == 0:
         raise MeasurementError(f"{name} never left its final band after release")

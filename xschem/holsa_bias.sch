@@ -84,12 +84,13 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l45 lab=st}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l47 lab=vss}
 T {power-down clamps} 1500 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MC1 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long and narrow, so a short pd pulse barely moves the bias; MC3 short, for the amplifier input gates} 1530 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MC1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l49 lab=pdb}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l50 lab=vbp}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l51 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MC2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MC2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -30 0 0 {name=l52 lab=vbn}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l53 lab=pd}
 C {devices/lab_pin.sym} 1720 30 0 0 {name=l54 lab=vss}
@@ -99,22 +100,22 @@ C {devices/lab_pin.sym} 1920 -30 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l57 lab=pdb}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l58 lab=vbp_in}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l59 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MC4 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MC4 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l61 lab=pdb}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l62 lab=vbp_cas}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l63 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MC5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MC5 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l64 lab=vbn_cas}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l65 lab=pd}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MC6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MC6 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 170 0 0 {name=l68 lab=vtr}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l69 lab=pd}
 C {devices/lab_pin.sym} 1720 230 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l71 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MC7 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 200 0 0 {name=MC7 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 170 0 0 {name=l72 lab=vbn_in}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l73 lab=pd}
 C {devices/lab_pin.sym} 1920 230 0 0 {name=l74 lab=vss}
