@@ -26,7 +26,7 @@ that would show it is not built yet.
        the bias block (PMOS mirror, NMOS from a replica half). One CMFB loop senses
        (ta_p + ta_n)/2 and sinks a trim current from the PMOS cascode nodes.
      - Loop bench (bias_loop_stability) at every corner: met, at least 94.7 deg in
-       the CI run of 8b6b4a4, with the extracted core as the load. The transient step with the LO running is
+       the CI run of 51e1bee, with the extracted core as the load. The transient step with the LO running is
        recorded in doc/cmfb.md; it settles within 10 ns but moves 32 mV, against the
        plan's 20 mV (pending).
    * - DR-2
@@ -37,7 +37,7 @@ that would show it is not built yet.
        means of the first and last 16 samples of the output common mode differ by
        more than 1 mV.
      - Wake-up bench (wakeup_time) at every corner: met, at most 310 ns in the CI
-       run of 8b6b4a4. The conversion post's unit tests ``test_unsettled_record_fails`` and
+       run of 51e1bee. The conversion post's unit tests ``test_unsettled_record_fails`` and
        ``test_drift_in_both_directions_fails``; the post failed a real run at
        ss_cold once (doc/failures/vcm_reset_current.md) and two mismatch samples
        once (doc/failures/conversion_settling_mismatch.md).
@@ -54,8 +54,8 @@ that would show it is not built yet.
      - NMOS switches with the source at 0.7 V at ss_cold have about 0.1 V of
        overdrive.
      - VCM at 0.3 VDD, switches low-Vt, sized at VSB = VCM, ss, -40 C.
-     - conversion_gain at ss_cold: met, 28.02 dB with the extracted core in the CI
-       run of 8b6b4a4. The switch on-resistances at
+     - conversion_gain at ss_cold: met, 28.01 dB with the extracted core in the CI
+       run of 51e1bee. The switch on-resistances at
        ss_cold, 365 to 781 ohm, from one ``signoff sim`` run of the switches bench,
        are recorded in doc/sc_core.md.
    * - DR-5
@@ -76,20 +76,20 @@ that would show it is not built yet.
      - medium
      - A power-down bench that starts in power-down never sees a bias that keeps
        running when power-down is entered from operation.
-     - The power-down deck wakes the macro, runs it with the LO for 180 ns, asserts
-       pd, stops the LO high and measures 500 ns later, then steps the LO low and
-       measures again 500 ns later. It prints no figure unless the macro drew more
+     - The power-down deck starts from the operating point, runs the macro with the
+       LO for 60 ns, asserts pd, stops the LO high and measures 500 ns later, then
+       steps the LO low and measures again 500 ns later. It prints no figure unless the macro drew more
        than 1 mA before pd.
      - Power-down bench (powerdown_current) at every corner: met, at most 0.43 uA
-       (ff_hot) in the CI run of 8b6b4a4.
+       (ff_hot) in the CI run of 51e1bee.
    * - DR-7
      - medium
      - A wake-up measure against the last value of the run passes a bias that never
        restarts.
      - The drain currents of Mp_in and Mn_in (the gate voltages until RV-1) and the
-       output common mode per 10 ns frame, against the mean of the last 200 ns. The
-       post fails on drift in that window, on a dead current and on a trace that
-       never settles. The start-up deck adds a pd release.
+       output common mode per 10 ns frame, against the mean of the last 100 ns. The
+       post fails on a slope there that would cross the 1% band within 200 ns, on a
+       dead current and on a trace that never settles. The start-up deck adds a pd release.
      - Wake-up post tests ``test_dead_nmos_bias_fails``,
        ``test_bias_that_never_moves_fails``, ``test_drifting_trace_fails``,
        ``test_ringing_trace_fails``: passing. Start-up bench (bias_startup): met,
@@ -98,7 +98,7 @@ that would show it is not built yet.
      - medium
      - The long transient runs overrun the CI time.
      - Conversion run budget 3.5 CPU-min at tt.
-     - The conversion run takes 2.7 CPU-min at tt in the CI run of 8b6b4a4. The
+     - The conversion run takes 2.4 min at tt in the CI run of 51e1bee. The
        whole CI is the subject of RV-4.
    * - DR-9
      - low
@@ -106,15 +106,15 @@ that would show it is not built yet.
      - The noise bench uses the sampled densities of the reference's section 3 for
        the dump and the X-side switches, shaped by their IIRs.
      - Noise bench prints its parts (noise_figure met, at most 9.60 dB in the CI run
-       of 8b6b4a4);
+       of 51e1bee);
        ``tests/test_noise.py`` checks the densities against the section 3
        expressions and the shaping against a simulated recursion.
    * - DR-10
      - low
      - A reset node shared by both banks loses 0.4 to 0.7 dB of gain.
      - Each bank's top plate has its own switches to X, CB and VCM.
-     - holsa_sc_core, drawn; conversion_gain: met, at least 25.90 dB (ss_hot) with
-       the extracted core in the CI run of 8b6b4a4. model_agreement waits for the
+     - holsa_sc_core, drawn; conversion_gain: met, at least 25.89 dB (ss_hot) with
+       the extracted core in the CI run of 51e1bee. model_agreement waits for the
        model.
    * - SR-1
      - high
@@ -179,15 +179,17 @@ that would show it is not built yet.
        minutes. The landed CI took 229 CPU-min, about 5 of them for each of the
        30 mismatch conversion runs.
      - The conversion run starts from a settled operating point with a 0.2 ns pd
-       pulse to reset the logic, and samples from 230 ns (850 ns became 560 ns).
-       The wake-up run ends at 620 ns, the power-down deck measures both LO levels
-       in one run with a counted LO, the transient decks solve with KLU, the phase
-       generator has 290 transistors, and signoff runs on half the cores. The
-       conversion post's settling check passes on every run (at most 0.43 mV).
-     - CI run of 8b6b4a4 on a clean clone: green, 139.0 CPU-min and 39 minutes on
-       8 cores, recorded in the README. The 120 CPU-min budget is missed and stands
-       in signoff/pending with its records; CPU time varies by about a quarter
-       between runs of the same decks here.
+       pulse to reset the logic, which the bias block's clamps, now long and narrow
+       except on vbp_in, no longer disturb. It starts the buffer capacitors at
+       0.33 VDD and the RF at 73 degrees, and samples from 100 ns (850 ns became
+       425 ns). The wake-up run ends at 520 ns. The power-down deck starts from the
+       operating point, runs 60 ns before pd and measures both LO levels in one run
+       with a counted LO. The transient decks solve with KLU, the phase generator
+       has 290 transistors, and signoff runs on half the cores. The conversion
+       post's settling check passes on every run (at most 0.46 mV).
+     - CI run of 51e1bee on a clean clone: green, 108.2 CPU-min and 30 minutes on
+       8 cores, recorded in the README (139.0 CPU-min at 8b6b4a4 and 229 before).
+       CPU time varies by about a quarter between runs of the same decks here.
    * - RV-5
      - medium
      - The specification's ranges allow crossings that no locked corner holds: ff at
@@ -195,8 +197,8 @@ that would show it is not built yet.
      - Each block's shortest bench, the conversion and power-down benches and the
        noise estimate run once, outside CI, at ff_low_hot, ss_cold_rc_low and
        ff_hot_rc_high (benches/crossings.toml, ``make crossings``).
-     - doc/crossings.md, crossing set of 99d783f with the extracted core: every row
-       met at every crossing. The conversion gain at ff_low_hot is 24.67 dB, a thin
+     - doc/crossings.md, crossing set of 51e1bee with the extracted core: every row
+       met at every crossing. The conversion gain at ff_low_hot is 24.66 dB, a thin
        margin set by the amplifier's headroom (doc/failures/ta_headroom_fast_low_supply.md,
        repair not made yet). The first crossing set found the weak DUMP drivers,
        which also failed the locked ss_cold corner, and the noise bench that could

@@ -26,7 +26,7 @@ sample-clock output that tells the ADC when the outputs hold.
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 8b6b4a4 (empty HOME,
+The figures below come from the `.ci/run` on a clean clone of commit 51e1bee (empty HOME,
 shared documents beside it), which ran `signoff run` on signoff/holsa.toml and
 signoff/holsa_sc_core.toml at the five locked corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C;
 ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch
@@ -44,8 +44,8 @@ rows open.
 | Row | Limit | Worst | Where | Range over the run | Margin | Source |
 |---|---|---|---|---|---|---|
 | Conversion gain, typical corner | at least 24 dB | 28.53 dB | tt | | 4.53 dB | extracted core |
-| Conversion gain, every corner | at least 24 dB | 25.90 dB | ss_hot | 25.90 to 30.64 dB | 1.90 dB | extracted core |
-| Conversion gain, the core's own configuration | at least 24 dB | 27.04 dB | ff_hot | 27.04 to 28.62 dB (tt, ss_cold, ff_hot) | 3.04 dB | extracted core and extracted logic cells |
+| Conversion gain, every corner | at least 24 dB | 25.89 dB | ss_hot | 25.89 to 30.66 dB | 1.89 dB | extracted core |
+| Conversion gain, the core's own configuration | at least 24 dB | 27.04 dB | ff_hot | 27.04 to 28.63 dB (tt, ss_cold, ff_hot) | 3.04 dB | extracted core and extracted logic cells |
 | DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 9.60 dB | ss_hot | 6.85 to 9.60 dB | 3.40 dB | schematic, extracted core as load |
 | Noise figure, stretch (gates nothing) | at most 9 dB | 9.60 dB, missed | ss_hot | met at 4 of 5 corners | -0.60 dB | schematic, extracted core as load |
 | Active supply power | at most 10 mW | 8.57 mW | tt | | 1.43 mW | extracted core |
@@ -53,20 +53,23 @@ rows open.
 | Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 310 ns | ss_cold | 190 to 310 ns | 190 ns | extracted core |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA | 16.4 uA | schematic |
 | CMFB phase margin, LO static in either state | at least 45 deg | 94.7 deg | ff_cold | 94.7 to 105.9 deg | 49.7 deg | schematic, extracted core as load |
-| Gain in every one of 30 mismatch samples | at least 22 dB | 26.81 dB | ss_cold, sample 18 | 26.81 to 28.71 dB | 4.81 dB | extracted core |
-| Differential output offset, mean and 3 sigma | within 30 mV | -6.50 mV | ss_cold | -6.50 to 6.29 mV | 23.5 mV | extracted core |
+| Gain in every one of 30 mismatch samples | at least 22 dB | 26.80 dB | ss_cold, sample 18 | 26.80 to 28.68 dB | 4.80 dB | extracted core |
+| Differential output offset, mean and 3 sigma | within 30 mV | -6.62 mV | ss_cold | -6.62 to 6.34 mV | 23.4 mV | extracted core |
 | Logic bench failures, RTL and gate netlist | 0 | 0 | Icarus | | | RTL and gate netlist |
 | Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus | | | RTL and gate netlist |
 | Core area (gates nothing) | none | 14,083 um2 | | | | layout |
 
-The gain margin at the worst corner is 1.90 dB, at ss_hot (25.90 dB against 24 dB). The noise figure is an estimate from .noise at
+The gain margin at the worst corner is 1.89 dB, at ss_hot (25.89 dB against 24 dB). The gain
+is the IF bin of 32 samples from 100 ns into the conversion run. At the five corners it is
+within 0.022 dB of the CI run of 8b6b4a4, which sampled from 230 ns
+(doc/failures/conversion_settling_mismatch.md). The noise figure is an estimate from .noise at
 the odd LO harmonics and the sampled switch densities, not a periodic noise analysis, which
 ngspice does not have. Not yet measured, and listed in `signoff/pending`: the model's
 agreement with the transistors, the phase generator's flow and slack rows, the planted fault
 that moves a model figure and the planted logic fault. Two faults are planted and caught: a
 start-up device left off the bias block's schematic (start-up bench) and an LO switch gate on
 the wrong phase in the core's layout (LVS). The corner crossings are run outside CI and recorded
-in doc/crossings.md; every row is met there, with the thinnest gain margin (24.67 dB) at ff,
+in doc/crossings.md; every row is met there, with the thinnest gain margin (24.66 dB) at ff,
 1.62 V, 85 C.
 
 ![conversion at tt](doc/plots/conversion_tt.png)
@@ -87,32 +90,32 @@ floorplan, the matching and the extracted capacitances.
 
 ### CPU time
 
-The whole `.ci/run` of commit 8b6b4a4 took 139.0 CPU-min (user plus system, children
-included, as `.ci/run` prints at its end) and 39 minutes of wall time on this 8-core
-machine, with `signoff run -j 4`. A run of signoff/holsa.toml makes 35 conversion runs (five
-corners and 30 mismatch samples) and five of each other bench; signoff/holsa_sc_core.toml makes
-three more conversion runs.
+The whole `.ci/run` of commit 51e1bee took 108.2 CPU-min (user plus system, children
+included, as `.ci/run` prints at its end) and 30 minutes of wall time on this 8-core
+machine, with `signoff run -j 4`, within the budget of 120 CPU-min that keeps CI within 120
+minutes on a 2-core machine with room for the model and the flow. A run of
+signoff/holsa.toml makes 35 conversion runs (five corners and 30 mismatch samples) and five
+of each other bench, and signoff/holsa_sc_core.toml makes three more conversion runs.
 
-| Bench | Simulated | CPU time at tt |
+| Bench | Simulated | Time of one run |
 |---|---|---|
-| conversion | 560 ns transient of the whole macro | 2.7 min |
-| wakeup | 620 ns transient of the whole macro | 3.6 min |
-| powerdown | 1.41 us transient of the whole macro, mostly in power-down | 1.4 min |
-| noise | .ac and .noise decks | 8 s |
+| conversion | 425 ns transient of the whole macro | 2.4 min (2.7 min with the extracted logic cells) |
+| wakeup | 520 ns transient of the whole macro | 2.7 min |
+| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 30 s |
+| noise | .ac and .noise decks | 6 s |
 | startup | three transients of the bias block and amplifier | 4 s |
 | loop | two .ac runs | 1 s |
 
-Each time in the table is the run's wall time in that CI run, where four runs shared eight
-cores, which is close to its CPU time. The 139.0 CPU-min miss the budget of 120 CPU-min that
-keeps CI within 120 minutes on a 2-core machine with room for the model and the flow; on two
-cores of the same speed this CI would take about 70 minutes. CPU time varies by about a
-quarter from run to run on this machine: the unchanged power-down deck took 50 s in the CI run
-of commit 70b0f91 and 82 s in this one. The CI took 229 CPU-min before this release. What
-brought it down: the conversion run starts from a settled operating point instead of a
-wake-up (850 ns became 560 ns), the wake-up run ends at 620 ns instead of 1.5 us, the
-power-down deck measures both LO levels in one run, the transient decks solve with KLU (about
-a sixth less time for the same figures), and the phase generator has 290 transistors instead
-of 347. The excess stands in `signoff/pending`.
+Each time in the table is a mean of the runs' wall times in that CI run, where four runs
+shared eight cores, which is close to their CPU time. CPU time varies by about a quarter
+between runs of the same decks on this machine, so the margin to the budget is about that
+size. The CI took 229 CPU-min in its first release and 139.0 CPU-min in the one before this.
+This release made three more cuts. The conversion run starts its buffer capacitors near their
+running level and its RF at a phase where the filter's start-up transient is small, and the
+bias clamps no longer move the bias during the logic's reset pulse, so sampling starts at
+100 ns instead of 230 ns. The power-down run starts from the operating point and runs 60 ns
+before pd instead of waking up first. The wake-up post takes its final value over the last
+100 ns, so the run ends at 520 ns.
 
 ## Using it
 
@@ -136,7 +139,7 @@ outside CI, and `.ci/run` does what CI does.
 ## Known limits
 
 - The conversion gain at ff, 1.62 V, 85 C (a crossing, outside the locked corners) is
-  24.67 dB, because the amplifier runs short of headroom there
+  24.66 dB, because the amplifier runs short of headroom there
   (doc/failures/ta_headroom_fast_low_supply.md).
 - signoff/holsa.toml simulates the phase generator's cells from the kit's own SPICE, without
   the junction areas that scripts/gates_to_spice.py gives them. signoff/holsa_sc_core.toml

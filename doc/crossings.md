@@ -41,20 +41,21 @@ so that a probe can be compared with them.
 
 ## Results
 
-The crossing set was run at commit 99d783f with `make crossings`. The core is extracted in
+The crossing set was run at commit 51e1bee, with changes to the documents only, by `make
+crossings`. The core is extracted in
 every run except noise, which is schematic. The tt column comes from signoff/holsa.toml.
 
 | Bench | Figure | Limit | tt | ff_low_hot | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
-| conversion | conversion gain (dB) | at least 24 (specification) | 28.53 | 24.67 | 29.00 | 28.31 |
-| conversion | common-mode drift over the window (mV) | at most 1 (post) | 0.14 | 0.11 | 0.04 | 0.21 |
-| conversion | differential offset (mV) | | 0.27 | -0.06 | 0.22 | 0.34 |
-| conversion | active supply power (mW) | at most 10 at tt (specification) | 8.57 | 9.76 | 6.93 | 9.28 |
-| powerdown | supply current, LO high or low (uA) | at most 2 (specification) | 0.069 | 0.258 | 0.057 | 0.434 |
-| noise | DSB noise figure, estimate (dB) | at most 13 (specification) | 8.09 | 10.68 | 7.22 | 8.97 |
-| noise | stretch, gates nothing (dB) | at most 9 (specification) | 8.09 | 10.68, missed | 7.22 | 8.97 |
-| noise | G, C0 per amplifier output (uS, fF) | | 84, 143 | 377, 240 | 81, 151 | 79, 131 |
-| loop | CMFB phase margin (deg) | at least 45 (specification) | 99.3 | 118.7 | 101.5 | 96.4 |
+| conversion | conversion gain (dB) | at least 24 (specification) | 28.53 | 24.66 | 28.99 | 28.33 |
+| conversion | common-mode drift over the window (mV) | at most 1 (post) | 0.16 | 0.47 | 0.18 | 0.28 |
+| conversion | differential offset (mV) | | 0.28 | -0.06 | 0.21 | 0.33 |
+| conversion | active supply power (mW) | at most 10 at tt (specification) | 8.57 | 9.77 | 6.93 | 9.29 |
+| powerdown | supply current, LO high or low (uA) | at most 2 (specification) | 0.068 | 0.254 | 0.056 | 0.433 |
+| noise | DSB noise figure, estimate (dB) | at most 13 (specification) | 8.09 | 10.69 | 7.22 | 8.97 |
+| noise | stretch, gates nothing (dB) | at most 9 (specification) | 8.09 | 10.69, missed | 7.22 | 8.97 |
+| noise | G, C0 per amplifier output (uS, fF) | | 84, 143 | 378, 240 | 81, 151 | 80, 131 |
+| loop | CMFB phase margin (deg) | at least 45 (specification) | 99.3 | 118.8 | 101.5 | 96.4 |
 | startup | reference current after ramps and release (uA) | at least 2 (specification) | 29.5 | 40.8 | 28.8 | 27.9 |
 | switches | on-resistance LO, SA, DUMP, RES (ohm) | | 285, 286, 596, 287 | 345, 346, 716, 349 | 330, 331, 709, 335 | 256, 257, 528, 257 |
 | sf_buffer | follower gain (dB) | | -0.59 | -0.70 | -0.49 | -0.68 |
@@ -70,8 +71,8 @@ ff_low_hot.
 
 ## Thin margin at ff_low_hot
 
-The conversion gain at ff_low_hot is 24.67 dB, 0.67 dB above the limit, against at least
-3.9 dB at the locked corners. The amplifier runs out of headroom there: the constant-gm bias
+The conversion gain at ff_low_hot is 24.66 dB, 0.66 dB above the limit, against at least
+1.89 dB at the locked corners. The amplifier runs out of headroom there: the constant-gm bias
 sets 2.15 mA per half at the lowest supply, the four-device stack needs 1.41 V of saturation
 voltage, and the CMFB's loop gain falls to 1.9. G rises to 377 uS and C0 to 240 fF per
 output, which also gives the worst noise estimate of any corner. The failure note *Amplifier
@@ -85,6 +86,7 @@ for the drawn core's phase lines* holds those runs.
 
 ## CPU time
 
-The crossing set took 18.0 CPU-min (36 runs, with the tt comparison) and about 10 minutes of
-wall time with two runs at once. The earlier crossing set of commit 8e26de9 and its probe runs
-took 19.9 and about 56 CPU-min.
+The crossing set took 15.8 CPU-min (36 runs, with the tt comparison) and about 10 minutes of
+wall time with two runs at once. The crossing sets of commits 99d783f and 8e26de9, with the
+longer conversion and power-down runs, took 18.0 and 19.9 CPU-min, and the probe runs of the
+second about 56 CPU-min.

@@ -111,9 +111,9 @@ Conversion gain at tt, at commit 1a89f13 with the first phase generator and the 
 28.66 dB with the extracted core (`signoff sim signoff/holsa_sc_core.toml conversion --corner
 tt`), 28.60 dB from `signoff/holsa.toml` with the extracted core (which takes the kit's SPICE
 for the phase generator's cells rather than their extraction), against 28.55 dB on the
-schematic with its wire estimates. In the CI run of commit 8b6b4a4, with the current phase
-generator, signoff/holsa_sc_core.toml gives 28.62 dB at tt, 28.62 dB at ss_cold and 27.04 dB
-at ff_hot. The specification asks for at least 24 dB.
+schematic with its wire estimates. In the CI run of commit 51e1bee, with the current phase
+generator and the 425 ns run, signoff/holsa_sc_core.toml gives 28.63 dB at tt, 28.61 dB at
+ss_cold and 27.04 dB at ff_hot. The specification asks for at least 24 dB.
 
 A planted layout fault (tests/faults/lo_gate_wrong_phase.patch: the inner LO switches' gate vias
 on the lo_n line) is caught by LVS in `signoff run signoff/holsa_sc_core.toml --only faults`.
