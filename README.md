@@ -108,8 +108,8 @@ of each other bench, and signoff/holsa_sc_core.toml makes three more conversion 
 
 Each time in the table is a mean of the runs' wall times in that CI run, where four runs
 shared eight cores, which is close to their CPU time. CPU time varies by about a quarter
-between runs of the same decks on this machine, so the margin to the budget is about that
-size. The CI took 229 CPU-min in its first release and 139.0 CPU-min in the one before this.
+between runs of the same decks on this machine, which is more than the 12 CPU-min margin to
+the budget. The CI took 229 CPU-min in its first release and 139.0 CPU-min in the one before this.
 This release made three more cuts. The conversion run starts its buffer capacitors near their
 running level and its RF at a phase where the filter's start-up transient is small, and the
 bias clamps no longer move the bias during the logic's reset pulse, so sampling starts at
