@@ -14,7 +14,7 @@ CONFIGS := signoff/holsa.toml signoff/holsa_sc_core.toml
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all netlists logic layout layout_png venv sim signoff crossings test clean
+.PHONY: all netlists logic layout layout_png venv sim signoff crossings compression records flow test clean
 
 all: netlists logic layout
 
@@ -69,7 +69,19 @@ signoff: all venv
 crossings: all venv
 	$(WITH_VENV) python3 scripts/run_crossings.py --tt
 
-# unit tests of the measurement code and the logic benches
+# the phase generator through the stock flow, with its routing and slack figures
+flow: logic
+	python3 benches/flow.py
+
+# conversion gain against input amplitude at tt and the input 1 dB compression point, outside CI
+compression: all venv
+	$(WITH_VENV) python3 scripts/run_compression.py
+
+# the model's transfer function and gain against CR, with transistor points, outside CI
+records: all venv
+	$(WITH_VENV) python3 scripts/model_records.py
+
+# unit tests of the measurement code, the model and the logic benches
 test: logic venv
 	$(PYTHON) -m pytest -q tests
 

@@ -38,7 +38,7 @@ def check_settled(common_mode, limit=SETTLE_LIMIT_V):
     return drift
 
 
-def measure(time, outp, outn, sclk, vdd, start, amplitude):
+def measure(time, outp, outn, sclk, vdd, start, amplitude, bin_index=1):
     """Gain in dB, offset in mV and common-mode drift in mV over SAMPLES sclk edges after start."""
     edges = rising_edges(time, sclk, vdd / 2, start)
     if len(edges) < SAMPLES:
@@ -50,7 +50,7 @@ def measure(time, outp, outn, sclk, vdd, start, amplitude):
     differential = sample(time, outp - outn, instants)
     common_mode = sample(time, (outp + outn) / 2, instants)
     drift = check_settled(common_mode)
-    gain = tone(differential) / amplitude
+    gain = tone(differential, bin_index) / amplitude
     if gain <= 0:
         raise MeasurementError("no output tone at the IF bin")
     return 20 * np.log10(gain), 1e3 * np.mean(differential), 1e3 * drift
@@ -61,14 +61,18 @@ def main(argv=None):
     parser.add_argument("record", nargs="?", default=None)
     parser.add_argument("--start", type=float, default=START)
     parser.add_argument("--amplitude", type=float, default=1e-3)
+    parser.add_argument("--bin", type=int, default=1, help="IF bin of the 32 samples")
     args = parser.parse_args(argv)
+    if not 0 < args.bin < SAMPLES // 2:
+        print(f"conversion post: bin {args.bin} is outside 1 to {SAMPLES // 2 - 1}", file=sys.stderr)
+        return 1
     record = args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "conversion.dat"
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         columns = read_wrdata(record, ["outp", "outn", "sclk"])
         gain_db, offset_mv, drift_mv = measure(
             columns["time"], columns["outp"], columns["outn"], columns["sclk"],
-            vdd, args.start, args.amplitude)
+            vdd, args.start, args.amplitude, args.bin)
     except MeasurementError as error:
         print(f"conversion post: {error}", file=sys.stderr)
         return 1

@@ -109,13 +109,12 @@ def noise_figure_db(parts):
     return 10.0 * np.log10(1.0 + sum(parts.values()))
 
 
-def core_capacitances(admittance, frequency):
-    """CH, CR and CB of each side from the core's port admittances (F).
+def bank_capacitances(admittance, frequency):
+    """CH, each bank's CR and CB of each side from the core's port admittances (F).
 
     admittance maps a port and a phase state to the complex admittance at that
     port: cb_p and cb_n idle and with each bank dumping, ta_p and ta_n idle and
-    with their LO switches closed to X. Returns {"p": (CH, CR, CB), "n": ...},
-    with CR the mean of the two banks.
+    with their LO switches closed to X. Returns {"p": {"ch", "cr_a", "cr_b", "cb"}, "n": ...}.
     """
     def capacitance(key):
         if key not in admittance:
@@ -128,12 +127,25 @@ def core_capacitances(admittance, frequency):
     sides = {}
     for side in ("p", "n"):
         cb = capacitance(f"cb_{side}_idle")
-        banks = [capacitance(f"cb_{side}_dump_{bank}") - cb for bank in ("a", "b")]
-        ch = capacitance(f"ta_{side}_lo") - capacitance(f"ta_{side}_idle")
-        values = {"CH": ch, "CR bank A": banks[0], "CR bank B": banks[1], "CB": cb}
-        for name, value in values.items():
+        values = {
+            "ch": capacitance(f"ta_{side}_lo") - capacitance(f"ta_{side}_idle"),
+            "cr_a": capacitance(f"cb_{side}_dump_a") - cb,
+            "cr_b": capacitance(f"cb_{side}_dump_b") - cb,
+            "cb": cb,
+        }
+        names = {"ch": "CH", "cr_a": "CR bank A", "cr_b": "CR bank B", "cb": "CB"}
+        for key, value in values.items():
             if value < MIN_CAPACITANCE:
                 raise MeasurementError(
-                    f"{name} of side {side} reads {value * 1e15:.2f} fF: the port or phase is not connected")
-        sides[side] = (ch, float(np.mean(banks)), cb)
+                    f"{names[key]} of side {side} reads {value * 1e15:.2f} fF: the port or phase is not connected")
+        sides[side] = values
     return sides
+
+
+def core_capacitances(admittance, frequency):
+    """CH, CR and CB of each side from the core's port admittances (F).
+
+    Returns {"p": (CH, CR, CB), "n": ...}, with CR the mean of the two banks.
+    """
+    return {side: (values["ch"], float(np.mean([values["cr_a"], values["cr_b"]])), values["cb"])
+            for side, values in bank_capacitances(admittance, frequency).items()}

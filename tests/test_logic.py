@@ -1,6 +1,8 @@
 """Phase generator: the Icarus benches on the RTL and the gates, and the SPICE writer."""
 
+import importlib.util
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -332,3 +334,57 @@ def test_overlap_deck_fails_on_a_missing_complement(tmp_path):
     assert "missing swing of sb" in result.stdout
     assert figures.get("missing", 0) >= 1
     assert "Error: " in result.stdout
+
+
+# Phase generator driving the model
+
+FAULT = ROOT / "tests/faults/res_ungated.patch"
+
+
+def load_logic():
+    spec = importlib.util.spec_from_file_location("logic_benches", ROOT / "benches/logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_logic_bench_catches_ungated_res(tmp_path, capsys):
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl/holsa_phase_gen.sv", tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, check=True)
+    logic = load_logic()
+    figure, benches = logic.BENCHES["bench"]
+    counts = {bench: logic.run(bench, figure, [tmp_path / "rtl/holsa_phase_gen.sv"], [], tmp_path)
+              for bench in benches}
+    output = capsys.readouterr().out
+    print(counts, output)
+    assert counts["tb_holsa_model_logic.sv"] > 0
+    assert "RES_A rose while DUMP_A was held high" in output
+    assert "RES_B rose while DUMP_B was held high" in output
+
+
+def test_model_bench_catches_a_reset_inside_its_window(tmp_path, capsys):
+    rtl = (ROOT / "rtl/holsa_phase_gen.sv").read_text()
+    assert rtl.count(".enable({ring[3], ~ring[2]})") == 1
+    mutant = tmp_path / "mutant.sv"
+    mutant.write_text(rtl.replace(".enable({ring[3], ~ring[2]})", ".enable({ring[3], ring[0]})"))
+    failures = load_logic().run("tb_holsa_model_logic.sv", "failures", [mutant], [], tmp_path)
+    output = capsys.readouterr().out
+    print(output)
+    assert failures > 0
+    assert "sample 3 at t = 12: got" in output
+
+
+@pytest.mark.parametrize("text", [None, "gm 10e-3\nch_p one\n", "gm 10e-3\n"])
+def test_model_bench_fails_without_its_parameters(tmp_path, text):
+    parameters = tmp_path / "model.params"
+    if text is not None:
+        parameters.write_text(text)
+    logic = load_logic()
+    try:
+        failures = logic.run("tb_holsa_model_logic.sv", "failures", [ROOT / "rtl/holsa_phase_gen.sv"],
+                             [], tmp_path, parameters)
+    except (subprocess.CalledProcessError, RuntimeError) as error:
+        print(error)
+        return
+    assert failures > 0

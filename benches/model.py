@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""HOLSA real-number model against the transistors."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from holsa_meas import MeasurementError  # noqa: E402
+from holsa_meas import conversion, model, noise  # noqa: E402
+from holsa_meas.decks import (CORE_PROBES, OUTPUT_ADMITTANCE, PREAMBLE,  # noqa: E402
+                              STATIC_PHASES, capacitance_deck)
+from holsa_meas.records import read_wrdata  # noqa: E402
+from holsa_meas.spice import run_deck  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FLO = 400e6
+FRF = 403.125e6
+IF = FRF - FLO
+CAPACITANCE_FREQUENCY = 1e6
+AMPLITUDE = 1e-3
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+TRANSCONDUCTANCE = PREAMBLE + STATIC_PHASES + """\
+* 50 ohm differential source, amplifier outputs held at vcm
+vsrc srcp 0 dc 0 ac 0.5
+esrc srcn 0 srcp 0 -1
+rsp srcp rfp 25
+rsn srcn rfn 25
+xta rfp rfn ta_p ta_n vbp_in vbn_in vbp_cas vbn_cas vbp vref vtrim vtrim vdd 0 holsa_ta
+vlop lo_p 0 0
+vlon lo_n 0 0
+xcore tap tan lo_p lo_n sa sa_b sb sb_b dump_a dump_a_b dump_b dump_b_b res_a res_a_b
++ res_b res_b_b vcm cb_p cb_n 0 holsa_sc_core
+vhold_p ta_p mid 0
+vhold_n ta_n mid 0
+vtap tap ta_p 0
+vtan tan ta_n 0
+ecm mid 0 vcm 0 1
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let gm_ms = mag(i(vhold_p) - i(vhold_n))*1e3
+echo "gm_ms = $&gm_ms"
+.endc
+.end
+"""
+
+FOLLOWER_GAIN = PREAMBLE + """\
+* followers driven from the level of vcm, ADC load
+vcb mid 0 dc 0 ac 0.5
+ecbp cb_p vcm mid 0 1
+ecbn cb_n vcm mid 0 -1
+vinp cb_p gate_p 0
+vinn cb_n gate_n 0
+xsf gate_p gate_n outp outn vbp vdd 0 holsa_sf_buffer
+cadcp outp 0 1p
+cadcn outn 0 1p
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let follower_gain = mag(v(outp) - v(outn))
+let follower_cin_ff = imag(i(vinp) - i(vinn))/(2*pi*{frequency})*1e15
+echo "follower_gain = $&follower_gain"
+echo "follower_cin_ff = $&follower_cin_ff"
+.endc
+.end
+"""
+
+CELL_INCLUDE = re.compile(r"^\.include\s+\$ROOT/build/xschem/\S+\.spice\s*$", re.IGNORECASE)
+ROOT_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+
+def kit_cells(netlist, folder):
+    """Copy the kit's subcircuits that the gate netlist uses into the run folder."""
+    used = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", Path(netlist).read_text())))
+    if not used:
+        raise MeasurementError(f"{netlist} uses no kit cells")
+    if not KIT_CELLS.is_file():
+        raise MeasurementError(f"{KIT_CELLS} not found")
+    text = KIT_CELLS.read_text()
+    copies = []
+    for name in used:
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL)
+        if match is None:
+            raise MeasurementError(f"kit cell {name} not found in {KIT_CELLS}")
+        copies.append(match.group(0))
+    path = Path(folder) / "kit_cells.spice"
+    path.write_text("* kit cells of the phase generator, copied at run time\n" + "\n\n".join(copies) + "\n")
+    return path
+
+
+def conversion_deck(settings, folder):
+    """The conversion bench's deck, with this corner's header and netlists."""
+    lines = (ROOT / "benches/conversion.sp").read_text().splitlines()
+    out = [lines[0], f".include {settings['header']}", f".include {settings['netlist']}"]
+    for line in lines[1:]:
+        if CELL_INCLUDE.match(line):
+            continue
+        match = ROOT_INCLUDE.match(line)
+        if match:
+            path = ROOT / match.group(1)
+            if not path.is_file():
+                raise MeasurementError(f"{path} not found")
+            out.append(f".include {path}")
+            if path.name == "holsa_phase_gen.spice":
+                out.append(f".include {kit_cells(path, folder)}")
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def transistor_gain(settings, folder):
+    """Conversion gain of the whole macro on transistors, with its running levels and timing.
+
+    Returns the gain as the conversion bench takes it, the mean common mode of the amplifier
+    outputs against vcm over the same window, and the delays from the LO edge to the bank
+    switches opening and closing.
+    """
+    record = Path(folder) / "conversion.dat"
+    timing = Path(folder) / "timing.dat"
+    for path in (record, timing):
+        path.unlink(missing_ok=True)
+    deck = conversion_deck(settings, folder)
+    window = f"from={conversion.START} to={conversion.START + 320e-9}"
+    levels = (f"save xmacro.ta_p xmacro.ta_n xmacro.vcm xmacro.lo_p xmacro.sa xmacro.sb\n"
+              f"let ta_level = (v(xmacro.ta_p) + v(xmacro.ta_n))/2\n"
+              f"meas tran ta_cm avg ta_level {window}\n"
+              f"meas tran vcm_level avg v(xmacro.vcm) {window}\n"
+              f"let ta_offset = ta_cm - vcm_level\n"
+              f"echo \"ta_offset = $&ta_offset\"\n"
+              f"wrdata timing.dat xmacro.lo_p xmacro.sa xmacro.sb\n")
+    if "\ntran " not in deck:
+        raise MeasurementError("the conversion deck has no tran line")
+    deck = deck.replace("\ntran ", "\n" + levels.split("\n", 1)[0] + "\ntran ", 1)
+    deck = deck.replace("\nwrdata ", "\n" + levels.split("\n", 1)[1] + "wrdata ", 1)
+    figures = run_deck(deck, folder, "conversion", ["active_mw", "ta_offset"])
+    columns = read_wrdata(record, ["outp", "outn", "sclk"])
+    gain, _, _ = conversion.measure(columns["time"], columns["outp"], columns["outn"],
+                                    columns["sclk"], settings["vdd"], conversion.START, AMPLITUDE)
+    lines = read_wrdata(timing, ["xmacro.lo_p", "xmacro.sa", "xmacro.sb"])
+    delays = model.switch_delays(lines["time"], lines["xmacro.lo_p"], lines["xmacro.sa"],
+                                 lines["xmacro.sb"], settings["vdd"], conversion.START)
+    return gain, figures["ta_offset"], delays
+
+
+def at_operating_point(deck):
+    """Hold the amplifier outputs at their running level rather than at vcm."""
+    line = "ecm mid 0 vcm 0 1\n"
+    if line not in deck:
+        raise MeasurementError("the amplifier deck does not hold its outputs at vcm")
+    return deck.replace(line, "ecm mid offset vcm 0 1\nvoffset offset 0 {ta_offset}\n")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    settings = {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "flo": FLO,
+    }
+
+    # Transistors first, for the amplifier's running level
+    # The amplifier's output conductance changes by a third for 50 mV of output
+    # level at ss_hot, so its small-signal parameters are taken where the
+    # running macro holds its outputs, not at vcm.
+    print("model: transistor conversion run")
+    transistor, offset, (opening, closing) = transistor_gain(settings, folder)
+    settings["ta_offset"] = offset
+
+    # Amplifier halves as Norton sources
+    print(f"model: amplifier output admittance, outputs {offset * 1e3:.1f} mV from vcm")
+    admittance = run_deck(at_operating_point(OUTPUT_ADMITTANCE).format(**settings), folder,
+                          "admittance", ["g_us", "c0_ff"])
+    print("model: amplifier transconductance")
+    gm = run_deck(at_operating_point(TRANSCONDUCTANCE).format(frequency=FRF, **settings), folder,
+                  "transconductance", ["gm_ms"])
+
+    # Capacitors and followers
+    print("model: core capacitances")
+    names = [f"y_{key}_{part}" for key in CORE_PROBES for part in ("re", "im")]
+    probes = run_deck(capacitance_deck({**settings, "frequency": CAPACITANCE_FREQUENCY}), folder,
+                      "capacitance", names)
+    sides = noise.bank_capacitances(
+        {key: complex(probes[f"y_{key}_re"], probes[f"y_{key}_im"]) for key in CORE_PROBES},
+        CAPACITANCE_FREQUENCY)
+    print("model: follower gain")
+    follower = run_deck(FOLLOWER_GAIN.format(frequency=IF, **settings), folder, "follower",
+                        ["follower_gain", "follower_cin_ff"])
+
+    # Wire loads of the top level on the amplifier outputs and CB
+    top = (ROOT / "spice/holsa.spice").read_text()
+    wires = {node: model.wire_capacitance(top, node) for node in ("ta_p", "ta_n", "cb_p", "cb_n")}
+
+    parameters = {
+        "gm": gm["gm_ms"] * 1e-3,
+        "g": admittance["g_us"] * 1e-6,
+        "c0": admittance["c0_ff"] * 1e-15 + (wires["ta_p"] + wires["ta_n"]) / 2,
+        "follower_gain": follower["follower_gain"],
+    }
+    for side in ("p", "n"):
+        parameters[f"ch_{side}"] = sides[side]["ch"]
+        parameters[f"cr_a_{side}"] = sides[side]["cr_a"]
+        parameters[f"cr_b_{side}"] = sides[side]["cr_b"]
+        parameters[f"cb_{side}"] = (sides[side]["cb"] + wires[f"cb_{side}"]
+                                    + follower["follower_cin_ff"] * 1e-15)
+
+    # Model and transistors at the same input
+    print("model: real-number model in Icarus")
+    print(f"model: bank switches open {opening * 1e12:.0f} ps and close {closing * 1e12:.0f} ps "
+          "after the LO edge in the transistor run")
+    time, outp, outn = model.run(parameters, folder, frequency=FRF, amplitude=AMPLITUDE,
+                                 break_ns=opening * 1e9, make_ns=closing * 1e9)
+    model_gain = model.gain_db(time, outp, outn, conversion.START, AMPLITUDE)
+
+    print("gain_db comes from the real-number model; transistor_gain_db from the whole macro in ngspice")
+    print(f"ta_offset_mv = {offset * 1e3:.2f}")
+    print(f"gm_ms = {gm['gm_ms']:.3f}")
+    print(f"g_us = {admittance['g_us']:.2f}")
+    print(f"c0_ff = {admittance['c0_ff']:.2f}")
+    print(f"follower_gain = {follower['follower_gain']:.4f}")
+    print(f"follower_cin_ff = {follower['follower_cin_ff']:.2f}")
+    print(f"switch_open_ps = {opening * 1e12:.0f}")
+    print(f"switch_close_ps = {closing * 1e12:.0f}")
+    for side in ("p", "n"):
+        for key in ("ch", "cr_a", "cr_b", "cb"):
+            print(f"{key}_{side}_ff = {sides[side][key] * 1e15:.1f}")
+    print(f"gain_db = {model_gain:.3f}")
+    print(f"transistor_gain_db = {transistor:.3f}")
+    print(f"gain_error_db = {model_gain - transistor:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasurementError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,146 @@
+"""Running the real-number model and reading its samples."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
+from .conversion import SAMPLES, tone
+from .records import rising_edges
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model/holsa_model.sv", ROOT / "model/tb_holsa_model.sv",
+           ROOT / "rtl/holsa_phase_gen.sv"]
+PARAMETERS = ("gm", "g", "c0", "ch_p", "ch_n", "cr_a_p", "cr_b_p", "cr_a_n", "cr_b_n",
+              "cb_p", "cb_n", "follower_gain")
+FLO = 400e6
+N = 4
+
+
+def write_parameters(path, values):
+    """Write the model's parameter file, one "name value" pair a line."""
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise MeasurementError(f"no value for {', '.join(missing)}")
+    for name in PARAMETERS:
+        value = values[name]
+        if not math.isfinite(value) or value < 0:
+            raise MeasurementError(f"{name} = {value} is not a non-negative number")
+    Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in PARAMETERS))
+
+
+def wire_capacitance(netlist, node):
+    """Value of the wire-load capacitor cw_NODE in a SPICE netlist's text (F)."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    match = re.search(rf"^cw_{node}\s+{node}\s+\S+\s+([0-9.]+)([fpn])\s*$", netlist,
+                      re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise MeasurementError(f"no wire load cw_{node} on {node}")
+    return float(match.group(1)) * scale[match.group(2).lower()]
+
+
+def switch_delays(time, lo_p, sa, sb, vdd, start):
+    """Mean delays (s) from a rising lo_p edge to SA or SB opening, and to the other one closing.
+
+    Every crossing is taken at half the supply; each opening after start is paired with the
+    last lo_p rise before it and the next closing of the other bank's switch after it.
+    """
+    lo_rises = rising_edges(time, lo_p, vdd / 2)
+    breaks, makes = [], []
+    for opening, closing in ((sa, sb), (sb, sa)):
+        opens = rising_edges(time, -opening, -vdd / 2, start)
+        closes = rising_edges(time, closing, vdd / 2, start)
+        for instant in opens:
+            before = lo_rises[lo_rises < instant]
+            after = closes[closes > instant]
+            if len(before) == 0 or len(after) == 0:
+                continue
+            breaks.append(instant - before[-1])
+            makes.append(after[0] - before[-1])
+    if len(breaks) < 4:
+        raise MeasurementError(f"only {len(breaks)} switch handovers found after {start * 1e9:.0f} ns")
+    return float(np.mean(breaks)), float(np.mean(makes))
+
+
+def read_samples(path):
+    """Times and outputs that the model recorded at each rising sclk edge."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: model samples not found")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["time", "outp", "outn"]:
+        raise MeasurementError(f"{path}: no header line 'time outp outn'")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]], ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: garbled sample ({error})") from None
+    if data.size == 0 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: no usable samples")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def run(parameters, folder, frequency=403.125e6, amplitude=1e-3, phase_deg=73.0, stop_ns=425.0,
+        swap_lo=False, sources=None, break_ns=0.0, make_ns=0.0):
+    """Simulate the model in Icarus and return its samples (time, outp, outn)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parameter_file = folder / "model_parameters.txt"
+    if isinstance(parameters, (str, Path)):
+        parameter_file = Path(parameters)
+    else:
+        write_parameters(parameter_file, parameters)
+    binary = folder / "model.vvp"
+    samples = folder / "model_samples.txt"
+    samples.unlink(missing_ok=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
+                               *map(str, sources or SOURCES)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
+    arguments = [f"+params={parameter_file}", f"+samples={samples}", f"+frequency={frequency}",
+                 f"+amplitude={amplitude}", f"+phase={phase_deg}", f"+stop={stop_ns}",
+                 f"+break={break_ns}", f"+make={make_ns}"]
+    if swap_lo:
+        arguments.append("+swap_lo")
+    result = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        lines = (result.stdout + result.stderr).splitlines()
+        reasons = [line.strip() for line in lines if "holsa_model:" in line] or lines[-1:]
+        raise MeasurementError(f"model run failed: {' '.join(reasons) or 'no output'}")
+    return read_samples(samples)
+
+
+def gain_db(time, outp, outn, start, amplitude, count=SAMPLES, bin_index=1):
+    """Gain of one tone over count samples from start, as the conversion post takes it."""
+    chosen = time >= start
+    if np.count_nonzero(chosen) < count:
+        raise MeasurementError(f"only {np.count_nonzero(chosen)} model samples after {start * 1e9:.0f} ns")
+    if not 0 < bin_index < count / 2:
+        raise MeasurementError(f"bin {bin_index} is not inside the band of {count} samples")
+    differential = (outp - outn)[chosen][:count]
+    gain = tone(differential, bin_index) / amplitude
+    if gain <= 0:
+        raise MeasurementError("no output tone at the IF bin")
+    return 20 * math.log10(gain)
+
+
+def ideal_gain(intermediate, gm, ch, cr, cb, follower_gain=1.0, flo=FLO, n=N):
+    """Charge-sharing gain with G and C0 at zero, signed at zero IF.
+
+    *A Study on Design of Low Noise Direct Sampling Mixer*, section 2, eq. (1)
+    to (4), gives gm TLO/2 sinc(pi f TLO/2) IIR1 FIR IIR2 for one side that
+    integrates in the LO high half. Here both halves of the amplifier are
+    commutated onto each side and the output is differential, so the gain is
+    twice that: 2 gm N TLO / (pi CR) at zero IF.
+    """
+    period = 1.0 / flo
+    if intermediate == 0:
+        return 2 * gm * n * period / (math.pi * cr) * follower_gain
+    z = np.exp(2j * np.pi * intermediate * period)
+    iir1 = 1 / (cr + ch * (1 - z ** -n))
+    fir = (1 - z ** -n) / (1 - z ** -1)
+    iir2 = cr / (cr + cb * (1 - z ** -n))
+    return 2 * gm * period / math.pi * abs(iir1 * fir * iir2) * follower_gain

@@ -1,0 +1,168 @@
+"""Real-number model: known answers, a swapped LO and bad parameter files."""
+
+import math
+
+import numpy as np
+import pytest
+
+from holsa_meas import MeasurementError, model
+
+IDEAL = {"gm": 10e-3, "g": 0.0, "c0": 0.0, "ch_p": 1e-12, "ch_n": 1e-12,
+         "cr_a_p": 0.5e-12, "cr_b_p": 0.5e-12, "cr_a_n": 0.5e-12, "cr_b_n": 0.5e-12,
+         "cb_p": 1e-12, "cb_n": 1e-12, "follower_gain": 0.9}
+
+
+def settled_output(tmp_path, parameters, swap_lo=False):
+    """Signed differential output per volt in, for an input at exactly the LO frequency."""
+    time, outp, outn = model.run(parameters, tmp_path, frequency=400e6, amplitude=1e-3,
+                                 phase_deg=0.0, stop_ns=600.0, swap_lo=swap_lo)
+    settled = time > 400e-9
+    return float(np.mean((outp - outn)[settled])) / 1e-3
+
+
+def test_zero_if_gain_is_the_ideal_charge_sharing_gain(tmp_path):
+    print("model: ideal core, input at the LO frequency")
+    expected = model.ideal_gain(0, IDEAL["gm"], IDEAL["ch_p"], IDEAL["cr_a_p"], IDEAL["cb_p"],
+                                IDEAL["follower_gain"])
+    measured = settled_output(tmp_path, IDEAL)
+    print(f"measured {measured:.3f}, expected {expected:.3f}")
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
+def test_gain_scales_with_one_over_cr(tmp_path):
+    larger = {**IDEAL, **{key: 1e-12 for key in ("cr_a_p", "cr_b_p", "cr_a_n", "cr_b_n")}}
+    ratio = settled_output(tmp_path / "small", IDEAL) / settled_output(tmp_path / "large", larger)
+    assert ratio == pytest.approx(2.0, rel=0.01)
+
+
+def test_swapped_lo_fails_the_known_answer(tmp_path):
+    print("model: LO phases swapped")
+    expected = model.ideal_gain(0, IDEAL["gm"], IDEAL["ch_p"], IDEAL["cr_a_p"], IDEAL["cb_p"],
+                                IDEAL["follower_gain"])
+    measured = settled_output(tmp_path, IDEAL, swap_lo=True)
+    assert measured != pytest.approx(expected, rel=0.5)
+    assert measured == pytest.approx(-expected, rel=0.01)
+
+
+def test_if_gain_follows_the_transfer_function(tmp_path):
+    print("model: ideal core at 3.125 MHz IF")
+    time, outp, outn = model.run(IDEAL, tmp_path, stop_ns=700.0)
+    measured = model.gain_db(time, outp, outn, 300e-9, 1e-3)
+    expected = 20 * math.log10(model.ideal_gain(3.125e6, IDEAL["gm"], IDEAL["ch_p"], IDEAL["cr_a_p"],
+                                                 IDEAL["cb_p"], IDEAL["follower_gain"]))
+    print(f"measured {measured:.3f} dB, expected {expected:.3f} dB")
+    assert measured == pytest.approx(expected, abs=0.1)
+
+
+def test_output_conductance_and_c0_lower_the_gain(tmp_path):
+    ideal = settled_output(tmp_path / "ideal", IDEAL)
+    real = settled_output(tmp_path / "real", {**IDEAL, "g": 80e-6, "c0": 150e-15})
+    per_side = 1 / (100e6 * 0.5e-12)
+    lossy = 1 / (100e6 * 0.5e-12 + 80e-6 + 4 * 400e6 * 150e-15)
+    assert real < ideal
+    assert real / ideal == pytest.approx(lossy / per_side, rel=0.25)
+
+
+def test_ideal_gain_of_the_reference_at_zero_if():
+    # gm N TLO / (pi CR) for one side in the reference's section 2; twice here
+    value = model.ideal_gain(0, 10e-3, 1e-12, 0.5e-12, 1e-12)
+    assert value == pytest.approx(2 * 10e-3 * 4 * 2.5e-9 / (math.pi * 0.5e-12))
+    assert model.ideal_gain(1e3, 10e-3, 1e-12, 0.5e-12, 1e-12) == pytest.approx(value, rel=1e-3)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot open parameter file"):
+        model.run(tmp_path / "none.txt", tmp_path)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("gm 0.01\ng eighty\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        model.run(path, tmp_path)
+
+
+def test_parameter_file_without_a_name_fails(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("".join(f"{name} {value}\n" for name, value in IDEAL.items() if name != "cb_n"))
+    with pytest.raises(MeasurementError, match="no value for cb_n"):
+        model.run(path, tmp_path)
+
+
+def test_parameter_writer_refuses_a_missing_or_negative_value(tmp_path):
+    with pytest.raises(MeasurementError, match="no value for gm"):
+        model.write_parameters(tmp_path / "p.txt", {k: v for k, v in IDEAL.items() if k != "gm"})
+    with pytest.raises(MeasurementError, match="c0"):
+        model.write_parameters(tmp_path / "p.txt", {**IDEAL, "c0": -1e-15})
+    with pytest.raises(MeasurementError, match="g ="):
+        model.write_parameters(tmp_path / "p.txt", {**IDEAL, "g": float("nan")})
+
+
+def test_gain_reads_a_known_tone():
+    time = np.arange(64) * 10e-9
+    tone = 0.02 * np.sin(2 * np.pi * 3.125e6 * time + 0.4)
+    gain = model.gain_db(time, tone / 2, -tone / 2, 0.0, 1e-3)
+    assert gain == pytest.approx(20 * math.log10(20), abs=1e-6)
+
+
+def test_too_few_samples_fail():
+    time = np.arange(10) * 10e-9
+    with pytest.raises(MeasurementError, match="only 10 model samples"):
+        model.gain_db(time, time, time, 0.0, 1e-3)
+
+
+def test_garbled_samples_fail(tmp_path):
+    path = tmp_path / "samples.txt"
+    path.write_text("time outp outn\n1e-9 0.1\n")
+    with pytest.raises(MeasurementError):
+        model.read_samples(path)
+    path.write_text("t p n\n1e-9 0.1 0.2\n")
+    with pytest.raises(MeasurementError, match="header"):
+        model.read_samples(path)
+    with pytest.raises(MeasurementError, match="not found"):
+        model.read_samples(tmp_path / "none.txt")
+
+
+def square(time, period, delay, high=1.8):
+    """A 50% square wave of the given period, rising at delay, with 20 ps edges."""
+    phase = np.mod(time - delay, period)
+    wave = np.where(phase < period / 2, high, 0.0)
+    return np.convolve(wave, np.ones(5) / 5, mode="same")
+
+
+def test_switch_delays_read_a_known_timing():
+    time = np.arange(0, 200e-9, 5e-12)
+    lo_p = square(time, 2.5e-9, 0.0)
+    # each switch closes 0.6 ns after the LO edge that starts its window, opens 0.3 ns after the one that ends it
+    sa = np.where(np.mod(time - 0.6e-9, 20e-9) < 10e-9 - 0.3e-9, 1.8, 0.0)
+    sb = np.where(np.mod(time - 10.6e-9, 20e-9) < 10e-9 - 0.3e-9, 1.8, 0.0)
+    opening, closing = model.switch_delays(time, lo_p, sa, sb, 1.8, 50e-9)
+    assert opening == pytest.approx(0.3e-9, abs=10e-12)
+    assert closing == pytest.approx(0.6e-9, abs=10e-12)
+
+
+def test_switch_delays_fail_without_handovers():
+    time = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(MeasurementError, match="handovers"):
+        model.switch_delays(time, square(time, 2.5e-9, 0.0), np.zeros_like(time),
+                            np.zeros_like(time), 1.8, 10e-9)
+
+
+def test_wire_capacitance_reads_the_top_level():
+    text = "xcore a b holsa_sc_core\ncw_ta_p ta_p vss 10f\ncw_cb_p cb_p vss 0.02p\n"
+    assert model.wire_capacitance(text, "ta_p") == pytest.approx(10e-15)
+    assert model.wire_capacitance(text, "cb_p") == pytest.approx(20e-15)
+    with pytest.raises(MeasurementError, match="cw_ta_n"):
+        model.wire_capacitance(text, "ta_n")
+
+
+def test_ideal_model_rejects_the_first_alias(tmp_path):
+    print("model: ideal core at 99.2 MHz, folded onto 0.78 MHz")
+    step = 100e6 / 128
+    gains = []
+    for index, folded in ((1, 1), (127, 1)):
+        time, outp, outn = model.run(IDEAL, tmp_path / str(index), frequency=400e6 + index * step,
+                                     stop_ns=1620.0)
+        gains.append(model.gain_db(time, outp, outn, 300e-9, 1e-3, 128, folded))
+    print(f"in band {gains[0]:.2f} dB, at the alias {gains[1]:.2f} dB")
+    assert gains[0] - gains[1] > 30

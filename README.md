@@ -170,10 +170,12 @@ sclk, on its rising edge.
 |---|---|
 | xschem/ | leaf cells, one block a schematic |
 | layout/ | the Magic script that draws holsa_sc_core |
-| rtl/, synth/, scripts/ | the phase generator, its Yosys script, the gate-netlist writer and the plot, render and crossing scripts |
+| rtl/, synth/, scripts/ | the phase generator, its Yosys script, the gate-netlist writer and the plot, render, crossing, compression and record scripts |
+| model/ | the real-number model of the macro and its conversion testbench, in SystemVerilog for Icarus |
+| flow/ | the phase generator's configuration, constraints and run script for the stock OpenROAD flow |
 | spice/ | the hand-written top level |
-| benches/ | ngspice decks and command benches; benches/blocks/ holds each block's own bench, benches/crossings.toml the crossing corners |
+| benches/ | ngspice decks and command benches (the model and the flow among them); benches/blocks/ holds each block's own bench, and benches/crossings.toml, compression.toml and transfer.toml the configurations of the records outside CI |
 | holsa_meas/ | measurement code of the post scripts and command benches |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, logic benches, planted faults in tests/faults/, and test inputs in tests/cases/ |
-| doc/ | the design review table, block notes, the crossings and the notes on design failures |
+| doc/ | the datasheet, the design review table, block notes, the model, the records and crossings outside CI, and the notes on design failures |
