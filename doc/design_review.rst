@@ -70,8 +70,10 @@ that would show it is not built yet.
        that the bank's switch to X closes a whole period after its RES fell: met, 0
        failures on the RTL and the gate netlist. The switch overlap deck (signoff
        sim switch_overlap at 0d56a72, extracted core) shows DUMP to RES gaps of
-       606, 1209 and 431 ps at tt, ss_cold and ff_hot. The flow that times
-       ss_n40C_1v60 is not built yet (listed in signoff/pending).
+       606, 1209 and 431 ps at tt, ss_cold and ff_hot. The stock flow (bench
+       flow) routes the same gate netlist and times it at ss_n40C_1v60 as well:
+       every path starts on a rising edge, with 1.12 ns of setup and 0.65 ns of
+       hold slack there (``python3 benches/flow.py`` at 7afee95).
    * - DR-6
      - medium
      - A power-down bench that starts in power-down never sees a bias that keeps
@@ -114,8 +116,9 @@ that would show it is not built yet.
      - A reset node shared by both banks loses 0.4 to 0.7 dB of gain.
      - Each bank's top plate has its own switches to X, CB and VCM.
      - holsa_sc_core, drawn; conversion_gain: met, at least 25.89 dB (ss_hot) with
-       the extracted core in the CI run of 51e1bee. model_agreement waits for the
-       model.
+       the extracted core in the CI run of 51e1bee. The real-number model
+       has a switch from each bank's top plate to X, CB and VCM of its own, and
+       model_agreement is met at every corner (doc/model.md).
    * - SR-1
      - high
      - The frame starts when the synchroniser releases the phase generator, so its

@@ -289,26 +289,27 @@ def write_doc(commit, figures, transfer_rows, points, cr_rows, cr_design, nf_ben
         "",
         "CR, CH and CB are scaled together from their extracted values, so the filter keeps its "
         "shape. The ideal gain rises as 1/CR, but the amplifier's G and C0 saturate the real "
-        "one, so a small CR buys little gain and raises the switches' kT/C noise. A large CR "
-        "loses gain as 1/CR once fs CR outweighs 4 fLO C0 + G. The noise figure is the noise "
-        "bench's estimate with its amplifier and follower densities held at the tt values, not "
-        "a periodic noise analysis.",
+        "one, and with smaller capacitors the charge that C0 shares at each LO edge takes a "
+        "larger part of X, so the gain falls again. A small CR also raises the switches' kT/C "
+        "noise. A large CR loses gain as 1/CR once fs CR outweighs 4 fLO C0 + G. The noise "
+        "figure is the noise bench's estimate with its amplifier and follower densities held at "
+        "the tt values, not a periodic noise analysis.",
         "",
         "| CR (pF) | Model gain (dB) | Ideal gain (dB) | Switch part | NF estimate (dB) |",
         "|---|---|---|---|---|",
     ]
     for cr, gain, ideal, switch, nf in cr_rows:
         lines.append(f"| {cr * 1e12:.3f} | {gain:.2f} | {ideal:.2f} | {switch:.3f} | {nf:.2f} |")
-    saturated = cr_rows[0][1]
+    peak = max(cr_rows, key=lambda row: row[1])
     design = min(cr_rows, key=lambda row: abs(row[0] - cr_design))
     floor = min(row[4] for row in cr_rows)
-    below = [row for row in cr_rows if row[1] < 24]
+    below = [row for row in cr_rows if row[1] < 24 and row[0] > peak[0]]
     lines += [
         "",
-        f"The drawn CR is {cr_design * 1e12:.3f} pF (extracted). There the model's gain is "
-        f"{saturated - design[1]:.2f} dB below its value at the smallest CR swept, and the noise "
-        f"estimate {design[4] - floor:.2f} dB above the lowest swept. "
-        + (f"The gain falls below 24 dB at {below[0][0] * 1e12:.2f} pF. " if below else "")
+        f"The model's gain peaks at {peak[1]:.2f} dB with CR at {peak[0] * 1e12:.3f} pF. The drawn "
+        f"CR is {cr_design * 1e12:.3f} pF (extracted), where the gain is {peak[1] - design[1]:.2f} dB "
+        f"below that peak and the noise estimate {design[4] - floor:.2f} dB above the lowest swept. "
+        + (f"Above the peak the gain falls below 24 dB at {below[0][0] * 1e12:.2f} pF. " if below else "")
         + f"The noise bench at tt gave {nf_bench:.2f} dB in the same run.",
         "",
         "![gain against CR](plots/gain_vs_cr.png)",
@@ -317,10 +318,63 @@ def write_doc(commit, figures, transfer_rows, points, cr_rows, cr_design, nf_ben
     DOC.write_text("\n".join(lines))
 
 
+def read_csv(path, columns):
+    """Rows of one of this script's CSV files, the named columns as numbers, and its commit."""
+    if not path.is_file():
+        raise MeasurementError(f"{path} not found; run make records")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise MeasurementError(f"{path} holds no rows")
+    try:
+        values = [tuple(float(row[name]) for name in columns) for row in rows]
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path} is garbled: {error}") from None
+    commits = {row.get("commit") for row in rows}
+    if len(commits) != 1 or None in commits:
+        raise MeasurementError(f"{path} does not name one commit")
+    return values, commits.pop()
+
+
+def report():
+    """Rewrite the page and the plots from the files of the last run."""
+    transfer_rows, commit = read_csv(OUT / "transfer_model.csv", ("if_hz", "gain_db"))
+    points, point_commit = read_csv(OUT / "transfer_transistors.csv", ("if_hz", "gain_db"))
+    cr_rows, cr_commit = read_csv(OUT / "cr_sweep.csv", ("cr_f", "model_gain_db", "ideal_gain_db",
+                                                         "switch_part", "nf_db"))
+    if len({commit, point_commit, cr_commit}) != 1:
+        raise MeasurementError("the files of build/records come from different commits")
+    logs = {}
+    for name in ("model_tt", "noise_tt"):
+        path = OUT / "logs" / f"{name}.log"
+        if not path.is_file():
+            raise MeasurementError(f"{path} not found; run make records")
+        logs[name] = figures_of(path.read_text(errors="replace"), [])
+    figures, noise_log = logs["model_tt"], logs["noise_tt"]
+    if "nf_db" not in noise_log:
+        raise MeasurementError("the noise bench's log holds no nf_db")
+    parameters = {}
+    for line in (OUT / "parameters_tt.txt").read_text().splitlines():
+        name, value = line.split()
+        parameters[name] = float(value)
+    cr_design = float(np.mean([parameters[name] for name in ("cr_a_p", "cr_b_p", "cr_a_n", "cr_b_n")]))
+    return commit, figures, transfer_rows, points, cr_rows, cr_design, noise_log["nf_db"][-1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--report", action="store_true",
+                        help="rewrite the page and plots from build/records without simulating")
     args = parser.parse_args(argv)
+    if args.report:
+        commit, figures, transfer_rows, points, cr_rows, cr_design, nf_bench = report()
+        run = f"make records, {commit}"
+        plot_transfer(transfer_rows, points, None, run)
+        plot_cr(cr_rows, cr_design, run)
+        write_doc(commit, figures, transfer_rows, points, cr_rows, cr_design, nf_bench)
+        print(f"records: rewrote {DOC.relative_to(ROOT)} and two plots", flush=True)
+        return 0
     OUT.mkdir(parents=True, exist_ok=True)
     commit = git_commit()
     run = f"make records, {commit}"
