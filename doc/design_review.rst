@@ -73,7 +73,7 @@ that would show it is not built yet.
        606, 1209 and 431 ps at tt, ss_cold and ff_hot. The stock flow (bench
        flow) routes the same gate netlist and times it at ss_n40C_1v60 as well:
        every path starts on a rising edge, with 1.12 ns of setup and 0.65 ns of
-       hold slack there (``python3 benches/flow.py`` at 7afee95).
+       hold slack there (bench flow in the CI run of ca8458d).
    * - DR-6
      - medium
      - A power-down bench that starts in power-down never sees a bias that keeps
@@ -118,7 +118,8 @@ that would show it is not built yet.
      - holsa_sc_core, drawn; conversion_gain: met, at least 25.89 dB (ss_hot) with
        the extracted core in the CI run of 51e1bee. The real-number model
        has a switch from each bank's top plate to X, CB and VCM of its own, and
-       model_agreement is met at every corner (doc/model.md).
+       model_agreement is met at every corner, -0.81 to 0.36 dB in the CI run of
+       ca8458d (doc/model.md).
    * - SR-1
      - high
      - The frame starts when the synchroniser releases the phase generator, so its

@@ -26,55 +26,60 @@ sample-clock output that tells the ADC when the outputs hold.
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 51e1bee (empty HOME,
+The figures below come from the `.ci/run` on a clean clone of commit ca8458d (empty HOME,
 shared documents beside it), which ran `signoff run` on signoff/holsa.toml and
 signoff/holsa_sc_core.toml at the five locked corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C;
 ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch
 samples at ss_cold. In every whole-macro run the switched-capacitor core is simulated from its
 extracted layout (capacitance only) and the other blocks from their schematics, with the phase
-generator as kit transistors; that is what "extracted core" means below (signoff's own
-table says "met on the schematic" for these rows, because the other blocks stay schematic).
-The noise and loop
-benches take the amplifier and the bias block from their schematics with the extracted core
-as the load, and the start-up bench has the bias block and the amplifier alone.
-signoff/holsa_sc_core.toml ended SIGNOFF PASS (DRC, LVS, extraction, the layout fault and
-the extracted conversion gain), and signoff/holsa.toml ended SIGNOFF OPEN, with only pending
-rows open.
+generator as kit transistors, and that is what "extracted core" means below. signoff's own
+table says "met on the schematic" for these rows, because the other blocks stay schematic.
+The noise and loop benches take the amplifier and the bias block from their schematics with
+the extracted core as the load, and the start-up bench has the bias block and the amplifier
+alone. Both configurations ended SIGNOFF PASS. The stretch row of the noise figure gates
+nothing and is missed at ss_hot.
 
 | Row | Limit | Worst | Where | Range over the run | Margin | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, typical corner | at least 24 dB | 28.53 dB | tt | | 4.53 dB | extracted core |
+| Conversion gain, typical corner | at least 24 dB | 28.53 dB | tt |  | 4.53 dB | extracted core |
 | Conversion gain, every corner | at least 24 dB | 25.89 dB | ss_hot | 25.89 to 30.66 dB | 1.89 dB | extracted core |
 | Conversion gain, the core's own configuration | at least 24 dB | 27.04 dB | ff_hot | 27.04 to 28.63 dB (tt, ss_cold, ff_hot) | 3.04 dB | extracted core and extracted logic cells |
 | DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 9.60 dB | ss_hot | 6.85 to 9.60 dB | 3.40 dB | schematic, extracted core as load |
 | Noise figure, stretch (gates nothing) | at most 9 dB | 9.60 dB, missed | ss_hot | met at 4 of 5 corners | -0.60 dB | schematic, extracted core as load |
-| Active supply power | at most 10 mW | 8.57 mW | tt | | 1.43 mW | extracted core |
+| Active supply power | at most 10 mW | 8.57 mW | tt |  | 1.43 mW | extracted core |
 | Power-down supply current, LO stopped high and low | at most 2 uA | 0.43 uA | ff_hot | 0.05 to 0.43 uA | 1.57 uA | extracted core |
 | Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 310 ns | ss_cold | 190 to 310 ns | 190 ns | extracted core |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA | 16.4 uA | schematic |
 | CMFB phase margin, LO static in either state | at least 45 deg | 94.7 deg | ff_cold | 94.7 to 105.9 deg | 49.7 deg | schematic, extracted core as load |
 | Gain in every one of 30 mismatch samples | at least 22 dB | 26.80 dB | ss_cold, sample 18 | 26.80 to 28.68 dB | 4.80 dB | extracted core |
 | Differential output offset, mean and 3 sigma | within 30 mV | -6.62 mV | ss_cold | -6.62 to 6.34 mV | 23.4 mV | extracted core |
-| Logic bench failures, RTL and gate netlist | 0 | 0 | Icarus | | | RTL and gate netlist |
-| Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus | | | RTL and gate netlist |
-| Core area (gates nothing) | none | 14,083 um2 | | | | layout |
+| Model gain minus transistor gain | within 1 dB | -0.81 dB | ff_hot | -0.81 to 0.36 dB | 0.19 dB | model against extracted core |
+| Logic bench failures, RTL and gate netlist, with the model | 0 | 0 | Icarus |  |  | RTL and gate netlist |
+| Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus |  |  | RTL and gate netlist |
+| Routing violations of the phase generator | 0 | 0 | stock flow |  |  | routed netlist |
+| Setup slack, 5% derate | at least 0 ns | 1.22 ns | ss_100C_1v60 | 1.22 to 2.10 ns | 1.22 ns | routed netlist, OpenSTA |
+| Hold slack, 5% derate | at least 0 ns | 0.19 ns | ff_n40C_1v95 | 0.19 to 0.64 ns | 0.19 ns | routed netlist, OpenSTA |
+| Setup and hold slack at ss_n40C_1v60 (the project's own) | none | 1.12 ns, 0.65 ns | ss_n40C_1v60 |  |  | routed netlist, OpenSTA |
+| Core area (gates nothing) | none | 14,083 um2 |  |  |  | layout |
 
-The gain margin at the worst corner is 1.89 dB, at ss_hot (25.89 dB against 24 dB). The gain
-is the IF bin of 32 samples from 100 ns into the conversion run. At the five corners it is
-within 0.022 dB of the CI run of 8b6b4a4, which sampled from 230 ns
-(doc/failures/conversion_settling_mismatch.md). The noise figure is an estimate from .noise at
-the odd LO harmonics and the sampled switch densities, not a periodic noise analysis, which
-ngspice does not have. Not yet measured, and listed in `signoff/pending`: the model's
-agreement with the transistors, the phase generator's flow and slack rows, the planted fault
-that moves a model figure and the planted logic fault. Two faults are planted and caught: a
-start-up device left off the bias block's schematic (start-up bench) and an LO switch gate on
-the wrong phase in the core's layout (LVS). The corner crossings are run outside CI and recorded
-in doc/crossings.md; every row is met there, with the thinnest gain margin (24.66 dB) at ff,
-1.62 V, 85 C.
+The gain is the IF bin of 32 samples from 100 ns into the conversion run. The noise figure is
+an estimate from .noise at the odd LO harmonics and the sampled switch densities, not a
+periodic noise analysis, which ngspice does not have. The model's error per corner is in
+doc/datasheet.md. Four faults are planted and caught, each in a copy of the project: a start-up
+device left off the bias block's schematic (bias_startup fails), the LO switches at ta_p on each
+other's LO line in the core's schematic and layout alike (model_agreement fails, by 45.4 dB
+at least), an LO switch gate on the wrong phase in the core's layout alone (LVS fails), and the
+RES decodes without their DUMP term (the logic bench fails). The corner crossings are run outside
+CI and recorded in doc/crossings.md. Every row is met there, with the thinnest gain margin
+(24.66 dB) at ff, 1.62 V, 85 C.
+
+doc/datasheet.md is the user guide, with every row and its plots. Records that take too long for
+CI are make targets, whose last results are committed: the model's transfer function and its
+gain against CR (`make records`, doc/records.md), the gain against input amplitude with the
+1 dB compression point (`make compression`, doc/compression.md) and the corner crossings
+(`make crossings`, doc/crossings.md).
 
 ![conversion at tt](doc/plots/conversion_tt.png)
-
-![wake-up at tt](doc/plots/wakeup_tt.png)
 
 ### Layout
 
@@ -90,39 +95,40 @@ floorplan, the matching and the extracted capacitances.
 
 ### CPU time
 
-The whole `.ci/run` of commit 51e1bee took 108.2 CPU-min (user plus system, children
-included, as `.ci/run` prints at its end) and 30 minutes of wall time on this 8-core
-machine, with `signoff run -j 4`, within the budget of 120 CPU-min that keeps CI within 120
-minutes on a 2-core machine with room for the model and the flow. A run of
-signoff/holsa.toml makes 35 conversion runs (five corners and 30 mismatch samples) and five
-of each other bench, and signoff/holsa_sc_core.toml makes three more conversion runs.
+The whole `.ci/run` of commit ca8458d took 99.2 CPU-min (user plus system, children included, as
+`.ci/run` prints at its end) and 34 minutes of wall time on this 8-core machine, with
+`signoff run -j 4`, within the budget of 150 CPU-min that keeps CI within 120 minutes on a
+2-core machine. A run of signoff/holsa.toml makes 35 conversion runs (five corners and 30
+mismatch samples), five model runs that each hold a conversion run of their own, five of each
+other bench, one flow run and four fault runs, of which the model fault repeats the model bench
+at five corners. signoff/holsa_sc_core.toml makes three more conversion runs and its layout
+fault.
 
 | Bench | Simulated | Time of one run |
 |---|---|---|
-| conversion | 425 ns transient of the whole macro | 2.4 min (2.7 min with the extracted logic cells) |
-| wakeup | 520 ns transient of the whole macro | 2.7 min |
-| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 30 s |
-| noise | .ac and .noise decks | 6 s |
-| startup | three transients of the bias block and amplifier | 4 s |
+| conversion | 425 ns transient of the whole macro | 1.7 min |
+| model | the same conversion run, five .ac decks and the model in Icarus | 1.6 min |
+| wakeup | 520 ns transient of the whole macro | 1.7 min |
+| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 21 s |
+| flow | the stock flow and OpenSTA at three Liberty corners | 2.0 min |
+| noise | .ac and .noise decks | 5 s |
+| logic_bench | two testbenches on the RTL and the gate netlist in Icarus | 3 s |
+| startup | three transients of the bias block and amplifier | 3 s |
 | loop | two .ac runs | 1 s |
 
-Each time in the table is a mean of the runs' wall times in that CI run, where four runs
-shared eight cores, which is close to their CPU time. CPU time varies by about a quarter
-between runs of the same decks on this machine, which is more than the 12 CPU-min margin to
-the budget. The CI took 229 CPU-min in its first release and 139.0 CPU-min in the one before this.
-This release made three more cuts. The conversion run starts its buffer capacitors near their
-running level and its RF at a phase where the filter's start-up transient is small, and the
-bias clamps no longer move the bias during the logic's reset pulse, so sampling starts at
-100 ns instead of 230 ns. The power-down run starts from the operating point and runs 60 ns
-before pd instead of waking up first. The wake-up post takes its final value over the last
-100 ns, so the run ends at 520 ns.
+Each time in the table is the mean wall time of the bench's runs in that CI run, from the
+files that signoff writes at each run's start and end, where four runs shared eight cores,
+which is close to their CPU time. CPU time varies by about a quarter
+between runs of the same decks on this machine. The CI took 108.2 CPU-min in the release
+before this one, which had no model, no flow and two faults fewer.
 
 ## Using it
 
 You need the `signoff` command, which is the project's sign-off tool, and the chip
-machine's tools (ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen and KLayout) with the
-SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
-off; while rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+machine's tools (ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
+its flow scripts under `$FLOW_HOME`) with the SKY130 kit under `$PDK_ROOT`. Only a `signoff run`
+whose last line is `SIGNOFF PASS` is signed off. While a row of the specification stands in
+`signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Build everything (netlists, the phase generator's gate netlist and the core's layout) and run
 the conversion bench at the typical corner:
@@ -133,8 +139,13 @@ Run the tests:
 
     make test
 
-`make signoff` runs both sign-off configurations, `make crossings` runs the corner crossings
-outside CI, and `.ci/run` does what CI does.
+`make signoff` runs both sign-off configurations and `.ci/run` does what CI does. Outside CI,
+`make flow` takes the phase generator through the stock OpenROAD flow, and `make records`,
+`make compression` and `make crossings` rerun the records.
+
+Run the real-number model against the transistors at one corner (doc/model.md):
+
+    signoff sim signoff/holsa.toml model --corner tt --samples 0
 
 ## Known limits
 
@@ -146,6 +157,10 @@ outside CI, and `.ci/run` does what CI does.
   simulates them extracted from the kit's layouts. This stands in signoff/pending as a
   `tool:` row.
 - The noise figure is an estimate, and it misses the 9 dB stretch goal at ss_hot.
+- The input 1 dB compression point at tt is 16.4 mV peak differential (doc/compression.md).
+- Tones near 100, 200 and 300 MHz from the LO fold into the output band only 9 to 17 dB below
+  an in-band tone (model, doc/records.md), because the charge that C0 carries at each LO edge
+  fills the FIR's notches.
 - The CMFB holds the common mode within 32 to 36 mV against a 3% imbalance step, against the
   plan's 20 mV (doc/cmfb.md).
 

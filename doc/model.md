@@ -59,5 +59,10 @@ difference (gain_error_db), which the model_agreement row holds within 1 dB:
 
     signoff sim signoff/holsa.toml model --corner tt --samples 0
 
+In the CI run of ca8458d the error lay between -0.81 dB (ff_hot) and 0.36 dB (ss_cold), and
+doc/datasheet.md gives it at every corner. The bench's transistor run is the conversion bench's
+deck with more nodes saved, and it read within 0.1 dB of the conversion bench at every corner
+of that run.
+
 `make records` takes the parameters of the tt corner and sweeps the model for the records that
 CI has no time for: the transfer function and the gain against CR (doc/records.md).

@@ -186,3 +186,26 @@ sclk now rises through the XOR, 0.85 ns after the LO edge at tt and 1.5 ns at
 ss_cold (conversion runs above), against 0.57 ns from the former flop at tt. Its
 two rising edges in a frame lie 10 ns apart within 30 ps at tt and 60 ps at
 ss_cold. Both lie about one LO period before the next DUMP, while CB holds.
+
+## Place and route
+
+The stock OpenROAD flow for sky130hd places and routes the same gate netlist that the
+transistor benches simulate (flow/config.mk takes build/logic/holsa_phase_gen.v in place of the
+flow's own synthesis), on a 50 um x 50 um die. flow/run.py runs the stages, then checks that
+every cell of the routed netlist is still the project's cell on the same nets, at the same or a
+larger drive, so that no break-before-make gate or line driver was rebuffered away. The ports
+are left unbuffered for the same reason. OpenSTA then times the routed netlist with its
+parasitics at each Liberty corner alone, with the 2.5 ns clock and a 5% derate. pd is a false
+path, because it clears every flop at once and reaches the ring only through the synchroniser.
+Each switch line is loaded with 60 fF and sclk with 20 fF.
+
+| Figure | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 |
+|---|---|---|---|
+| Setup slack (ns) | 1.22 | 2.10 | 1.12 |
+| Hold slack (ns) | 0.64 | 0.19 | 0.65 |
+
+The detailed router left 0 violations (bench flow in the CI run of ca8458d). Every path starts
+on a rising clock edge, so the half-period path of DR-5 does not exist. The stock flow's
+`make lvs` is not run, because it fails as installed. With the flow's own synthesis every line
+was driven by inv_1 and each port had a delay cell. With 60 fF on sclk, as on the switch lines,
+its XOR was 9 ps over the Liberty slew limit at ss_n40C_1v60.
