@@ -64,8 +64,19 @@ nothing and is missed at ss_hot.
 
 The gain is the IF bin of 32 samples from 100 ns into the conversion run. The noise figure is
 an estimate from .noise at the odd LO harmonics and the sampled switch densities, not a
-periodic noise analysis, which ngspice does not have. The model's error per corner is in
-doc/datasheet.md. Four faults are planted and caught, each in a copy of the project: a start-up
+periodic noise analysis, which ngspice does not have. The real-number model (doc/model.md)
+agrees with the transistors at every corner of the same run:
+
+| Corner | Model gain (dB) | Transistor gain (dB) | model_agreement (dB) |
+|---|---|---|---|
+| tt | 28.51 | 28.51 | 0.00 |
+| ss_cold | 28.46 | 28.11 | 0.36 |
+| ss_hot | 25.95 | 25.89 | 0.06 |
+| ff_cold | 30.58 | 30.64 | -0.05 |
+| ff_hot | 26.31 | 27.11 | -0.81 |
+
+The transistor gain here is the model bench's own conversion run, which reads within 0.1 dB of
+the conversion bench. Four faults are planted and caught, each in a copy of the project: a start-up
 device left off the bias block's schematic (bias_startup fails), the LO switches at ta_p on each
 other's LO line in the core's schematic and layout alike (model_agreement fails, by 45.4 dB
 at least), an LO switch gate on the wrong phase in the core's layout alone (LVS fails), and the
