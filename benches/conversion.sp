@@ -53,7 +53,9 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Print ten digits, because two time points a fraction of a picosecond apart
+* near 300 ns print alike with seven, and the record reader stops on them.
+option numdgt=10
 save outp outn sclk vdd vdd#branch
 tran 100p 425n 0 200p
 meas tran idd_avg avg vdd#branch from=100n to=420n

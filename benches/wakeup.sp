@@ -28,7 +28,9 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* Print ten digits, because two time points a fraction of a picosecond apart
+* near 300 ns print alike with seven, and the record reader stops on them.
+option numdgt=10
 
 * save the input devices' drain currents and the outputs
 * These are the schematic's device names. An extracted amplifier renames its devices, and

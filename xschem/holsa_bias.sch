@@ -191,7 +191,7 @@ C {devices/lab_pin.sym} 1420 970 0 0 {name=l120 lab=vbn_in}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l121 lab=vbn_cas}
 C {devices/lab_pin.sym} 1420 1030 0 0 {name=l122 lab=rnc}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MRN W=12 L=0.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MRN W=36 L=0.25 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {one Mn_in unit; gate on the stack output} 1430 1230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 1170 0 0 {name=l124 lab=rnc}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l125 lab=vbn_in}

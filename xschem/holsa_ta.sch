@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 320 370 0 0 {name=lp18 lab=ta_p}
 C {devices/lab_pin.sym} 280 400 0 0 {name=lp19 lab=vbn_cas}
 C {devices/lab_pin.sym} 320 430 0 0 {name=lp20 lab=nc_p}
 C {devices/lab_pin.sym} 320 400 0 0 {name=lp21 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNp W=12 L=0.25 nf=3 mult=8 model=nfet_01v8 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
-T {Mn_in, 8 replica units, 1.0 mA, gm/Id 10} 330 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MNp W=36 L=0.25 nf=9 mult=8 model=nfet_01v8 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+T {Mn_in, 8 replica units, 1.4 mA at tt, wide for gm/Id 15 and low channel noise} 330 630 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 570 0 0 {name=lp22 lab=nc_p}
 C {devices/lab_pin.sym} 280 600 0 0 {name=lp23 lab=gn_p}
 C {devices/lab_pin.sym} 320 630 0 0 {name=lp24 lab=vss}
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 1520 370 0 0 {name=ln18 lab=ta_n}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=ln19 lab=vbn_cas}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=ln20 lab=nc_n}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=ln21 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNn W=12 L=0.25 nf=3 mult=8 model=nfet_01v8 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
-T {Mn_in, 8 replica units, 1.0 mA, gm/Id 10} 1530 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNn W=36 L=0.25 nf=9 mult=8 model=nfet_01v8 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
+T {Mn_in, 8 replica units, 1.4 mA at tt, wide for gm/Id 15 and low channel noise} 1530 630 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=ln22 lab=nc_n}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=ln23 lab=gn_n}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=ln24 lab=vss}
