@@ -17,13 +17,13 @@ T = -v(trim_d)/v(trim_g) with the LO held in each of its states. In the
 
 benches/blocks/cm_step.sp injects 30 uA, 3% of a half's current, into both amplifier
 outputs at 400 ns while the core runs from pulse-source phases, and reads the output
-common mode against vref. It was run once with `signoff sim signoff/holsa.toml
-cm_step --corner tt,ss_cold` on the schematic.
+common mode against vref. It was run with `signoff sim signoff/holsa.toml cm_step --corner C
+--samples 0` at tt and ss_cold on commit 705ff69, on the schematic.
 
 | Corner | Error before the step | Shift by the step | Settled after 10 ns | after 50 ns |
 |---|---|---|---|---|
-| tt | 32.3 mV | 31.9 mV | 98% | 99% |
-| ss_cold | 21.0 mV | 35.7 mV | 95% | 99% |
+| tt | 21.3 mV | 32.0 mV | 97% | 99% |
+| ss_cold | 16.1 mV | 35.5 mV | 95% | 98% |
 
 The step settles within a few ns, as the .ac crossing predicts, so the static-LO
 loop bench represents the running loop's speed. The shift of 32 to 36 mV is larger

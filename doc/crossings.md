@@ -41,21 +41,21 @@ so that a probe can be compared with them.
 
 ## Results
 
-The crossing set was run at commit 51e1bee, with changes to the documents only, by `make
-crossings`. The core is extracted in
-every run except noise, which is schematic. The tt column comes from signoff/holsa.toml.
+The crossing set was run at commit 705ff69 by `make crossings` (build/crossings/crossings.md
+holds every figure of that run). The core is extracted in every run except noise, which is
+schematic. The tt column comes from signoff/holsa.toml.
 
 | Bench | Figure | Limit | tt | ff_low_hot | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
-| conversion | conversion gain (dB) | at least 24 (specification) | 28.53 | 24.66 | 28.99 | 28.33 |
-| conversion | common-mode drift over the window (mV) | at most 1 (post) | 0.16 | 0.47 | 0.18 | 0.28 |
-| conversion | differential offset (mV) | | 0.28 | -0.06 | 0.21 | 0.33 |
-| conversion | active supply power (mW) | at most 10 at tt (specification) | 8.57 | 9.77 | 6.93 | 9.29 |
-| powerdown | supply current, LO high or low (uA) | at most 2 (specification) | 0.068 | 0.254 | 0.056 | 0.433 |
-| noise | DSB noise figure, estimate (dB) | at most 13 (specification) | 8.09 | 10.69 | 7.22 | 8.97 |
-| noise | stretch, gates nothing (dB) | at most 9 (specification) | 8.09 | 10.69, missed | 7.22 | 8.97 |
-| noise | G, C0 per amplifier output (uS, fF) | | 84, 143 | 378, 240 | 81, 151 | 80, 131 |
-| loop | CMFB phase margin (deg) | at least 45 (specification) | 99.3 | 118.8 | 101.5 | 96.4 |
+| conversion | conversion gain (dB) | at least 24 (specification) | 30.36 | 26.62 | 30.45 | 30.27 |
+| conversion | common-mode drift over the window (mV) | at most 1 (post) | 0.16 | 0.24 | 0.15 | 0.40 |
+| conversion | differential offset (mV) | | 0.28 | 0.01 | 0.20 | 0.32 |
+| conversion | active supply power (mW) | at most 10 at tt (specification) | 8.57 | 9.80 | 6.93 | 9.29 |
+| powerdown | supply current, LO high or low (uA) | at most 2 (specification) | 0.068 | 0.256 | 0.056 | 0.434 |
+| noise | DSB noise figure, estimate (dB) | at most 13 (specification) | 7.41 | 9.78 | 6.63 | 8.24 |
+| noise | stretch, gates nothing (dB) | at most 9 (specification) | 7.41 | 9.78, missed | 6.63 | 8.24 |
+| noise | G, C0 per amplifier output (uS, fF) | | 85, 148 | 426, 264 | 88, 156 | 77, 135 |
+| loop | CMFB phase margin (deg) | at least 45 (specification) | 98.6 | 116.7 | 101.1 | 95.6 |
 | startup | reference current after ramps and release (uA) | at least 2 (specification) | 29.5 | 40.8 | 28.8 | 27.9 |
 | switches | on-resistance LO, SA, DUMP, RES (ohm) | | 285, 286, 596, 287 | 345, 346, 716, 349 | 330, 331, 709, 335 | 256, 257, 528, 257 |
 | sf_buffer | follower gain (dB) | | -0.59 | -0.70 | -0.49 | -0.68 |
@@ -71,12 +71,13 @@ ff_low_hot.
 
 ## Thin margin at ff_low_hot
 
-The conversion gain at ff_low_hot is 24.66 dB, 0.66 dB above the limit, against at least
-1.89 dB at the locked corners. The amplifier runs out of headroom there: the constant-gm bias
-sets 2.15 mA per half at the lowest supply, the four-device stack needs 1.41 V of saturation
-voltage, and the CMFB's loop gain falls to 1.9. G rises to 377 uS and C0 to 240 fF per
-output, which also gives the worst noise estimate of any corner. The failure note *Amplifier
-headroom at ff, 1.62 V, 85 C* holds the analysis and the repair that is not made yet.
+The conversion gain at ff_low_hot is 26.62 dB, 2.62 dB above the limit, against at least
+3.27 dB at the locked corners, and it is also the one corner where the noise estimate misses the
+stretch goal. The amplifier runs short of headroom there: the constant-gm bias sets the most
+current per half at the lowest supply, and G rises to 426 uS and C0 to 264 fF per output. At
+commit 51e1bee, before Mn_in was widened (doc/failures/noise_figure_stretch.md), the gain was
+24.66 dB and the noise estimate 10.69 dB. The failure note *Amplifier headroom at ff, 1.62 V,
+85 C* holds the analysis of that state.
 
 Before the phase generator's line drivers (commit 8e26de9), the extracted core's DUMP_A line
 never reached the switch threshold at ss and -40 C, and the conversion post failed its
@@ -86,7 +87,7 @@ for the drawn core's phase lines* holds those runs.
 
 ## CPU time
 
-The crossing set took 15.8 CPU-min (36 runs, with the tt comparison) and about 10 minutes of
-wall time with two runs at once. The crossing sets of commits 99d783f and 8e26de9, with the
-longer conversion and power-down runs, took 18.0 and 19.9 CPU-min, and the probe runs of the
-second about 56 CPU-min.
+The crossing set of commit 705ff69 took 14.8 CPU-min (36 runs, with the tt comparison) and
+8.5 minutes of wall time with two runs at once, beside other runs. The crossing sets of commits
+99d783f and 8e26de9, with the longer conversion and power-down runs, took 18.0 and 19.9
+CPU-min, and the probe runs of the second about 56 CPU-min.
