@@ -25,8 +25,8 @@ that would show it is not built yet.
      - No resistor to the output. Both input devices are biased open loop from
        the bias block (PMOS mirror, NMOS from a replica half). One CMFB loop senses
        (ta_p + ta_n)/2 and sinks a trim current from the PMOS cascode nodes.
-     - Loop bench (bias_loop_stability) at every corner: met, at least 94.7 deg in
-       the CI run of 51e1bee, with the extracted core as the load. The transient step with the LO running is
+     - Loop bench (bias_loop_stability) at every corner: met, at least 94.2 deg in
+       the CI run of af5ddd1, with the extracted core as the load. The transient step with the LO running is
        recorded in doc/cmfb.md; it settles within 10 ns but moves 32 mV, against the
        plan's 20 mV (pending).
    * - DR-2
@@ -37,7 +37,7 @@ that would show it is not built yet.
        means of the first and last 16 samples of the output common mode differ by
        more than 1 mV.
      - Wake-up bench (wakeup_time) at every corner: met, at most 310 ns in the CI
-       run of 51e1bee. The conversion post's unit tests ``test_unsettled_record_fails`` and
+       run of af5ddd1. The conversion post's unit tests ``test_unsettled_record_fails`` and
        ``test_drift_in_both_directions_fails``; the post failed a real run at
        ss_cold once (doc/failures/vcm_reset_current.md) and two mismatch samples
        once (doc/failures/conversion_settling_mismatch.md).
@@ -54,8 +54,8 @@ that would show it is not built yet.
      - NMOS switches with the source at 0.7 V at ss_cold have about 0.1 V of
        overdrive.
      - VCM at 0.3 VDD, switches low-Vt, sized at VSB = VCM, ss, -40 C.
-     - conversion_gain at ss_cold: met, 28.01 dB with the extracted core in the CI
-       run of 51e1bee. The switch on-resistances at
+     - conversion_gain at ss_cold: met, 29.50 dB with the extracted core in the CI
+       run of af5ddd1. The switch on-resistances at
        ss_cold, 365 to 781 ohm, from one ``signoff sim`` run of the switches bench,
        are recorded in doc/sc_core.md.
    * - DR-5
@@ -73,7 +73,7 @@ that would show it is not built yet.
        606, 1209 and 431 ps at tt, ss_cold and ff_hot. The stock flow (bench
        flow) routes the same gate netlist and times it at ss_n40C_1v60 as well:
        every path starts on a rising edge, with 1.12 ns of setup and 0.65 ns of
-       hold slack there (bench flow in the CI run of ca8458d).
+       hold slack there (bench flow in the CI runs of ca8458d and af5ddd1).
    * - DR-6
      - medium
      - A power-down bench that starts in power-down never sees a bias that keeps
@@ -83,7 +83,7 @@ that would show it is not built yet.
        steps the LO low and measures again 500 ns later. It prints no figure unless the macro drew more
        than 1 mA before pd.
      - Power-down bench (powerdown_current) at every corner: met, at most 0.43 uA
-       (ff_hot) in the CI run of 51e1bee.
+       (ff_hot) in the CI run of af5ddd1.
    * - DR-7
      - medium
      - A wake-up measure against the last value of the run passes a bias that never
@@ -100,26 +100,26 @@ that would show it is not built yet.
      - medium
      - The long transient runs overrun the CI time.
      - Conversion run budget 3.5 CPU-min at tt.
-     - The conversion run takes 2.4 min at tt in the CI run of 51e1bee. The
+     - The conversion run takes 2.2 min on average in the CI run of af5ddd1. The
        whole CI is the subject of RV-4.
    * - DR-9
      - low
      - kT/C totals understate the switch noise.
      - The noise bench uses the sampled densities of the reference's section 3 for
        the dump and the X-side switches, shaped by their IIRs.
-     - Noise bench prints its parts (noise_figure met, at most 9.60 dB in the CI run
-       of 51e1bee);
+     - Noise bench prints its parts (noise_figure met, at most 8.82 dB in the CI run
+       of af5ddd1);
        ``tests/test_noise.py`` checks the densities against the section 3
        expressions and the shaping against a simulated recursion.
    * - DR-10
      - low
      - A reset node shared by both banks loses 0.4 to 0.7 dB of gain.
      - Each bank's top plate has its own switches to X, CB and VCM.
-     - holsa_sc_core, drawn; conversion_gain: met, at least 25.89 dB (ss_hot) with
-       the extracted core in the CI run of 51e1bee. The real-number model
+     - holsa_sc_core, drawn; conversion_gain: met, at least 27.27 dB (ss_hot) with
+       the extracted core in the CI run of af5ddd1. The real-number model
        has a switch from each bank's top plate to X, CB and VCM of its own, and
-       model_agreement is met at every corner, -0.81 to 0.36 dB in the CI run of
-       ca8458d (doc/model.md).
+       model_agreement is met at every corner, -0.91 to 0.35 dB in the same run
+       (doc/model.md).
    * - SR-1
      - high
      - The frame starts when the synchroniser releases the phase generator, so its
@@ -191,9 +191,11 @@ that would show it is not built yet.
        with a counted LO. The transient decks solve with KLU, the phase generator
        has 290 transistors, and signoff runs on half the cores. The conversion
        post's settling check passes on every run (at most 0.46 mV).
-     - CI run of 51e1bee on a clean clone: green, 108.2 CPU-min and 30 minutes on
-       8 cores, recorded in the README (139.0 CPU-min at 8b6b4a4 and 229 before).
-       CPU time varies by about a quarter between runs of the same decks here.
+     - CI run of af5ddd1 on a clean clone, with the model, the flow and four
+       faults: green, 127.4 CPU-min and 43 minutes on 8 cores against a budget of
+       150, recorded in the README (99.2 CPU-min at ca8458d, 108.2 at 51e1bee before
+       the model, 229 in the first release). CPU time varies by about a quarter
+       between runs of the same decks here.
    * - RV-5
      - medium
      - The specification's ranges allow crossings that no locked corner holds: ff at
@@ -201,10 +203,10 @@ that would show it is not built yet.
      - Each block's shortest bench, the conversion and power-down benches and the
        noise estimate run once, outside CI, at ff_low_hot, ss_cold_rc_low and
        ff_hot_rc_high (benches/crossings.toml, ``make crossings``).
-     - doc/crossings.md, crossing set of 51e1bee with the extracted core: every row
-       met at every crossing. The conversion gain at ff_low_hot is 24.66 dB, a thin
-       margin set by the amplifier's headroom (doc/failures/ta_headroom_fast_low_supply.md,
-       repair not made yet). The first crossing set found the weak DUMP drivers,
+     - doc/crossings.md, crossing set of 705ff69 with the extracted core: every row
+       met at every crossing. The conversion gain at ff_low_hot is 26.62 dB, the
+       thinnest margin, set by the amplifier's headroom
+       (doc/failures/ta_headroom_fast_low_supply.md). The first crossing set found the weak DUMP drivers,
        which also failed the locked ss_cold corner, and the noise bench that could
        not read the extracted core; both are repaired.
    * - RV-6

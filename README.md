@@ -26,7 +26,7 @@ sample-clock output that tells the ADC when the outputs hold.
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit ca8458d (empty HOME,
+The figures below come from the `.ci/run` on a clean clone of commit af5ddd1 (empty HOME,
 shared documents beside it), which ran `signoff run` on signoff/holsa.toml and
 signoff/holsa_sc_core.toml at the five locked corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C;
 ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch
@@ -36,24 +36,24 @@ generator as kit transistors, and that is what "extracted core" means below. sig
 table says "met on the schematic" for these rows, because the other blocks stay schematic.
 The noise and loop benches take the amplifier and the bias block from their schematics with
 the extracted core as the load, and the start-up bench has the bias block and the amplifier
-alone. Both configurations ended SIGNOFF PASS. The stretch row of the noise figure gates
-nothing and is missed at ss_hot.
+alone. Both configurations ended SIGNOFF PASS. The stretch row of the noise figure, which
+gates nothing, is met at every corner.
 
 | Row | Limit | Worst | Where | Range over the run | Margin | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, typical corner | at least 24 dB | 28.53 dB | tt |  | 4.53 dB | extracted core |
-| Conversion gain, every corner | at least 24 dB | 25.89 dB | ss_hot | 25.89 to 30.66 dB | 1.89 dB | extracted core |
-| Conversion gain, the core's own configuration | at least 24 dB | 27.04 dB | ff_hot | 27.04 to 28.63 dB (tt, ss_cold, ff_hot) | 3.04 dB | extracted core and extracted logic cells |
-| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 9.60 dB | ss_hot | 6.85 to 9.60 dB | 3.40 dB | schematic, extracted core as load |
-| Noise figure, stretch (gates nothing) | at most 9 dB | 9.60 dB, missed | ss_hot | met at 4 of 5 corners | -0.60 dB | schematic, extracted core as load |
+| Conversion gain, typical corner | at least 24 dB | 30.36 dB | tt |  | 6.36 dB | extracted core |
+| Conversion gain, every corner | at least 24 dB | 27.27 dB | ss_hot | 27.27 to 32.39 dB | 3.27 dB | extracted core |
+| Conversion gain, the core's own configuration | at least 24 dB | 28.74 dB | ff_hot | 28.74 to 30.47 dB (tt, ss_cold, ff_hot) | 4.74 dB | extracted core and extracted logic cells |
+| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 8.82 dB | ss_hot | 6.28 to 8.82 dB | 4.18 dB | schematic, extracted core as load |
+| Noise figure, stretch (gates nothing) | at most 9 dB | 8.82 dB | ss_hot | 6.28 to 8.82 dB | 0.18 dB | schematic, extracted core as load |
 | Active supply power | at most 10 mW | 8.57 mW | tt |  | 1.43 mW | extracted core |
 | Power-down supply current, LO stopped high and low | at most 2 uA | 0.43 uA | ff_hot | 0.05 to 0.43 uA | 1.57 uA | extracted core |
-| Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 310 ns | ss_cold | 190 to 310 ns | 190 ns | extracted core |
+| Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 310 ns | ss_cold | 200 to 310 ns | 190 ns | extracted core |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA | 16.4 uA | schematic |
-| CMFB phase margin, LO static in either state | at least 45 deg | 94.7 deg | ff_cold | 94.7 to 105.9 deg | 49.7 deg | schematic, extracted core as load |
-| Gain in every one of 30 mismatch samples | at least 22 dB | 26.80 dB | ss_cold, sample 18 | 26.80 to 28.68 dB | 4.80 dB | extracted core |
-| Differential output offset, mean and 3 sigma | within 30 mV | -6.62 mV | ss_cold | -6.62 to 6.34 mV | 23.4 mV | extracted core |
-| Model gain minus transistor gain | within 1 dB | -0.81 dB | ff_hot | -0.81 to 0.36 dB | 0.19 dB | model against extracted core |
+| CMFB phase margin, LO static in either state | at least 45 deg | 94.2 deg | ff_cold | 94.2 to 105.1 deg | 49.2 deg | schematic, extracted core as load |
+| Gain in every one of 30 mismatch samples | at least 22 dB | 27.83 dB | ss_cold, sample 18 | 27.83 to 30.25 dB | 5.83 dB | extracted core |
+| Differential output offset, mean and 3 sigma | within 30 mV | -6.23 mV | ss_cold | -6.23 to 5.96 mV | 23.8 mV | extracted core |
+| Model gain minus transistor gain | within 1 dB | -0.91 dB | ff_hot | -0.91 to 0.35 dB | 0.09 dB | model against extracted core |
 | Logic bench failures, RTL and gate netlist, with the model | 0 | 0 | Icarus |  |  | RTL and gate netlist |
 | Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus |  |  | RTL and gate netlist |
 | Routing violations of the phase generator | 0 | 0 | stock flow |  |  | routed netlist |
@@ -69,20 +69,21 @@ agrees with the transistors at every corner of the same run:
 
 | Corner | Model gain (dB) | Transistor gain (dB) | model_agreement (dB) |
 |---|---|---|---|
-| tt | 28.51 | 28.51 | 0.00 |
-| ss_cold | 28.46 | 28.11 | 0.36 |
-| ss_hot | 25.95 | 25.89 | 0.06 |
-| ff_cold | 30.58 | 30.64 | -0.05 |
-| ff_hot | 26.31 | 27.11 | -0.81 |
+| tt | 30.34 | 30.34 | 0.00 |
+| ss_cold | 29.95 | 29.60 | 0.35 |
+| ss_hot | 27.27 | 27.28 | -0.01 |
+| ff_cold | 32.30 | 32.37 | -0.07 |
+| ff_hot | 27.89 | 28.80 | -0.91 |
 
 The transistor gain here is the model bench's own conversion run, which reads within 0.1 dB of
 the conversion bench. Four faults are planted and caught, each in a copy of the project: a start-up
 device left off the bias block's schematic (bias_startup fails), the LO switches at ta_p on each
-other's LO line in the core's schematic and layout alike (model_agreement fails, by 45.4 dB
+other's LO line in the core's schematic and layout alike (model_agreement fails, by 48.6 dB
 at least), an LO switch gate on the wrong phase in the core's layout alone (LVS fails), and the
 RES decodes without their DUMP term (the logic bench fails). The corner crossings are run outside
-CI and recorded in doc/crossings.md. Every row is met there, with the thinnest gain margin
-(24.66 dB) at ff, 1.62 V, 85 C.
+CI and recorded in doc/crossings.md. Every binding row is met there, with the thinnest gain
+margin (26.62 dB) at ff, 1.62 V, 85 C, where the noise estimate also misses the stretch goal
+(9.78 dB).
 
 doc/datasheet.md is the user guide, with every row and its plots. Records that take too long for
 CI are make targets, whose last results are committed: the model's transfer function and its
@@ -106,8 +107,8 @@ floorplan, the matching and the extracted capacitances.
 
 ### CPU time
 
-The whole `.ci/run` of commit ca8458d took 99.2 CPU-min (user plus system, children included, as
-`.ci/run` prints at its end) and 34 minutes of wall time on this 8-core machine, with
+The whole `.ci/run` of commit af5ddd1 took 127.4 CPU-min (user plus system, children included,
+as `.ci/run` prints at its end) and 43 minutes of wall time on this 8-core machine, with
 `signoff run -j 4`, within the budget of 150 CPU-min that keeps CI within 120 minutes on a
 2-core machine. A run of signoff/holsa.toml makes 35 conversion runs (five corners and 30
 mismatch samples), five model runs that each hold a conversion run of their own, five of each
@@ -117,11 +118,11 @@ fault.
 
 | Bench | Simulated | Time of one run |
 |---|---|---|
-| conversion | 425 ns transient of the whole macro | 1.7 min |
-| model | the same conversion run, five .ac decks and the model in Icarus | 1.6 min |
-| wakeup | 520 ns transient of the whole macro | 1.7 min |
-| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 21 s |
-| flow | the stock flow and OpenSTA at three Liberty corners | 2.0 min |
+| conversion | 425 ns transient of the whole macro | 2.2 min |
+| model | the same conversion run, five .ac decks and the model in Icarus | 2.3 min |
+| wakeup | 520 ns transient of the whole macro | 2.5 min |
+| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 29 s |
+| flow | the stock flow and OpenSTA at three Liberty corners | 2.1 min |
 | noise | .ac and .noise decks | 5 s |
 | logic_bench | two testbenches on the RTL and the gate netlist in Icarus | 3 s |
 | startup | three transients of the bias block and amplifier | 3 s |
@@ -129,9 +130,10 @@ fault.
 
 Each time in the table is the mean wall time of the bench's runs in that CI run, from the
 files that signoff writes at each run's start and end, where four runs shared eight cores,
-which is close to their CPU time. CPU time varies by about a quarter
-between runs of the same decks on this machine. The CI took 108.2 CPU-min in the release
-before this one, which had no model, no flow and two faults fewer.
+which is close to their CPU time. CPU time varies by about a quarter between runs of the same
+decks on this machine. The CI run of ca8458d, with the same benches and the amplifier before
+its NMOS inputs were widened, took 99.2 CPU-min, with each conversion run at 1.7 min. The
+release before this one, which had no model, no flow and two faults fewer, took 108.2 CPU-min.
 
 ## Using it
 
@@ -160,15 +162,15 @@ Run the real-number model against the transistors at one corner (doc/model.md):
 
 ## Known limits
 
-- The conversion gain at ff, 1.62 V, 85 C (a crossing, outside the locked corners) is
-  24.66 dB, because the amplifier runs short of headroom there
-  (doc/failures/ta_headroom_fast_low_supply.md).
+- At ff, 1.62 V, 85 C (a crossing, outside the locked corners) the conversion gain is
+  26.62 dB and the noise estimate 9.78 dB, above the stretch goal, because the amplifier runs
+  short of headroom there (doc/crossings.md).
 - signoff/holsa.toml simulates the phase generator's cells from the kit's own SPICE, without
   the junction areas that scripts/gates_to_spice.py gives them. signoff/holsa_sc_core.toml
   simulates them extracted from the kit's layouts. This stands in signoff/pending as a
   `tool:` row.
-- The noise figure is an estimate, and it misses the 9 dB stretch goal at ss_hot.
-- The input 1 dB compression point at tt is 16.4 mV peak differential (doc/compression.md).
+- The noise figure is an estimate from .noise, not a periodic noise analysis.
+- The input 1 dB compression point at tt is 14.0 mV peak differential (doc/compression.md).
 - Tones near 100, 200 and 300 MHz from the LO fold into the output band only 9 to 17 dB below
   an in-band tone (model, doc/records.md), because the charge that C0 carries at each LO edge
   fills the FIR's notches.

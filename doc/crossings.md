@@ -65,7 +65,7 @@ schematic. The tt column comes from signoff/holsa.toml.
 | phase_gen | events not found, DUMP_A and RES_A overlap | 0 (bench) | 0, 0 ns | 0, 0 ns | 0, 0 ns | 0, 0 ns |
 | phase_gen | DUMP_A fall to RES_A rise, 30 fF loads (ps) | above 0 (bench) | 284 | 301 | 482 | 226 |
 
-Every row of the specification is met at the three crossings, and every block's own bench
+Every binding row of the specification is met at the three crossings, and every block's own bench
 meets its limits there. The noise estimate misses the stretch goal, which gates nothing, at
 ff_low_hot.
 

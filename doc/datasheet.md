@@ -12,7 +12,7 @@ Every figure below names the run that made it and whether it comes from the extr
 the schematic or the real-number model. "Extracted core" means that the switched-capacitor core
 is simulated from its drawn and extracted layout (capacitance only), with the other blocks from
 their schematics and the phase generator as the kit's transistors. The CI run is `.ci/run` on a
-clean clone of commit ca8458d, which ran `signoff run` on signoff/holsa.toml and
+clean clone of commit af5ddd1, which ran `signoff run` on signoff/holsa.toml and
 signoff/holsa_sc_core.toml at the five corners below.
 
 ## Ports
@@ -48,19 +48,19 @@ Gain is the differential output over the differential input at the pins, with 40
 
 | Row | Limit | Worst | Corner | Margin | Source and run |
 |---|---|---|---|---|---|
-| Conversion gain, typical corner | at least 24 dB | 28.53 dB | tt | 4.53 dB | extracted core, CI run |
-| Conversion gain, every corner | at least 24 dB | 25.89 dB | ss_hot | 1.89 dB | extracted core, CI run |
-| Conversion gain, the core's own configuration | at least 24 dB | 27.04 dB | ff_hot | 3.04 dB | extracted core and extracted logic cells, CI run |
-| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 9.60 dB | ss_hot | 3.40 dB | schematic, extracted core as load, CI run |
-| Noise figure, stretch goal (gates nothing) | at most 9 dB | 9.60 dB, missed | ss_hot | -0.60 dB | schematic, extracted core as load, CI run |
+| Conversion gain, typical corner | at least 24 dB | 30.36 dB | tt | 6.36 dB | extracted core, CI run |
+| Conversion gain, every corner | at least 24 dB | 27.27 dB | ss_hot | 3.27 dB | extracted core, CI run |
+| Conversion gain, the core's own configuration | at least 24 dB | 28.74 dB | ff_hot | 4.74 dB | extracted core and extracted logic cells, CI run |
+| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 8.82 dB | ss_hot | 4.18 dB | schematic, extracted core as load, CI run |
+| Noise figure, stretch goal (gates nothing) | at most 9 dB | 8.82 dB | ss_hot | 0.18 dB | schematic, extracted core as load, CI run |
 | Active supply power | at most 10 mW | 8.57 mW | tt | 1.43 mW | extracted core, CI run |
 | Power-down supply current, LO stopped high and low | at most 2 uA | 0.43 uA | ff_hot | 1.57 uA | extracted core, CI run |
 | Wake-up to 1% of final | at most 500 ns | 310 ns | ss_cold | 190 ns | extracted core, CI run |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 16.4 uA | schematic, CI run |
-| CMFB phase margin | at least 45 deg | 94.7 deg | ff_cold | 49.7 deg | schematic, extracted core as load, CI run |
-| Gain in each of 30 mismatch samples | at least 22 dB | 26.80 dB | ss_cold | 4.80 dB | extracted core, CI run |
-| Differential offset, mean and 3 sigma, 30 samples | within 30 mV | -6.62 mV | ss_cold | 23.4 mV | extracted core, CI run |
-| Model gain minus transistor gain | within 1 dB | -0.81 dB | ff_hot | 0.19 dB | model against extracted core, CI run |
+| CMFB phase margin | at least 45 deg | 94.2 deg | ff_cold | 49.2 deg | schematic, extracted core as load, CI run |
+| Gain in each of 30 mismatch samples | at least 22 dB | 27.83 dB | ss_cold | 5.83 dB | extracted core, CI run |
+| Differential offset, mean and 3 sigma, 30 samples | within 30 mV | -6.23 mV | ss_cold | 23.8 mV | extracted core, CI run |
+| Model gain minus transistor gain | within 1 dB | -0.91 dB | ff_hot | 0.09 dB | model against extracted core, CI run |
 | Logic bench failures | 0 | 0 | Icarus |  | RTL and gate netlist, CI run |
 | Unknown outputs after reset | 0 | 0 | Icarus |  | RTL and gate netlist, CI run |
 | Routing violations, phase generator | 0 | 0 | stock flow |  | routed netlist, CI run |
@@ -69,8 +69,9 @@ Gain is the differential output over the differential input at the pins, with 40
 | Core area (gates nothing) | none | 14,083 um2 |  |  | layout, CI run |
 
 The noise figure is an estimate from .noise at the odd LO harmonics and the switches' sampled
-kT/C densities, not a periodic noise analysis, which ngspice does not have. The stretch goal of
-9 dB is missed at ss_hot only, where the amplifier's output conductance and C0 rise.
+kT/C densities, not a periodic noise analysis, which ngspice does not have. The 9 dB stretch goal
+is met at every corner, by 0.18 dB at ss_hot, where the amplifier's output conductance and C0
+are highest (doc/failures/noise_figure_stretch.md).
 
 ![conversion gain over corners](plots/gain_corners.png)
 
@@ -83,9 +84,9 @@ kT/C densities, not a periodic noise analysis, which ngspice does not have. The 
 Within the 50 MHz output band the gain falls with the IIR poles of CH and CB, by about 6 dB at
 12.5 MHz. Tones near 100, 200 and 300 MHz from the LO fold back into the band. The FIR of four
 LO periods would notch them, but the charge that C0 carries across at every LO edge fills the
-notches, so a tone 96.875 MHz from the LO reaches the output about 11.5 dB below one at
+notches, so a tone 96.875 MHz from the LO reaches the output about 11.3 dB below one at
 3.125 MHz (transistor point of doc/records.md, with the model's curve beside it). The input 1 dB compression point at
-tt is 16.4 mV peak differential (doc/compression.md, extracted core).
+tt is 14.0 mV peak differential (doc/compression.md, extracted core).
 
 ![transfer function](plots/transfer_function.png)
 
@@ -137,19 +138,20 @@ parameters at each corner from the same netlists and compares its gain with the 
 
 | Corner | Model (dB) | Transistors (dB) | Error (dB) |
 |---|---|---|---|
-| tt | 28.51 | 28.51 | 0.00 |
-| ss_cold | 28.46 | 28.11 | 0.36 |
-| ss_hot | 25.95 | 25.89 | 0.06 |
-| ff_cold | 30.58 | 30.64 | -0.05 |
-| ff_hot | 26.31 | 27.11 | -0.81 |
+| tt | 30.34 | 30.34 | 0.00 |
+| ss_cold | 29.95 | 29.60 | 0.35 |
+| ss_hot | 27.27 | 27.28 | -0.01 |
+| ff_cold | 32.30 | 32.37 | -0.07 |
+| ff_hot | 27.89 | 28.80 | -0.91 |
 
 ## Known limits
 
-- The noise figure misses the 9 dB stretch goal at ss_hot (9.60 dB).
-- The input 1 dB compression point is 16.4 mV peak differential at tt, set by the swing of
-  the X nodes.
-- At ff with 1.62 V and 85 C, a crossing outside the locked corners, the gain is 24.66 dB, because
-  the amplifier runs short of headroom (doc/failures/ta_headroom_fast_low_supply.md).
+- The input 1 dB compression point is 14.0 mV peak differential at tt (doc/compression.md).
+- At ff with 1.62 V and 85 C, a crossing outside the locked corners, the gain is 26.62 dB and the
+  noise estimate 9.78 dB, above the stretch goal, because the amplifier runs short of headroom
+  there (doc/crossings.md).
+- The model agrees with the transistors within 1 dB at every corner, but by only 0.09 dB of
+  margin at ff_hot, where the model reads 0.91 dB low.
 - The CMFB holds the common mode within 32 to 36 mV against a 3% imbalance step, against the
   plan's 20 mV (doc/cmfb.md).
 - Tones near 100, 200 and 300 MHz from the LO fold into the output band only 9 to 17 dB below

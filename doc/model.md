@@ -59,7 +59,7 @@ difference (gain_error_db), which the model_agreement row holds within 1 dB:
 
     signoff sim signoff/holsa.toml model --corner tt --samples 0
 
-In the CI run of ca8458d the error lay between -0.81 dB (ff_hot) and 0.36 dB (ss_cold), and
+In the CI run of af5ddd1 the error lay between -0.91 dB (ff_hot) and 0.35 dB (ss_cold), and
 doc/datasheet.md gives it at every corner. The bench's transistor run is the conversion bench's
 deck with more nodes saved, and it read within 0.1 dB of the conversion bench at every corner
 of that run.

@@ -204,7 +204,7 @@ Each switch line is loaded with 60 fF and sclk with 20 fF.
 | Setup slack (ns) | 1.22 | 2.10 | 1.12 |
 | Hold slack (ns) | 0.64 | 0.19 | 0.65 |
 
-The detailed router left 0 violations (bench flow in the CI run of ca8458d). Every path starts
+The detailed router left 0 violations (bench flow in the CI runs of ca8458d and af5ddd1, which route the same netlist). Every path starts
 on a rising clock edge, so the half-period path of DR-5 does not exist. The stock flow's
 `make lvs` is not run, because it fails as installed. With the flow's own synthesis every line
 was driven by inv_1 and each port had a delay cell. With 60 fF on sclk, as on the switch lines,

@@ -113,7 +113,8 @@ tt`), 28.60 dB from `signoff/holsa.toml` with the extracted core (which takes th
 for the phase generator's cells rather than their extraction), against 28.55 dB on the
 schematic with its wire estimates. In the CI run of commit 51e1bee, with the current phase
 generator and the 425 ns run, signoff/holsa_sc_core.toml gives 28.63 dB at tt, 28.61 dB at
-ss_cold and 27.04 dB at ff_hot. The specification asks for at least 24 dB.
+ss_cold and 27.04 dB at ff_hot. In the CI run of af5ddd1, with the amplifier's wider NMOS
+inputs, it gives 30.47, 30.12 and 28.74 dB. The specification asks for at least 24 dB.
 
 A planted layout fault (tests/faults/lo_gate_wrong_phase.patch: the inner LO switches' gate vias
 on the lo_n line) is caught by LVS in `signoff run signoff/holsa_sc_core.toml --only faults`.

@@ -90,7 +90,9 @@ Verdict: met. Every row listed holds, and the stretch goal is met at all five co
 ## Result
 
 With attempt 1, the worst noise estimate is 8.82 dB at ss_hot, 0.18 dB inside the stretch
-goal, and the conversion gain rises by 1.4 to 1.8 dB at every corner at the same power. Note
-that the model agreement at ff_hot is left with only 0.09 dB of margin. The mismatch rows (30
-samples at ss_cold), the start-up bench and the core's own configuration were not rerun.
-Only ff_low_hot, which is not a sign-off corner, still misses 9 dB.
+goal, and the conversion gain rises by 1.4 to 1.8 dB at every corner at the same power. The CI
+run of af5ddd1, which has this change and numdgt=10, gives the same noise and gain figures and
+also holds the rows that were not rerun above: the mismatch gain is at least 27.83 dB, the
+offset lies within -6.23 to 5.96 mV (mean and 3 sigma), and the start-up current is at least
+18.4 uA. The model agreement at ff_hot is -0.91 dB there, so only 0.09 dB of margin is left.
+Only ff_low_hot, which is not a sign-off corner, still misses 9 dB (doc/crossings.md).
