@@ -170,6 +170,8 @@ Run the real-number model against the transistors at one corner (doc/model.md):
   simulates them extracted from the kit's layouts. This stands in signoff/pending as a
   `tool:` row.
 - The noise figure is an estimate from .noise, not a periodic noise analysis.
+- The model agrees with the transistors within 1 dB at every corner, but with only 0.09 dB of
+  margin at ff_hot, where it reads 0.91 dB low (doc/model.md).
 - The input 1 dB compression point at tt is 14.0 mV peak differential (doc/compression.md).
 - Tones near 100, 200 and 300 MHz from the LO fold into the output band only 9 to 17 dB below
   an in-band tone (model, doc/records.md), because the charge that C0 carries at each LO edge
