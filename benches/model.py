@@ -125,17 +125,17 @@ def transistor_gain(settings, folder):
         path.unlink(missing_ok=True)
     deck = conversion_deck(settings, folder)
     window = f"from={conversion.START} to={conversion.START + 320e-9}"
-    levels = (f"save xmacro.ta_p xmacro.ta_n xmacro.vcm xmacro.lo_p xmacro.sa xmacro.sb\n"
-              f"let ta_level = (v(xmacro.ta_p) + v(xmacro.ta_n))/2\n"
-              f"meas tran ta_cm avg ta_level {window}\n"
-              f"meas tran vcm_level avg v(xmacro.vcm) {window}\n"
-              f"let ta_offset = ta_cm - vcm_level\n"
-              f"echo \"ta_offset = $&ta_offset\"\n"
-              f"wrdata timing.dat xmacro.lo_p xmacro.sa xmacro.sb\n")
-    if "\ntran " not in deck:
-        raise MeasurementError("the conversion deck has no tran line")
-    deck = deck.replace("\ntran ", "\n" + levels.split("\n", 1)[0] + "\ntran ", 1)
-    deck = deck.replace("\nwrdata ", "\n" + levels.split("\n", 1)[1] + "wrdata ", 1)
+    saves = "save xmacro.ta_p xmacro.ta_n xmacro.vcm xmacro.lo_p xmacro.sa xmacro.sb\n"
+    measures = (f"let ta_level = (v(xmacro.ta_p) + v(xmacro.ta_n))/2\n"
+                f"meas tran ta_cm avg ta_level {window}\n"
+                f"meas tran vcm_level avg v(xmacro.vcm) {window}\n"
+                "let ta_offset = ta_cm - vcm_level\n"
+                "echo \"ta_offset = $&ta_offset\"\n"
+                "wrdata timing.dat xmacro.lo_p xmacro.sa xmacro.sb\n")
+    if "\ntran " not in deck or "\nwrdata " not in deck:
+        raise MeasurementError("the conversion deck has no tran or wrdata line")
+    deck = deck.replace("\ntran ", "\n" + saves + "tran ", 1)
+    deck = deck.replace("\nwrdata ", "\n" + measures + "wrdata ", 1)
     figures = run_deck(deck, folder, "conversion", ["active_mw", "ta_offset"])
     columns = read_wrdata(record, ["outp", "outn", "sclk"])
     gain, _, _ = conversion.measure(columns["time"], columns["outp"], columns["outn"],

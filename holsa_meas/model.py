@@ -32,6 +32,25 @@ def write_parameters(path, values):
     Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in PARAMETERS))
 
 
+def read_parameters(path):
+    """The model's parameter file as a dict, every name present and a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: parameter file not found")
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        try:
+            name, value = words
+            values[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: garbled line '{line}'") from None
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
 def wire_capacitance(netlist, node):
     """Value of the wire-load capacitor cw_NODE in a SPICE netlist's text (F)."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
@@ -83,7 +102,7 @@ def read_samples(path):
 
 
 def run(parameters, folder, frequency=403.125e6, amplitude=1e-3, phase_deg=73.0, stop_ns=425.0,
-        swap_lo=False, sources=None, break_ns=0.0, make_ns=0.0):
+        swap_lo=False, break_ns=0.0, make_ns=0.0):
     """Simulate the model in Icarus and return its samples (time, outp, outn)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -96,7 +115,7 @@ def run(parameters, folder, frequency=403.125e6, amplitude=1e-3, phase_deg=73.0,
     samples = folder / "model_samples.txt"
     samples.unlink(missing_ok=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
-                               *map(str, sources or SOURCES)], capture_output=True, text=True)
+                               *map(str, SOURCES)], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
     arguments = [f"+params={parameter_file}", f"+samples={samples}", f"+frequency={frequency}",

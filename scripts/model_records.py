@@ -57,10 +57,7 @@ def corner_parameters():
     target = OUT / "parameters_tt.txt"
     shutil.copyfile(source, target)
     values = figures_of(output, [folder / "command.log"])
-    parameters = {}
-    for line in target.read_text().splitlines():
-        name, value = line.split()
-        parameters[name] = float(value)
+    parameters = model.read_parameters(target)
     for name, key in (("switch_open_ps", "break_ns"), ("switch_close_ps", "make_ns")):
         if name not in values:
             raise MeasurementError(f"the model bench printed no {name}")
@@ -353,10 +350,7 @@ def report():
     figures, noise_log = logs["model_tt"], logs["noise_tt"]
     if "nf_db" not in noise_log:
         raise MeasurementError("the noise bench's log holds no nf_db")
-    parameters = {}
-    for line in (OUT / "parameters_tt.txt").read_text().splitlines():
-        name, value = line.split()
-        parameters[name] = float(value)
+    parameters = model.read_parameters(OUT / "parameters_tt.txt")
     cr_design = float(np.mean([parameters[name] for name in ("cr_a_p", "cr_b_p", "cr_a_n", "cr_b_n")]))
     return commit, figures, transfer_rows, points, cr_rows, cr_design, noise_log["nf_db"][-1]
 

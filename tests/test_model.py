@@ -166,3 +166,20 @@ def test_ideal_model_rejects_the_first_alias(tmp_path):
         gains.append(model.gain_db(time, outp, outn, 300e-9, 1e-3, 128, folded))
     print(f"in band {gains[0]:.2f} dB, at the alias {gains[1]:.2f} dB")
     assert gains[0] - gains[1] > 30
+
+
+def test_parameter_reader_takes_back_what_the_writer_wrote(tmp_path):
+    model.write_parameters(tmp_path / "p.txt", IDEAL)
+    assert model.read_parameters(tmp_path / "p.txt") == pytest.approx(IDEAL)
+
+
+def test_parameter_reader_refuses_a_garbled_or_short_file(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("gm 0.01\ng eighty\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        model.read_parameters(path)
+    path.write_text("gm 0.01\n")
+    with pytest.raises(MeasurementError, match="no value for g"):
+        model.read_parameters(path)
+    with pytest.raises(MeasurementError, match="not found"):
+        model.read_parameters(tmp_path / "none.txt")
