@@ -35,19 +35,20 @@ $(BUILD)/logic/holsa_phase_gen.json: rtl/holsa_phase_gen.sv synth/holsa_phase_ge
 $(BUILD)/logic/holsa_phase_gen.spice: $(BUILD)/logic/holsa_phase_gen.json scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< $@
 
-# the switched-capacitor core, drawn by a Magic script with the kit's device generators
+# drawn blocks, one Magic script each with the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: $(BUILD)/layout/holsa_sc_core.gds
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/holsa_sc_core.gds: layout/holsa_sc_core.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 </dev/null
-	@test -s $@ || { echo "magic wrote no $@, see $(@D)/magic.log"; exit 1; }
+	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; exit 1; }
 
-# a small picture of it for the documents, rendered by KLayout in batch mode
-layout_png: doc/plots/holsa_sc_core_layout.png
+# small pictures of them for the documents, rendered by KLayout in batch mode
+layout_png: $(LAYOUTS:%=doc/plots/%_layout.png)
 
-doc/plots/holsa_sc_core_layout.png: $(BUILD)/layout/holsa_sc_core.gds scripts/render_layout.py
+doc/plots/%_layout.png: $(BUILD)/layout/%.gds scripts/render_layout.py
 	klayout -zz -r scripts/render_layout.py -rd gds=$< -rd png=$@
 
 # Python for the post scripts and tests

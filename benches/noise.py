@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from holsa_meas import MeasurementError  # noqa: E402
 from holsa_meas import noise  # noqa: E402
 from holsa_meas.decks import (CORE_PROBES, OUTPUT_ADMITTANCE, PREAMBLE,  # noqa: E402
-                              STATIC_PHASES, capacitance_deck)
+                              STATIC_PHASES, block_includes, capacitance_deck)
 from holsa_meas.spice import run_deck  # noqa: E402
 
 FLO = 400e6
@@ -80,6 +80,7 @@ def main():
     settings = {
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
+        "blocks": block_includes(os.environ["SIGNOFF_NETLIST"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "flo": FLO,

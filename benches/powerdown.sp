@@ -4,6 +4,11 @@ HOLSA power-down current, entered from operation with the LO stopped
 * 500 ns on; the LO then steps low and the current is averaged again 500 ns later.
 .include $ROOT/spice/holsa.spice
 .include $ROOT/build/logic/holsa_phase_gen.spice
+.include $ROOT/build/xschem/holsa_ta.spice
+.include $ROOT/build/xschem/holsa_bias.spice
+.include $ROOT/build/xschem/holsa_sc_core.spice
+.include $ROOT/build/xschem/holsa_sf_buffer.spice
+.include $ROOT/build/xschem/holsa_lo_buffer.spice
 
 .param flo=400e6 tstop=70n
 

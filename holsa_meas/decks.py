@@ -1,5 +1,13 @@
 """ngspice decks shared by the command benches."""
 
+import re
+from pathlib import Path
+
+from . import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ("holsa_bias", "holsa_ta", "holsa_sc_core", "holsa_sf_buffer")
+
 PHASES = ("sa", "sb", "dump_a", "dump_b", "res_a", "res_b")
 
 # port driven, LO switch pair closed, phases held high
@@ -19,6 +27,7 @@ CORE_PROBES = {
 PREAMBLE = """\
 .include {header}
 .include {netlist}
+{blocks}
 vdd vdd 0 {vdd}
 vpd pd 0 0
 xbias pd vbp vbp_in vbn_in vbp_cas vbn_cas vcm vref vdd 0 holsa_bias
@@ -104,3 +113,21 @@ def capacitance_deck(settings):
         f"echo \"y_{key}_re = $&y_{key}_re\"\n"
         f"echo \"y_{key}_im = $&y_{key}_im\"" for key in CORE_PROBES)
     return CORE_CAPACITANCE.format(cores="\n".join(lines), prints=prints, **settings)
+
+
+def block_includes(netlist):
+    """Include lines for the blocks that the configuration's netlist leaves out.
+
+    A configuration of one drawn block hands its benches that block alone; the
+    other blocks then come from their schematic netlists.
+    """
+    text = Path(netlist).read_text()
+    lines = []
+    for block in BLOCKS:
+        if re.search(rf"^\.subckt\s+{block}\s", text, re.IGNORECASE | re.MULTILINE):
+            continue
+        path = ROOT / "build/xschem" / f"{block}.spice"
+        if not path.is_file():
+            raise MeasurementError(f"{path} not found")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
