@@ -20,8 +20,8 @@ C {devices/ipin.sym} -400 260 0 0 {name=p14 lab=trim_g}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=vss}
 T {half on rfp} 0 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCPp W=35 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {Ccp, 2.8 pF against 60 fF of gate} 30 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCPp W=25 L=28 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+T {Ccp, 2.8 pF against 60 fF of gate, two 25 x 28 um units (the MIM generator stops at 30 um)} 30 0 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=lp1 lab=gp_p}
 C {devices/lab_pin.sym} 0 30 0 0 {name=lp2 lab=rfp}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RBPp W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
@@ -64,17 +64,13 @@ T {Rbn, as Rbp} 30 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 570 0 0 {name=lp26 lab=vbn_in}
 C {devices/lab_pin.sym} 0 630 0 0 {name=lp27 lab=gn_p}
 C {devices/lab_pin.sym} -20 600 0 0 {name=lp28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CCNp W=35 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CCNp W=25 L=28 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 T {Ccn, as Ccp; bottom plate on the pin} 30 800 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 770 0 0 {name=lp29 lab=gn_p}
 C {devices/lab_pin.sym} 0 830 0 0 {name=lp30 lab=rfp}
-C {devices/capa.sym} 600 400 0 0 {name=cw_ta_p value=15f}
-T {output run to the LO switches} 630 400 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 600 370 0 0 {name=lp31 lab=ta_p}
-C {devices/lab_pin.sym} 600 430 0 0 {name=lp32 lab=vss}
 T {half on rfn} 1200 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CCPn W=35 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {Ccp, 2.8 pF against 60 fF of gate} 1230 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CCPn W=25 L=28 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+T {Ccp, 2.8 pF against 60 fF of gate, two 25 x 28 um units (the MIM generator stops at 30 um)} 1230 0 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=ln1 lab=gp_n}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=ln2 lab=rfn}
 C {sky130_fd_pr/res_high_po.sym} 1200 200 0 0 {name=RBPn W=0.69 L=5.3 model=res_high_po spiceprefix=X mult=1}
@@ -117,14 +113,10 @@ T {Rbn, as Rbp} 1230 600 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=ln26 lab=vbn_in}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=ln27 lab=gn_n}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=ln28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CCNn W=35 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CCNn W=25 L=28 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 T {Ccn, as Ccp; bottom plate on the pin} 1230 800 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=ln29 lab=gn_n}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=ln30 lab=rfn}
-C {devices/capa.sym} 1800 400 0 0 {name=cw_ta_n value=15f}
-T {output run to the LO switches} 1830 400 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 370 0 0 {name=ln31 lab=ta_n}
-C {devices/lab_pin.sym} 1800 430 0 0 {name=ln32 lab=vss}
 T {common-mode feedback} 2600 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MTL W=16 L=0.5 nf=4 mult=1 model=pfet_01v8 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"}
 T {tail, 2 bias units, 60 uA} 2630 -40 0 0 0.2 0.2 {}
