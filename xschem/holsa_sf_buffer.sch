@@ -7,6 +7,7 @@ E {}
 T {Source follower buffer} -400 -500 0 0 0.4 0.4 {}
 T {Each current source is eight units of the bias block's PMOS unit (W=8 L=0.5 nf=2), so keep L=0.5 and the finger width at 4 um.} -400 -440 0 0 0.2 0.2 {}
 T {The bias block pulls vb_sf to vdd in power-down, which leaves outp and outn undriven.} -400 -410 0 0 0.2 0.2 {}
+T {Wire capacitance comes from the extracted layout (layout/holsa_sf_buffer.tcl), so no cw_* capacitors here.} -400 -380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 -220 0 0 {name=p3 lab=outp}
@@ -90,27 +91,3 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l15 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l16 sig_type=std_logic lab=outn}
 T {lvt, wide for a low Vsg, 0.47 V on the source at ss_cold} 460 -20 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 -200 0 0 {name=cw_outp
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 -230 0 0 {name=l17 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 800 -170 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {route to the ADC pin} 830 -210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 -200 0 0 {name=cw_outn
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 -230 0 0 {name=l19 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1000 -170 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {route to the ADC pin} 1030 -210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 -200 0 0 {name=cw_vb_sf
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -230 0 0 {name=l21 sig_type=std_logic lab=vb_sf}
-C {devices/lab_pin.sym} 1200 -170 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {bias line along both sources} 1230 -210 0 0 0.2 0.2 {}
