@@ -14,9 +14,9 @@ CONFIGS := signoff/holsa.toml signoff/holsa_sc_core.toml
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all netlists logic layout layout_png venv sim signoff crossings compression records flow test clean
+.PHONY: all netlists logic layout extracted layout_png venv sim signoff crossings compression records flow test clean
 
-all: netlists logic layout
+all: netlists logic layout extracted
 
 netlists: $(NETLISTS)
 
@@ -44,6 +44,19 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log"; exit 1; }
+
+# Magic's extraction of the drawn amplifier and followers, each transistor's fingers merged
+# Magic gives every finger a device of its own, which more than doubled the CPU time of a
+# whole-macro transient. One device of nf fingers is the schematic's form, and its mismatch
+# draw scales with its whole area, as the fingers' independent draws do together.
+MERGED := holsa_ta holsa_sf_buffer
+extracted: $(MERGED:%=$(BUILD)/extracted/%_merged.spice)
+
+$(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice scripts/merge_fingers.py
+	@mkdir -p $(BUILD)/extract
+	signoff extract -D merged= --out $(BUILD)/extract/$* signoff/$*.toml $* > $(BUILD)/extract/$*.log 2>&1 \
+	  || { cat $(BUILD)/extract/$*.log; exit 1; }
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
 # small pictures of them for the documents, rendered by KLayout in batch mode
 layout_png: $(LAYOUTS:%=doc/plots/%_layout.png)
