@@ -69,6 +69,35 @@ echo "follower_cin_ff = $&follower_cin_ff"
 .end
 """
 
+LO_SWITCH = PREAMBLE + """\
+* core copies with lo_p high and low, ta_p driven at the running level of the amplifier outputs
+ecm mid offset vcm 0 1
+voffset offset 0 {ta_offset}
+xcore_on ta_p_on ta_n_on vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 mid cb_p_on cb_n_on 0 holsa_sc_core
+xcore_off ta_p_off ta_n_off 0 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 mid cb_p_off cb_n_off 0 holsa_sc_core
+vprobe_on ta_p_on mid dc 0 ac 1
+vprobe_off ta_p_off mid dc 0 ac 1
+vhold_on ta_n_on mid 0
+vhold_off ta_n_off mid 0
+vcbp_on cb_p_on mid 0
+vcbn_on cb_n_on mid 0
+vcbp_off cb_p_off mid 0
+vcbn_off cb_n_off mid 0
+.control
+set num_threads=1
+ac lin 1 {flo} {flo}
+let y_on_re = real(-i(vprobe_on))
+let y_on_im = imag(-i(vprobe_on))
+let y_off_re = real(-i(vprobe_off))
+let y_off_im = imag(-i(vprobe_off))
+echo "y_on_re = $&y_on_re"
+echo "y_on_im = $&y_on_im"
+echo "y_off_re = $&y_off_re"
+echo "y_off_im = $&y_off_im"
+.endc
+.end
+"""
+
 CELL_INCLUDE = re.compile(r"^\.include\s+\$ROOT/build/xschem/\S+\.spice\s*$", re.IGNORECASE)
 ROOT_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
@@ -181,6 +210,13 @@ def main():
     gm = run_deck(at_operating_point(TRANSCONDUCTANCE).format(frequency=FRF, **settings), folder,
                   "transconductance", ["gm_ms"])
 
+    # LO switch between each amplifier half and its X node
+    print("model: LO switch resistance")
+    names = ["y_on_re", "y_on_im", "y_off_re", "y_off_im"]
+    probes = run_deck(LO_SWITCH.format(**settings), folder, "lo_switch", names)
+    ron_lo, cx = model.switch_resistance(complex(probes["y_on_re"], probes["y_on_im"]),
+                                         complex(probes["y_off_re"], probes["y_off_im"]), FLO)
+
     # Capacitors and followers
     print("model: core capacitances")
     names = [f"y_{key}_{part}" for key in CORE_PROBES for part in ("re", "im")]
@@ -202,6 +238,7 @@ def main():
         "g": admittance["g_us"] * 1e-6,
         "c0": admittance["c0_ff"] * 1e-15 + (wires["ta_p"] + wires["ta_n"]) / 2,
         "follower_gain": follower["follower_gain"],
+        "ron_lo": ron_lo,
     }
     for side in ("p", "n"):
         parameters[f"ch_{side}"] = sides[side]["ch"]
@@ -223,6 +260,8 @@ def main():
     print(f"gm_ms = {gm['gm_ms']:.3f}")
     print(f"g_us = {admittance['g_us']:.2f}")
     print(f"c0_ff = {admittance['c0_ff']:.2f}")
+    print(f"ron_lo_ohm = {ron_lo:.1f}")
+    print(f"cx_ff = {cx * 1e15:.1f}")
     print(f"follower_gain = {follower['follower_gain']:.4f}")
     print(f"follower_cin_ff = {follower['follower_cin_ff']:.2f}")
     print(f"switch_open_ps = {opening * 1e12:.0f}")

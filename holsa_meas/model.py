@@ -16,6 +16,10 @@ SOURCES = [ROOT / "model/holsa_model.sv", ROOT / "model/tb_holsa_model.sv",
            ROOT / "rtl/holsa_phase_gen.sv"]
 PARAMETERS = ("gm", "g", "c0", "ch_p", "ch_n", "cr_a_p", "cr_b_p", "cr_a_n", "cr_b_n",
               "cb_p", "cb_n", "follower_gain")
+
+# Parameters that may be left out, with the value that the model then takes
+OPTIONAL = {"ron_lo": 0.0}
+
 FLO = 400e6
 N = 4
 
@@ -25,11 +29,12 @@ def write_parameters(path, values):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise MeasurementError(f"no value for {', '.join(missing)}")
-    for name in PARAMETERS:
+    names = list(PARAMETERS) + [name for name in OPTIONAL if name in values]
+    for name in names:
         value = values[name]
         if not math.isfinite(value) or value < 0:
             raise MeasurementError(f"{name} = {value} is not a non-negative number")
-    Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in PARAMETERS))
+    Path(path).write_text("".join(f"{name} {values[name]:.9e}\n" for name in names))
 
 
 def read_parameters(path):
@@ -59,6 +64,22 @@ def wire_capacitance(netlist, node):
     if match is None:
         raise MeasurementError(f"no wire load cw_{node} on {node}")
     return float(match.group(1)) * scale[match.group(2).lower()]
+
+
+def switch_resistance(closed, open_, frequency):
+    """On-resistance (ohm) of an LO switch and the capacitance of X behind it (F).
+
+    closed and open_ are the admittances at the amplifier port of the core with the
+    switch closed and open. Their difference is the switch in series with X,
+    1 / (Ron + 1 / (j w Cx)).
+    """
+    difference = complex(closed) - complex(open_)
+    if difference == 0:
+        raise MeasurementError("the LO switch changes nothing at the amplifier port")
+    impedance = 1 / difference
+    if not impedance.real > 0 or not impedance.imag < 0:
+        raise MeasurementError(f"the LO switch reads {impedance:.4g} ohm, not a resistor in series with a capacitor")
+    return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
 
 
 def switch_delays(time, lo_p, sa, sb, vdd, start):

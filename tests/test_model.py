@@ -183,3 +183,42 @@ def test_parameter_reader_refuses_a_garbled_or_short_file(tmp_path):
         model.read_parameters(path)
     with pytest.raises(MeasurementError, match="not found"):
         model.read_parameters(tmp_path / "none.txt")
+
+
+def test_lo_switch_without_c0_divides_the_norton_source(tmp_path):
+    print("model: LO switch resistance with C0 at zero")
+    g, ron = 80e-6, 1000.0
+    divided = settled_output(tmp_path / "ron", {**IDEAL, "g": g, "ron_lo": ron})
+    factor = 1 + g * ron
+    norton = settled_output(tmp_path / "norton", {**IDEAL, "gm": IDEAL["gm"] / factor, "g": g / factor})
+    print(f"with ron_lo {divided:.4f}, Norton equivalent {norton:.4f}")
+    assert divided == pytest.approx(norton, rel=0.002)
+    assert divided < 0.99 * settled_output(tmp_path / "ideal", {**IDEAL, "g": g})
+
+
+def test_small_lo_switch_resistance_gives_the_ideal_charge_sharing(tmp_path):
+    print("model: 1 ohm LO switches against ideal ones, with G and C0")
+    lossy = {**IDEAL, "g": 80e-6, "c0": 150e-15}
+    ideal = settled_output(tmp_path / "ideal", lossy)
+    small = settled_output(tmp_path / "small", {**lossy, "ron_lo": 1.0})
+    print(f"ideal {ideal:.4f}, 1 ohm {small:.4f}")
+    assert small == pytest.approx(ideal, rel=0.005)
+
+
+def test_switch_resistance_reads_a_known_series_rc():
+    frequency, ron, cx, idle = 400e6, 300.0, 1e-12, 8e-15
+    omega = 2 * math.pi * frequency
+    open_ = 1j * omega * idle
+    closed = open_ + 1 / (ron + 1 / (1j * omega * cx))
+    assert model.switch_resistance(closed, open_, frequency) == pytest.approx((ron, cx), rel=1e-9)
+    with pytest.raises(MeasurementError, match="not a resistor"):
+        model.switch_resistance(open_ + 1 / (-ron + 1 / (1j * omega * cx)), open_, frequency)
+    with pytest.raises(MeasurementError, match="changes nothing"):
+        model.switch_resistance(open_, open_, frequency)
+
+
+def test_parameter_file_keeps_the_lo_switch_resistance(tmp_path):
+    model.write_parameters(tmp_path / "p.txt", {**IDEAL, "ron_lo": 262.5})
+    assert model.read_parameters(tmp_path / "p.txt")["ron_lo"] == pytest.approx(262.5)
+    with pytest.raises(MeasurementError, match="ron_lo"):
+        model.write_parameters(tmp_path / "p.txt", {**IDEAL, "ron_lo": -1.0})
