@@ -56,7 +56,7 @@ $(BUILD)/extracted/%_merged.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice
 	@mkdir -p $(BUILD)/extract
 	signoff extract -D merged= --out $(BUILD)/extract/$* signoff/$*.toml $* > $(BUILD)/extract/$*.log 2>&1 \
 	  || { cat $(BUILD)/extract/$*.log; exit 1; }
-	python3 scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $@
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $(BUILD)/xschem/$*.spice $@
 
 # small pictures of them for the documents, rendered by KLayout in batch mode
 layout_png: $(LAYOUTS:%=doc/plots/%_layout.png)

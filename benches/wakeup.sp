@@ -33,8 +33,8 @@ set wr_vecnames
 option numdgt=10
 
 * save the input devices' drain currents and the outputs
-* These are the schematic's device names. An extracted amplifier renames its devices, and
-* the run then fails for want of the vectors.
+* These are the schematic's device names, which the merged extraction of the drawn
+* amplifier keeps. A netlist that renames them fails the run for want of the vectors.
 save outp outn @m.xmacro.xta.xmpp.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmpn.msky130_fd_pr__pfet_01v8[id] @m.xmacro.xta.xmnp.msky130_fd_pr__nfet_01v8[id] @m.xmacro.xta.xmnn.msky130_fd_pr__nfet_01v8[id]
 * stop 500 ns after release, so that the post's 100 ns final window begins 400 ns
 * after it; a wake-up longer than that fails the post rather than passing

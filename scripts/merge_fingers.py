@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)\s+(.*)$")
+DEVICE_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 GEOMETRY = ("ad", "as", "pd", "ps")
 
@@ -34,15 +35,44 @@ def read_finger(match):
     return (drain, gate, source, body, model, width, length), geometry
 
 
-def merge(text):
+def schematic_names(text):
+    """Return {(drain, gate, source, body, model, length): name} of a schematic netlist's transistors.
+
+    Drain and source are in the order that read_finger gives them, and a key that two
+    schematic devices share is left out.
+    """
+    names, shared = {}, set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0][:1] in "Xx" or not DEVICE_MODEL.match(words[5]):
+            continue
+        values = {key.lower(): value for key, value in PARAMETER.findall(line)}
+        try:
+            length = float(values["l"])
+        except (KeyError, ValueError):
+            raise NetlistError(f"schematic transistor without a numeric L: {line}")
+        drain, gate, source, body = words[1:5]
+        if source < drain:
+            drain, source = source, drain
+        key = (drain, gate, source, body, words[5], length)
+        if key in names:
+            shared.add(key)
+        names[key] = words[0]
+    return {key: name for key, name in names.items() if key not in shared}
+
+
+def merge(text, names=None):
     """Return the netlist with each group of parallel fingers as one transistor of nf fingers.
 
     Fingers are parallel when they share every net, the model, the finger width and the
     length. The merged transistor carries the total width and the summed diffusion, which
     is the form of the schematic's multi-finger devices, so its mismatch draw scales with
     the total area. A transistor whose four terminals are one net (a shorted dummy) carries
-    no current and is left out.
+    no current and is left out. A merged transistor takes the name of the schematic device
+    with the same nets, model and length where names holds one, so that a testbench can
+    probe it as in the schematic.
     """
+    names = names or {}
     out, groups = [], {}
     for line in text.splitlines():
         if line.startswith("+"):
@@ -50,8 +80,13 @@ def merge(text):
         match = DEVICE.match(line)
         if match is None:
             if line.lower().startswith(".ends"):
-                out.extend(device_line(index, key, fingers)
-                           for index, (key, fingers) in enumerate(groups.items()))
+                used = set()
+                for index, (key, fingers) in enumerate(groups.items()):
+                    name = names.get(key[:5] + key[6:], f"Xf{index}")
+                    if name in used:
+                        name = f"Xf{index}"
+                    used.add(name)
+                    out.append(device_line(name, key, fingers))
                 groups = {}
             out.append(line)
             continue
@@ -65,27 +100,30 @@ def merge(text):
     return "\n".join(out) + "\n"
 
 
-def device_line(index, key, fingers):
+def device_line(name, key, fingers):
     drain, gate, source, body, model, width, length = key
-    total = {name: sum(finger[name] for finger in fingers) for name in GEOMETRY}
-    return (f"Xf{index} {drain} {gate} {source} {body} {model} w={width * len(fingers):.6g} "
+    total = {part: sum(finger[part] for finger in fingers) for part in GEOMETRY}
+    return (f"{name} {drain} {gate} {source} {body} {model} w={width * len(fingers):.6g} "
             f"l={length:.6g} nf={len(fingers)} ad={total['ad']:.6g} as={total['as']:.6g} "
             f"pd={total['pd']:.6g} ps={total['ps']:.6g}")
 
 
-def main(source, target):
+def main(source, schematic, target):
     text = Path(source).read_text()
-    merged = merge(text)
+    names = schematic_names(Path(schematic).read_text())
+    merged = merge(text, names)
     before = sum(1 for line in text.splitlines() if DEVICE.match(line))
-    after = sum(1 for line in merged.splitlines() if line.startswith("Xf"))
+    after = sum(1 for line in merged.splitlines() if DEVICE.match(line))
+    named = sum(1 for line in merged.splitlines() if DEVICE.match(line) and not line.startswith("Xf"))
     Path(target).write_text(merged)
-    print(f"merge_fingers: {source}: {before} transistors as {after}, written to {target}")
+    print(f"merge_fingers: {source}: {before} transistors as {after}, {named} of them named "
+          f"as in {schematic}, written to {target}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
+    if len(sys.argv) != 4:
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice SCHEMATIC.spice MERGED.spice")
     try:
-        main(sys.argv[1], sys.argv[2])
+        main(*sys.argv[1:])
     except (OSError, NetlistError) as error:
         sys.exit(f"merge_fingers: {error}")

@@ -25,8 +25,17 @@ Cw0 a b 1.5e-15
 """
 
 
+SCHEMATIC = """\
+.subckt block a b g vdd vss
+XMa vss g a vss sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='0.29' mult=1 m=1
+XMb b g vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 mult=1 m=1
+XMc b g vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 mult=1 m=1
+.ends
+"""
+
+
 def devices(text):
-    return [line.split() for line in text.splitlines() if line.startswith("Xf")]
+    return [line.split() for line in text.splitlines() if line.startswith("X") and "fet_" in line]
 
 
 def test_parallel_fingers_of_either_orientation_become_one_device():
@@ -60,6 +69,21 @@ def test_capacitors_and_other_devices_are_kept():
     assert text.index("Xf0") < text.index(".ends block")
 
 
+def test_merged_devices_take_the_schematic_names():
+    names = merge_fingers.schematic_names(SCHEMATIC)
+    merged = {words[0]: words for words in devices(merge_fingers.merge(NETLIST, names))}
+
+    # XMb and XMc share their nets, so neither name can be told apart
+    assert merged["XMa"][1:4] == ["a", "g", "vss"]
+    assert not {"XMb", "XMc"} & merged.keys()
+    assert sorted(name for name in merged if name.startswith("Xf")) == ["Xf1", "Xf2"]
+
+
+def test_schematic_transistor_without_length_fails():
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.schematic_names(SCHEMATIC.replace("L=0.25 ", ""))
+
+
 def test_transistor_without_width_fails():
     garbled = NETLIST.replace(" w=4 l=0.5", " l=0.5")
     with pytest.raises(merge_fingers.NetlistError):
@@ -72,8 +96,10 @@ def test_transistor_with_a_parameter_the_merge_would_lose_fails():
 
 
 def test_missing_file_fails(tmp_path):
+    schematic = tmp_path / "block.spice"
+    schematic.write_text(SCHEMATIC)
     result = subprocess.run([sys.executable, str(ROOT / "scripts/merge_fingers.py"),
-                             str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
+                             str(tmp_path / "none.spice"), str(schematic), str(tmp_path / "out.spice")],
                             capture_output=True, text=True, check=False)
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
