@@ -4,6 +4,7 @@
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)\s+(.*)$")
 DEVICE_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
@@ -13,6 +14,13 @@ GEOMETRY = ("ad", "as", "pd", "ps")
 
 class NetlistError(Exception):
     pass
+
+
+class SchematicDevice(NamedTuple):
+    name: str
+    width: float
+    fingers: int
+    units: int
 
 
 def read_finger(match):
@@ -35,44 +43,54 @@ def read_finger(match):
     return (drain, gate, source, body, model, width, length), geometry
 
 
-def schematic_names(text):
-    """Return {(drain, gate, source, body, model, length): name} of a schematic netlist's transistors.
+def schematic_devices(text):
+    """Return {(drain, gate, source, body, model, length): SchematicDevice} of a schematic netlist.
 
     Drain and source are in the order that read_finger gives them, and a key that two
     schematic devices share is left out.
     """
-    names, shared = {}, set()
+    lines = []
     for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices, shared = {}, set()
+    for line in lines:
         words = line.split()
-        if len(words) < 6 or not words[0][:1] in "Xx" or not DEVICE_MODEL.match(words[5]):
+        if len(words) < 6 or words[0][:1] not in "Xx" or not DEVICE_MODEL.match(words[5]):
             continue
         values = {key.lower(): value for key, value in PARAMETER.findall(line)}
         try:
+            device = SchematicDevice(words[0], float(values["w"]), int(values.get("nf", 1)),
+                                     int(values.get("m", 1)))
             length = float(values["l"])
         except (KeyError, ValueError):
-            raise NetlistError(f"schematic transistor without a numeric L: {line}")
+            raise NetlistError(f"schematic transistor without numeric W, L, nf and m: {line}")
         drain, gate, source, body = words[1:5]
         if source < drain:
             drain, source = source, drain
         key = (drain, gate, source, body, words[5], length)
-        if key in names:
+        if key in devices:
             shared.add(key)
-        names[key] = words[0]
-    return {key: name for key, name in names.items() if key not in shared}
+        devices[key] = device
+    return {key: device for key, device in devices.items() if key not in shared}
 
 
-def merge(text, names=None):
-    """Return the netlist with each group of parallel fingers as one transistor of nf fingers.
+def merge(text, schematic=None):
+    """Return the netlist with each group of parallel fingers as one transistor line.
 
     Fingers are parallel when they share every net, the model, the finger width and the
-    length. The merged transistor carries the total width and the summed diffusion, which
-    is the form of the schematic's multi-finger devices, so its mismatch draw scales with
-    the total area. A transistor whose four terminals are one net (a shorted dummy) carries
-    no current and is left out. A merged transistor takes the name of the schematic device
-    with the same nets, model and length where names holds one, so that a testbench can
-    probe it as in the schematic.
+    length. A group that the schematic describes with the same nets, model and length, the
+    same finger width and the same total width takes that device's name, units (m, and
+    mult for the mismatch) and fingers, with its diffusion shared among the units, so the
+    drawn device simulates as the schematic's and a testbench can probe it by name. Any
+    other group becomes one device of nf fingers with the total width, whose mismatch draw
+    scales with its whole area. A transistor whose four terminals are one net (a shorted
+    dummy) carries no current and is left out.
     """
-    names = names or {}
+    schematic = schematic or {}
     out, groups = [], {}
     for line in text.splitlines():
         if line.startswith("+"):
@@ -80,13 +98,7 @@ def merge(text, names=None):
         match = DEVICE.match(line)
         if match is None:
             if line.lower().startswith(".ends"):
-                used = set()
-                for index, (key, fingers) in enumerate(groups.items()):
-                    name = names.get(key[:5] + key[6:], f"Xf{index}")
-                    if name in used:
-                        name = f"Xf{index}"
-                    used.add(name)
-                    out.append(device_line(name, key, fingers))
+                out.extend(group_lines(groups, schematic))
                 groups = {}
             out.append(line)
             continue
@@ -100,24 +112,39 @@ def merge(text, names=None):
     return "\n".join(out) + "\n"
 
 
-def device_line(name, key, fingers):
-    drain, gate, source, body, model, width, length = key
-    total = {part: sum(finger[part] for finger in fingers) for part in GEOMETRY}
-    return (f"{name} {drain} {gate} {source} {body} {model} w={width * len(fingers):.6g} "
-            f"l={length:.6g} nf={len(fingers)} ad={total['ad']:.6g} as={total['as']:.6g} "
-            f"pd={total['pd']:.6g} ps={total['ps']:.6g}")
+def group_lines(groups, schematic):
+    used = set()
+    for index, (key, fingers) in enumerate(groups.items()):
+        drain, gate, source, body, model, width, length = key
+        total = {part: sum(finger[part] for finger in fingers) for part in GEOMETRY}
+        device = schematic.get(key[:5] + key[6:])
+        if device and device.name not in used and matches(device, width, len(fingers)):
+            used.add(device.name)
+            name, units, shape = device.name, device.units, (device.width, device.fingers)
+        else:
+            name, units, shape = f"Xf{index}", len(fingers), (width, 1)
+        unit = {part: value / units for part, value in total.items()}
+        line = (f"{name} {drain} {gate} {source} {body} {model} w={shape[0]:.6g} l={length:.6g} "
+                f"nf={shape[1]} ad={unit['ad']:.6g} as={unit['as']:.6g} pd={unit['pd']:.6g} "
+                f"ps={unit['ps']:.6g}")
+        yield line + (f" mult={units} m={units}" if units > 1 else "")
+
+
+def matches(device, finger_width, count):
+    """True when the schematic device has these fingers in all."""
+    return (device.fingers * device.units == count
+            and abs(device.width / device.fingers - finger_width) <= 1e-3 * finger_width)
 
 
 def main(source, schematic, target):
     text = Path(source).read_text()
-    names = schematic_names(Path(schematic).read_text())
-    merged = merge(text, names)
+    merged = merge(text, schematic_devices(Path(schematic).read_text()))
     before = sum(1 for line in text.splitlines() if DEVICE.match(line))
     after = sum(1 for line in merged.splitlines() if DEVICE.match(line))
     named = sum(1 for line in merged.splitlines() if DEVICE.match(line) and not line.startswith("Xf"))
     Path(target).write_text(merged)
-    print(f"merge_fingers: {source}: {before} transistors as {after}, {named} of them named "
-          f"as in {schematic}, written to {target}")
+    print(f"merge_fingers: {source}: {before} transistors as {after}, {named} of them as in "
+          f"{schematic}, written to {target}")
 
 
 if __name__ == "__main__":

@@ -27,7 +27,8 @@ Cw0 a b 1.5e-15
 
 SCHEMATIC = """\
 .subckt block a b g vdd vss
-XMa vss g a vss sky130_fd_pr__nfet_01v8 L=0.25 W=8 nf=2 ad='0.29' mult=1 m=1
+XMa vss g a vss sky130_fd_pr__nfet_01v8 L=0.25 W=4 nf=1 ad='0.29'
++ mult=2 m=2
 XMb b g vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 mult=1 m=1
 XMc b g vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 mult=1 m=1
 .ends
@@ -45,13 +46,13 @@ def test_parallel_fingers_of_either_orientation_become_one_device():
     words = nfet[0]
     values = dict(word.split("=") for word in words[6:])
     assert words[1:5] == ["a", "g", "vss", "vss"]
-    assert float(values["w"]) == pytest.approx(8)
-    assert values["nf"] == "2"
+    assert float(values["w"]) == pytest.approx(4)
+    assert (values["nf"], values["mult"], values["m"]) == ("1", "2", "2")
 
-    # X1 has its drain on vss, so its areas swap before they are summed
-    assert float(values["ad"]) == pytest.approx(0.58 + 0.58)
-    assert float(values["as"]) == pytest.approx(1.16 + 0.29)
-    assert float(values["ps"]) == pytest.approx(8.58 + 2.29)
+    # X1 has its drain on vss, so its areas swap before they are averaged
+    assert float(values["ad"]) == pytest.approx((0.58 + 0.58) / 2)
+    assert float(values["as"]) == pytest.approx((1.16 + 0.29) / 2)
+    assert float(values["ps"]) == pytest.approx((8.58 + 2.29) / 2)
 
 
 def test_other_lengths_stay_apart_and_shorted_dummies_go():
@@ -69,19 +70,31 @@ def test_capacitors_and_other_devices_are_kept():
     assert text.index("Xf0") < text.index(".ends block")
 
 
-def test_merged_devices_take_the_schematic_names():
-    names = merge_fingers.schematic_names(SCHEMATIC)
-    merged = {words[0]: words for words in devices(merge_fingers.merge(NETLIST, names))}
+def test_merged_devices_take_the_schematic_names_and_units():
+    schematic = merge_fingers.schematic_devices(SCHEMATIC)
+    merged = {words[0]: words for words in devices(merge_fingers.merge(NETLIST, schematic))}
 
     # XMb and XMc share their nets, so neither name can be told apart
-    assert merged["XMa"][1:4] == ["a", "g", "vss"]
     assert not {"XMb", "XMc"} & merged.keys()
     assert sorted(name for name in merged if name.startswith("Xf")) == ["Xf1", "Xf2"]
+
+    # XMa is two units of one 4 um finger, each with half the diffusion
+    words = merged["XMa"]
+    values = dict(word.split("=") for word in words[6:])
+    assert words[1:4] == ["a", "g", "vss"]
+    assert (float(values["w"]), values["nf"], values["mult"], values["m"]) == (4.0, "1", "2", "2")
+    assert float(values["as"]) == pytest.approx((1.16 + 0.29) / 2)
+
+
+def test_schematic_of_other_fingers_leaves_the_group_unnamed():
+    schematic = merge_fingers.schematic_devices(SCHEMATIC.replace("W=4 nf=1", "W=8 nf=1"))
+    merged = {words[0] for words in devices(merge_fingers.merge(NETLIST, schematic))}
+    assert "XMa" not in merged
 
 
 def test_schematic_transistor_without_length_fails():
     with pytest.raises(merge_fingers.NetlistError):
-        merge_fingers.schematic_names(SCHEMATIC.replace("L=0.25 ", ""))
+        merge_fingers.schematic_devices(SCHEMATIC.replace("L=0.25 ", ""))
 
 
 def test_transistor_without_width_fails():
