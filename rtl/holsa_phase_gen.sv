@@ -38,7 +38,12 @@ module holsa_phase_gen (
     // ring runs 0000, 1000, 1100, 1110, 1111, 0111, 0011, 0001, and t = 0 is
     // the state 1000. Exactly one bit moves on each edge, so every decode of
     // two bits below is free of glitches.
-    assign ring_next = run & ~ring[3];
+    // The two terms after ~ring[3] hold in every state of that sequence, and
+    // clear the bit that enters the ring when a 0 lies between two 1s or a 1
+    // after a 0, so the ring leaves any other state within three edges. A pd
+    // pulse too short to reset every flop (0.2 ns at ss_cold, with the kit's
+    // cells extracted) had left the ring cycling through such states.
+    assign ring_next = run & ~ring[3] & (ring[0] | ~ring[1]) & (ring[1] | ~ring[2]);
 
     always_ff @(posedge clk or posedge pd)
         if (pd) ring <= 4'b0000;

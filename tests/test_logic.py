@@ -79,8 +79,8 @@ def test_generator_stays_within_its_transistor_budget():
     total = sum(devices[kind] for kind in top)
     print(f"{len(top)} cells, {total} transistors")
     assert top and all(devices[kind] > 0 for kind in top)
-    # x4 RES drivers and clkinv_2 complements, for the extracted cells at ss_cold
-    assert total <= 302
+    # x4 RES drivers, clkinv_2 complements and the ring's way back into its sequence
+    assert total <= 310
 
 
 def test_writer_gives_kit_transistors_junction_areas():

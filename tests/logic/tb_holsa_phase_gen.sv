@@ -169,6 +169,36 @@ module tb_holsa_phase_gen;
         end
     endtask
 
+`ifndef FUNCTIONAL
+    // Check that the ring leaves every state outside its sequence
+    // The RTL's ring is set directly, between clk edges; the gate netlist's
+    // flops cannot be set so, and it runs without this check.
+    function automatic bit in_sequence(input logic [3:0] ring);
+        case (ring)
+            4'b0000, 4'b0001, 4'b0011, 4'b0111, 4'b1111, 4'b1110, 4'b1100, 4'b1000: in_sequence = 1'b1;
+            default: in_sequence = 1'b0;
+        endcase
+    endfunction
+
+    task automatic leave_stray_states();
+        int edges;
+        for (int state = 0; state < 16; state++) begin
+            if (in_sequence(state[3:0])) continue;
+            @(negedge clk);
+            dut.ring = state[3:0];
+            edges = 0;
+            while (!in_sequence(dut.ring) && edges < 8) begin
+                @(posedge clk);
+                #0.1;
+                edges++;
+            end
+            if (edges > 3)
+                fail($sformatf("ring stayed out of its sequence from %b for %0d edges", state[3:0], edges));
+        end
+        $display("every stray ring state checked");
+    endtask
+`endif
+
     // Drive pd from X at time 0, so the RTL flops see an edge without a clock
     initial pd = 1'b1;
 
@@ -184,6 +214,9 @@ module tb_holsa_phase_gen;
         run_release(2.40, 1.70);
 
         checking = 1'b0;
+`ifndef FUNCTIONAL
+        leave_stray_states();
+`endif
         $display("failures = %0d", failures);
         $finish(0);
     end
