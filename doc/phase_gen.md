@@ -12,7 +12,13 @@ released through two synchroniser flops, whose output (run) starts the ring. The
 phases are decoded from neighbouring bits of the ring, and the sample clock is
 ring[0] xor ring[2]. Because the ring moves one bit per edge, no decode can
 glitch, and both rising edges of sclk (t = 0 and 4) come from ring[0]. Six
-flops remain, and the whole generator is 290 transistors.
+flops remain, and the whole generator is 310 transistors.
+
+The ring's feedback is not ring[3] alone. It also needs ring[0] or not ring[1], and
+ring[1] or not ring[2], which hold in every state of the sequence and clear the
+entering bit of any other state. A ring that starts outside its sequence, because a
+short pd pulse did not reset every flop, is back in it within three clk edges
+(doc/failures/phase_gen_ring_stray_state.md).
 
 ## Ports
 
@@ -77,28 +83,28 @@ The drivers are chosen in the synthesis script (chtype after mapping):
 
 | Lines | Cell | Pull-up, pull-down (um) |
 |---|---|---|
-| SA, SB | inv_4 | 4.0, 2.6 |
-| DUMP_A, DUMP_B, RES_A, RES_B | inv_2 | 2.0, 1.3 |
-| SA_B, SB_B, RES_A_B, RES_B_B | inv_2 | 2.0, 1.3 |
-| DUMP_A_B, DUMP_B_B | clkinv_2 | 3.0, 0.84 |
+| SA, SB, RES_A, RES_B | inv_4 | 4.0, 2.6 |
+| DUMP_A, DUMP_B | inv_2 | 2.0, 1.3 |
+| every complement | clkinv_2 | 3.0, 0.84 |
 
 The rise of SA and SB sets most of the gap in which CH integrates alone, hence
-x4. The complements of DUMP take clkinv_2 for its wider pull-up. With inv_2
-(commit c704aca), DUMP_B_B was still 9.6% of the supply below VDD one LO period
-after its window, in the ss_cold deck run by ngspice directly with the cells of
-gates_to_spice.py, which carry junction areas. The PMOS of these cells is
-high-Vt, so every line is slowest to rise at ss_cold.
+x4. RES rises only after its own DUMP has fallen, so its driver is x4 as well,
+and the complements take clkinv_2 for its wider pull-up, because each follows its
+own loaded line and the PMOS of these cells is high-Vt. With inv_2 in both places,
+RES rose past the next LO edge at ss_cold and the complements of SB and RES were
+still 18 to 24% of the supply below VDD one LO period after their windows, once the
+kit's cells were simulated extracted (doc/failures/phase_gen_extracted_cells.md).
 
 | Cells | Count | Transistors |
 |---|---|---|
 | dfrtp_1 | 6 | 168 |
-| inv_1 | 10 | 20 |
-| inv_2, inv_4, clkinv_2 | 8, 2, 2 | 58 |
-| nand2_1, nand3_1, nor2_1, xor2_1 | 3, 3, 1, 1 | 44 |
-| Total | 36 | 290 |
+| inv_1 | 9 | 18 |
+| inv_2, inv_4, clkinv_2 | 2, 4, 6 | 70 |
+| nand2_1, nand3_1, a211oi_1, o21ai_0, xor2_1 | 3, 3, 1, 1, 1 | 54 |
+| Total | 36 | 310 |
 
 gates_to_spice.py prints the count when it writes the netlist, and a unit test
-holds it at 290 or fewer, because the generator's transistors take most of the
+holds it at 310 or fewer, because the generator's transistors take much of the
 CPU time of every whole-macro transient.
 
 ## Verification
@@ -110,7 +116,8 @@ state, the outputs before the first frame (all at reset, except SB in the period
 before it), the guard between RES and the switch to X, and at every rise of SA,
 SB, DUMP or RES that the other switch of its pair is low. That last check runs
 in the time step of the rise, so an overlap of zero width between two zero-delay
-gate outputs also fails it.
+gate outputs also fails it. On the RTL the bench also sets the ring to each of the
+eight states outside its sequence and fails if it is not back within three edges.
 
 The switch overlap deck (benches/blocks/switch_overlap.sp, bench switch_overlap)
 drives the gate netlist from holsa_lo_buffer, with lo through 50 ohm and 100 ps
@@ -137,30 +144,58 @@ You can run it with
 
     signoff sim signoff/holsa.toml switch_overlap --corner ss_cold --samples 0
 
-Figures of commit 0d56a72, extracted core, schematic LO buffer and the gate
-netlist with the kit's cell netlists (which signoff supplies without junction
-areas). Gaps are in ps, swing and rest in percent of the supply:
+The deck's worst handover is the row switch_handover of signoff/holsa.toml, at most 0 ps
+at every corner, so a change to the generator, its drivers, the LO buffer or the switch
+loads that reopens an overlap fails sign-off. The deck voids its run when a crossing is
+missing or a swing or rest check fails.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Switch threshold at VSB = VCM (mV) | 646 | 740 | 555 |
-| SA to SB, t = 4 | -397 | -713 | -288 |
-| SB to SA, t = 0 | -371 | -691 | -268 |
-| SA to DUMP_A | -2776 | -3153 | -2687 |
-| DUMP_A to RES_A | -606 | -1209 | -431 |
-| RES_A to SA | -2919 | -3294 | -2809 |
-| SB to DUMP_B | -2718 | -3049 | -2639 |
-| DUMP_B to RES_B | -606 | -1213 | -431 |
-| RES_B to SB | -2914 | -3279 | -2787 |
-| Lowest swing of a phase | 100.8 | 99.7 | 100.7 |
-| Lowest swing of a complement | 107.7 | 111.9 | 104.8 |
-| Highest rest | 0.0 | 3.4 | 0.0 |
+Figures of commit f86c229 (`signoff sim signoff/holsa.toml switch_overlap --corner C
+--samples 0`), extracted core, schematic LO buffer, and the gate netlist with the kit's
+cells extracted from their layouts. Gaps are in ps, swing and rest in percent of the supply:
 
-Every pair breaks before it makes, and every line swings fully in its window.
-The same deck at ss_cold, run by ngspice directly with the cells of
-gates_to_spice.py (junction areas included) in place of the kit's, gives gaps of
-770 ps (SA to SB) and 1266 ps (DUMP_A to RES_A), a lowest swing of 99.2% and a
-highest rest of 6.2%.
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Switch threshold at VSB = VCM (mV) | 646 | 740 | 649 | 651 | 555 |
+| SA to SB, t = 4 | -467 | -824 | -744 | -332 | -336 |
+| SB to SA, t = 0 | -428 | -787 | -667 | -316 | -308 |
+| SA to DUMP_A | -2809 | -3206 | -2979 | -2756 | -2710 |
+| DUMP_A to RES_A | -541 | -968 | -864 | -381 | -380 |
+| RES_A to SA | -2990 | -3353 | -3250 | -2871 | -2872 |
+| SB to DUMP_B | -2714 | -3050 | -2836 | -2687 | -2635 |
+| DUMP_B to RES_B | -543 | -973 | -868 | -382 | -382 |
+| RES_B to SB | -2985 | -3389 | -3280 | -2837 | -2834 |
+| Worst handover (switch_handover) | -428 | -787 | -667 | -316 | -308 |
+| Lowest swing of a phase | 100.9 | 100.1 | 100.8 | 100.8 | 100.7 |
+| Lowest swing of a complement | 100.9 | 99.8 | 100.0 | 100.8 | 100.7 |
+| Highest rest | 0.0 | 8.1 | 1.7 | 0.0 | 0.0 |
+
+Every pair breaks before it makes, and every line swings fully in its window. The thinnest
+rest is DUMP_B_B at ss_cold.
+
+## Kit cells extracted
+
+signoff/holsa.toml lists the ten kit cells of the generator as `[[cell]]` entries with
+`parasitics = "c"`, so every whole-macro run simulates them from the kit's layouts
+extracted by Magic, with their junction areas and wire capacitances, as
+signoff/holsa_sc_core.toml already did. The kit's own cell netlists have neither.
+
+| Run at tt, commit 35bc75f's blocks | Kit cell netlists | Cells extracted |
+|---|---|---|
+| Conversion gain (dB) | 30.359 | 30.472 |
+| Active power (mW) | 8.567 | 8.653 |
+| Conversion run, CPU (s) | 73 | 79 |
+| Worst switch handover (ps) | -371 | -425 |
+
+The two conversion runs and a switch overlap run shared the machine (`signoff sim
+signoff/holsa.toml conversion --corner tt --samples 0`, and the same with the cell entries
+taken out of a copy of the configuration). The extracted cells cost about 8% of a
+conversion run's CPU time. With the drivers of that commit, the switch overlap deck at
+ss_cold voided its run with the cells extracted: RES rose past the next LO edge and three
+complements rested 18 to 24% of the supply from VDD. That is why RES and the complements
+have stronger drivers now (doc/failures/phase_gen_extracted_cells.md). The short pd pulse
+with which the conversion deck resets the logic also stopped resetting every flop in some
+mismatch samples at ss_cold, which the ring's new feedback repairs
+(doc/failures/phase_gen_ring_stray_state.md).
 
 The smoke deck benches/blocks/phase_gen.sp (bench phase_gen, 30 fF on each
 output) at tt gives a 20 to 80% edge of 111 ps on SA, RES_A 284 ps after DUMP_A
@@ -201,10 +236,12 @@ Each switch line is loaded with 60 fF and sclk with 20 fF.
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 |
 |---|---|---|---|
-| Setup slack (ns) | 1.22 | 2.10 | 1.12 |
-| Hold slack (ns) | 0.64 | 0.19 | 0.65 |
+| Setup slack (ns) | 0.52 | 1.91 | 0.29 |
+| Hold slack (ns) | 0.67 | 0.20 | 0.68 |
 
-The detailed router left 0 violations (bench flow in the CI runs of ca8458d and af5ddd1, which route the same netlist). Every path starts
+The detailed router left 0 violations (`signoff sim signoff/holsa.toml flow` at commit
+f86c229). The ring's feedback through an a211oi and an o21ai is now the longest path,
+which took the setup slack at ss_n40C_1v60 from 1.12 ns (CI run of af5ddd1) to 0.29 ns. Every path starts
 on a rising clock edge, so the half-period path of DR-5 does not exist. The stock flow's
 `make lvs` is not run, because it fails as installed. With the flow's own synthesis every line
 was driven by inv_1 and each port had a delay cell. With 60 fF on sclk, as on the switch lines,
