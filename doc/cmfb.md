@@ -36,8 +36,8 @@ The standing error grows by 31 mV at tt. The same run with the schematic's devic
 into the extraction, with the extracted capacitances kept, reads 21.3 mV. Taking only the
 drain and source squares (nrd, nrs) out of those schematic lines gives 47.8 mV, so the
 difference lies in the source and drain resistance that the schematic's 0.29 um / W sets
-and the extraction leaves at the model's own default. The level stays within the
-switches' headroom at every corner of the conversion runs.
+and the extraction leaves at the model's own default. The conversion rows are met with this
+level at every corner (README).
 
 The step settles within a few ns, as the .ac crossing predicts, so the static-LO
 loop bench represents the running loop's speed. The shift of 32 to 36 mV is larger
