@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from holsa_meas import MeasurementError  # noqa: E402
@@ -20,6 +22,7 @@ FLO = 400e6
 FRF = 403.125e6
 IF = FRF - FLO
 CAPACITANCE_FREQUENCY = 1e6
+SWEEP = "ac dec 10 100e6 13e9"
 AMPLITUDE = 1e-3
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -70,19 +73,24 @@ echo "follower_cin_ff = $&follower_cin_ff"
 """
 
 LO_SWITCH = PREAMBLE + """\
-* core copies with lo_p high and low, ta_p driven at the running level of the amplifier outputs
+* core copies with lo_p high and low, and with lo_p and SA high, ta_p driven at the running level
 ecm mid offset vcm 0 1
 voffset offset 0 {ta_offset}
 xcore_on ta_p_on ta_n_on vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 mid cb_p_on cb_n_on 0 holsa_sc_core
 xcore_off ta_p_off ta_n_off 0 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 mid cb_p_off cb_n_off 0 holsa_sc_core
+xcore_bank ta_p_bank ta_n_bank vdd 0 vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 mid cb_p_bank cb_n_bank 0 holsa_sc_core
 vprobe_on ta_p_on mid dc 0 ac 1
 vprobe_off ta_p_off mid dc 0 ac 1
+vprobe_bank ta_p_bank mid dc 0 ac 1
 vhold_on ta_n_on mid 0
 vhold_off ta_n_off mid 0
+vhold_bank ta_n_bank mid 0
 vcbp_on cb_p_on mid 0
 vcbn_on cb_n_on mid 0
 vcbp_off cb_p_off mid 0
 vcbn_off cb_n_off mid 0
+vcbp_bank cb_p_bank mid 0
+vcbn_bank cb_n_bank mid 0
 .control
 set num_threads=1
 ac lin 1 {flo} {flo}
@@ -90,10 +98,35 @@ let y_on_re = real(-i(vprobe_on))
 let y_on_im = imag(-i(vprobe_on))
 let y_off_re = real(-i(vprobe_off))
 let y_off_im = imag(-i(vprobe_off))
+let y_bank_re = real(-i(vprobe_bank))
+let y_bank_im = imag(-i(vprobe_bank))
 echo "y_on_re = $&y_on_re"
 echo "y_on_im = $&y_on_im"
 echo "y_off_re = $&y_off_re"
 echo "y_off_im = $&y_off_im"
+echo "y_bank_re = $&y_bank_re"
+echo "y_bank_im = $&y_bank_im"
+.endc
+.end
+"""
+
+# A failed meas keeps its old value, so the threshold starts below the sweep.
+THRESHOLD = """\
+HOLSA core switch threshold
+* one core switch, source at the running level of X and 50 mV across it
+.include {header}
+vgate gate 0 0
+vsource source 0 {level}
+vdrain drain source 50m
+xswitch drain gate source 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+.control
+set num_threads=1
+dc vgate {level} {vdd} 5m
+let drain_current = -i(vdrain)
+let threshold_v = 0
+meas dc threshold_v when drain_current={criterion} rise=1
+echo "threshold_v = $&threshold_v"
 .endc
 .end
 """
@@ -145,8 +178,7 @@ def transistor_gain(settings, folder):
     """Conversion gain of the whole macro on transistors, with its running levels and timing.
 
     Returns the gain as the conversion bench takes it, the mean common mode of the amplifier
-    outputs against vcm over the same window, and the delays from the LO edge to the bank
-    switches opening and closing.
+    outputs against vcm over the same window, and vcm itself.
     """
     record = Path(folder) / "conversion.dat"
     timing = Path(folder) / "timing.dat"
@@ -154,25 +186,42 @@ def transistor_gain(settings, folder):
         path.unlink(missing_ok=True)
     deck = conversion_deck(settings, folder)
     window = f"from={conversion.START} to={conversion.START + 320e-9}"
-    saves = "save xmacro.ta_p xmacro.ta_n xmacro.vcm xmacro.lo_p xmacro.sa xmacro.sb\n"
+    saves = "save xmacro.ta_p xmacro.ta_n xmacro.vcm xmacro.lo_p xmacro.lo_n xmacro.sa xmacro.sb\n"
     measures = (f"let ta_level = (v(xmacro.ta_p) + v(xmacro.ta_n))/2\n"
                 f"meas tran ta_cm avg ta_level {window}\n"
                 f"meas tran vcm_level avg v(xmacro.vcm) {window}\n"
                 "let ta_offset = ta_cm - vcm_level\n"
                 "echo \"ta_offset = $&ta_offset\"\n"
-                "wrdata timing.dat xmacro.lo_p xmacro.sa xmacro.sb\n")
+                "echo \"vcm_level = $&vcm_level\"\n"
+                "wrdata timing.dat xmacro.lo_p xmacro.lo_n xmacro.sa xmacro.sb\n")
     if "\ntran " not in deck or "\nwrdata " not in deck:
         raise MeasurementError("the conversion deck has no tran or wrdata line")
     deck = deck.replace("\ntran ", "\n" + saves + "tran ", 1)
     deck = deck.replace("\nwrdata ", "\n" + measures + "wrdata ", 1)
-    figures = run_deck(deck, folder, "conversion", ["active_mw", "ta_offset"])
+    figures = run_deck(deck, folder, "conversion", ["active_mw", "ta_offset", "vcm_level"])
     columns = read_wrdata(record, ["outp", "outn", "sclk"])
     gain, _, _ = conversion.measure(columns["time"], columns["outp"], columns["outn"],
                                     columns["sclk"], settings["vdd"], conversion.START, AMPLITUDE)
-    lines = read_wrdata(timing, ["xmacro.lo_p", "xmacro.sa", "xmacro.sb"])
-    delays = model.switch_delays(lines["time"], lines["xmacro.lo_p"], lines["xmacro.sa"],
-                                 lines["xmacro.sb"], settings["vdd"], conversion.START)
-    return gain, figures["ta_offset"], delays
+    return gain, figures["ta_offset"], figures["vcm_level"]
+
+
+def switch_timing(settings, folder, level):
+    """Switch threshold, LO dead time and bank switch delays of the transistor run.
+
+    The threshold is the gate voltage at which one core switch, with its source at the
+    running level of X, carries 100 nA times W/L, as the switch overlap deck takes it. Every
+    LO and bank line is timed where it crosses that threshold.
+    """
+    deck = THRESHOLD.format(header=settings["header"], level=f"{level:.6f}", vdd=settings["vdd"],
+                            criterion=f"{100e-9 * 4 / 0.15:.6e}")
+    threshold = run_deck(deck, folder, "threshold", ["threshold_v"])["threshold_v"]
+    if not level < threshold < settings["vdd"]:
+        raise MeasurementError(f"threshold: no conduction found between {level:.3f} V and the supply")
+    names = ["xmacro.lo_p", "xmacro.lo_n", "xmacro.sa", "xmacro.sb"]
+    lines = read_wrdata(Path(folder) / "timing.dat", names)
+    timing = model.switch_delays(lines["time"], *(lines[name] for name in names), threshold,
+                                 conversion.START)
+    return threshold, timing
 
 
 def at_operating_point(deck):
@@ -181,6 +230,32 @@ def at_operating_point(deck):
     if line not in deck:
         raise MeasurementError("the amplifier deck does not hold its outputs at vcm")
     return deck.replace(line, "ecm mid offset vcm 0 1\nvoffset offset 0 {ta_offset}\n")
+
+
+def admittance_sweep(settings, folder):
+    """The amplifier's output admittance from 100 MHz to 13 GHz at the running level."""
+    deck = at_operating_point(OUTPUT_ADMITTANCE).format(**settings)
+    line = f"ac lin 1 {settings['flo']} {settings['flo']}\n"
+    if line not in deck:
+        raise MeasurementError("the admittance deck has no single-point ac line")
+    deck = deck.replace(line, f"set wr_vecnames\nset wr_singlescale\n{SWEEP}\n")
+    deck = re.sub(r"let g_us.*?(?=\.endc)", "let y_re = real(y)\nlet y_im = imag(y)\n"
+                  "wrdata admittance_sweep.dat y_re y_im\n", deck, flags=re.DOTALL)
+    path = Path(folder) / "admittance_sweep.dat"
+    path.unlink(missing_ok=True)
+    run_deck(deck, folder, "admittance_sweep", [])
+    if not path.is_file():
+        raise MeasurementError(f"{path} not found")
+    lines = path.read_text().splitlines()
+    if not lines or [name.lower() for name in lines[0].split()] != ["frequency", "y_re", "y_im"]:
+        raise MeasurementError(f"{path}: no header 'frequency y_re y_im'")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]], ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: garbled point ({error})") from None
+    if data.shape[1] != 3:
+        raise MeasurementError(f"{path}: {data.shape[1]} columns, not 3")
+    return model.admittance_network(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
 
 def main():
@@ -199,23 +274,31 @@ def main():
     # level at ss_hot, so its small-signal parameters are taken where the
     # running macro holds its outputs, not at vcm.
     print("model: transistor conversion run")
-    transistor, offset, (opening, closing) = transistor_gain(settings, folder)
+    transistor, offset, vcm = transistor_gain(settings, folder)
     settings["ta_offset"] = offset
+
+    # LO and bank switches timed where they start to conduct
+    print("model: switch threshold")
+    threshold, (gap, opening, closing) = switch_timing(settings, folder, vcm + offset)
 
     # Amplifier halves as Norton sources
     print(f"model: amplifier output admittance, outputs {offset * 1e3:.1f} mV from vcm")
     admittance = run_deck(at_operating_point(OUTPUT_ADMITTANCE).format(**settings), folder,
                           "admittance", ["g_us", "c0_ff"])
+    print("model: amplifier output admittance from 100 MHz to 13 GHz")
+    g0, c_inf, c_branch, r_branch = admittance_sweep(settings, folder)
     print("model: amplifier transconductance")
     gm = run_deck(at_operating_point(TRANSCONDUCTANCE).format(frequency=FRF, **settings), folder,
                   "transconductance", ["gm_ms"])
 
-    # LO switch between each amplifier half and its X node
-    print("model: LO switch resistance")
-    names = ["y_on_re", "y_on_im", "y_off_re", "y_off_im"]
+    # LO switch between each amplifier half and its X node, bank switch behind X
+    print("model: LO and bank switch resistances")
+    names = [f"y_{state}_{part}" for state in ("on", "off", "bank") for part in ("re", "im")]
     probes = run_deck(LO_SWITCH.format(**settings), folder, "lo_switch", names)
-    ron_lo, cx = model.switch_resistance(complex(probes["y_on_re"], probes["y_on_im"]),
-                                         complex(probes["y_off_re"], probes["y_off_im"]), FLO)
+    closed, open_, bank = (complex(probes[f"y_{state}_re"], probes[f"y_{state}_im"])
+                           for state in ("on", "off", "bank"))
+    ron_lo, cx = model.switch_resistance(closed, open_, FLO)
+    ron_bank, cr = model.bank_resistance(closed, bank, open_, FLO)
 
     # Capacitors and followers
     print("model: core capacitances")
@@ -235,10 +318,13 @@ def main():
 
     parameters = {
         "gm": gm["gm_ms"] * 1e-3,
-        "g": admittance["g_us"] * 1e-6,
-        "c0": admittance["c0_ff"] * 1e-15 + (wires["ta_p"] + wires["ta_n"]) / 2,
+        "g": g0,
+        "c0": c_inf + (wires["ta_p"] + wires["ta_n"]) / 2,
+        "c_branch": c_branch,
+        "r_branch": r_branch,
         "follower_gain": follower["follower_gain"],
         "ron_lo": ron_lo,
+        "ron_bank": ron_bank,
     }
     for side in ("p", "n"):
         parameters[f"ch_{side}"] = sides[side]["ch"]
@@ -249,10 +335,10 @@ def main():
 
     # Model and transistors at the same input
     print("model: real-number model in Icarus")
-    print(f"model: bank switches open {opening * 1e12:.0f} ps and close {closing * 1e12:.0f} ps "
-          "after the LO edge in the transistor run")
+    print(f"model: LO dead time {gap * 1e12:.0f} ps, bank switches open {opening * 1e12:.0f} ps and "
+          f"close {closing * 1e12:.0f} ps after the LO switch, all through {threshold:.3f} V")
     time, outp, outn = model.run(parameters, folder, frequency=FRF, amplitude=AMPLITUDE,
-                                 break_ns=opening * 1e9, make_ns=closing * 1e9)
+                                 break_ns=opening * 1e9, make_ns=closing * 1e9, gap_ns=gap * 1e9)
     model_gain = model.gain_db(time, outp, outn, conversion.START, AMPLITUDE)
 
     print("gain_db comes from the real-number model; transistor_gain_db from the whole macro in ngspice")
@@ -260,10 +346,18 @@ def main():
     print(f"gm_ms = {gm['gm_ms']:.3f}")
     print(f"g_us = {admittance['g_us']:.2f}")
     print(f"c0_ff = {admittance['c0_ff']:.2f}")
+    print(f"g0_us = {g0 * 1e6:.2f}")
+    print(f"c_inf_ff = {c_inf * 1e15:.2f}")
+    print(f"c_branch_ff = {c_branch * 1e15:.2f}")
+    print(f"r_branch_ohm = {r_branch:.0f}")
     print(f"ron_lo_ohm = {ron_lo:.1f}")
     print(f"cx_ff = {cx * 1e15:.1f}")
+    print(f"ron_bank_ohm = {ron_bank:.1f}")
+    print(f"cr_behind_ff = {cr * 1e15:.1f}")
+    print(f"switch_threshold_v = {threshold:.4f}")
     print(f"follower_gain = {follower['follower_gain']:.4f}")
     print(f"follower_cin_ff = {follower['follower_cin_ff']:.2f}")
+    print(f"lo_dead_time_ps = {gap * 1e12:.1f}")
     print(f"switch_open_ps = {opening * 1e12:.0f}")
     print(f"switch_close_ps = {closing * 1e12:.0f}")
     for side in ("p", "n"):

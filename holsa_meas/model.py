@@ -18,7 +18,7 @@ PARAMETERS = ("gm", "g", "c0", "ch_p", "ch_n", "cr_a_p", "cr_b_p", "cr_a_n", "cr
               "cb_p", "cb_n", "follower_gain")
 
 # Parameters that may be left out, with the value that the model then takes
-OPTIONAL = {"ron_lo": 0.0}
+OPTIONAL = {"ron_lo": 0.0, "ron_bank": 0.0, "c_branch": 0.0, "r_branch": 0.0}
 
 FLO = 400e6
 N = 4
@@ -82,17 +82,88 @@ def switch_resistance(closed, open_, frequency):
     return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
 
 
-def switch_delays(time, lo_p, sa, sb, vdd, start):
-    """Mean delays (s) from a rising lo_p edge to SA or SB opening, and to the other one closing.
+def bank_resistance(closed, bank, open_, frequency):
+    """On-resistance (ohm) of a bank switch and the capacitance of its bank behind it (F).
 
-    Every crossing is taken at half the supply; each opening after start is paired with the
-    last lo_p rise before it and the next closing of the other bank's switch after it.
+    closed, bank and open_ are the admittances at the amplifier port of the core with the LO
+    switch closed, with the LO switch and SA closed, and with both open. The LO switch and
+    X come from closed against open_; what SA adds behind X is the bank switch in series
+    with its bank, 1 / (Rbank + 1 / (j w CR)).
     """
-    lo_rises = rising_edges(time, lo_p, vdd / 2)
+    ron, _ = switch_resistance(closed, open_, frequency)
+    with_bank = complex(bank) - complex(open_)
+    if with_bank == 0:
+        raise MeasurementError("the LO switch changes nothing at the amplifier port")
+    behind = 1 / (1 / with_bank - ron) - 1 / (1 / (complex(closed) - complex(open_)) - ron)
+    if behind == 0:
+        raise MeasurementError("the bank switch changes nothing at the amplifier port")
+    impedance = 1 / behind
+    if not impedance.real > 0 or not impedance.imag < 0:
+        raise MeasurementError(f"the bank switch reads {impedance:.4g} ohm, not a resistor in series with a capacitor")
+    return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
+
+
+def admittance_network(frequencies, admittances, worst=0.05):
+    """Output admittance as G0 + j w Cinf + a series RC branch, fitted over frequency.
+
+    Returns G0 (S), Cinf (F), the branch capacitance (F) and resistance (ohm). For each
+    branch time constant on a grid the three other values are a linear least-squares fit,
+    each point weighted by its own magnitude, and the time constant with the smallest
+    residual is kept. A fit that misses any point by more than worst fails.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittances = np.asarray(admittances, dtype=complex)
+    if len(frequencies) < 4 or len(frequencies) != len(admittances):
+        raise MeasurementError(f"{len(frequencies)} admittance points are too few to fit a branch")
+    if not np.all(np.isfinite(admittances)) or np.any(admittances == 0):
+        raise MeasurementError("the admittance sweep holds a zero or a non-finite point")
+    omega = 2 * np.pi * frequencies
+    weight = 1 / np.abs(admittances)
+    target = np.concatenate([admittances.real * weight, admittances.imag * weight])
+    best = None
+    for tau in np.logspace(-13, -8, 1001):
+        columns = np.column_stack([np.ones_like(omega), 1j * omega, 1j * omega / (1 + 1j * omega * tau)])
+        matrix = np.vstack([columns.real * weight[:, None], columns.imag * weight[:, None]])
+        values, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        residual = float(np.sum((matrix @ values - target) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, tau, values)
+    _, tau, (g0, c_inf, c_branch) = best
+    if not (g0 > 0 and c_inf > 0 and c_branch > 0):
+        raise MeasurementError(f"the admittance fits no branch (G0 {g0:.3g} S, Cinf {c_inf:.3g} F, "
+                               f"branch {c_branch:.3g} F)")
+    fitted = g0 + 1j * omega * c_inf + 1j * omega * c_branch / (1 + 1j * omega * tau)
+    miss = float(np.max(np.abs(fitted / admittances - 1)))
+    if miss > worst:
+        raise MeasurementError(f"the admittance network misses the sweep by {miss * 100:.1f}%")
+    return float(g0), float(c_inf), float(c_branch), float(tau / c_branch)
+
+
+def switch_delays(time, lo_p, lo_n, sa, sb, level, start):
+    """LO dead time and the delays (s) from the LO edge to SA or SB opening and to the other closing.
+
+    Every line is taken where it crosses level, the gate voltage at which a core switch starts
+    to conduct. The dead time is the mean time from one LO line falling through level to the
+    other rising through it. The delays run from lo_p rising through level; each opening after
+    start is paired with the last lo_p rise before it and the next closing of the other bank's
+    switch after it.
+    """
+    lo_rises = rising_edges(time, lo_p, level)
+    gaps = []
+    for rising, falling in ((lo_p, lo_n), (lo_n, lo_p)):
+        falls = rising_edges(time, -falling, -level, start)
+        for instant in rising_edges(time, rising, level, start):
+            if len(falls) == 0:
+                break
+            nearest = falls[np.argmin(np.abs(falls - instant))]
+            if abs(instant - nearest) < 0.25 / FLO:
+                gaps.append(instant - nearest)
+    if len(gaps) < 8:
+        raise MeasurementError(f"only {len(gaps)} LO handovers found through {level:.3f} V after {start * 1e9:.0f} ns")
     breaks, makes = [], []
     for opening, closing in ((sa, sb), (sb, sa)):
-        opens = rising_edges(time, -opening, -vdd / 2, start)
-        closes = rising_edges(time, closing, vdd / 2, start)
+        opens = rising_edges(time, -opening, -level, start)
+        closes = rising_edges(time, closing, level, start)
         for instant in opens:
             before = lo_rises[lo_rises < instant]
             after = closes[closes > instant]
@@ -102,7 +173,7 @@ def switch_delays(time, lo_p, sa, sb, vdd, start):
             makes.append(after[0] - before[-1])
     if len(breaks) < 4:
         raise MeasurementError(f"only {len(breaks)} switch handovers found after {start * 1e9:.0f} ns")
-    return float(np.mean(breaks)), float(np.mean(makes))
+    return float(np.mean(gaps)), float(np.mean(breaks)), float(np.mean(makes))
 
 
 def read_samples(path):
@@ -123,7 +194,7 @@ def read_samples(path):
 
 
 def run(parameters, folder, frequency=403.125e6, amplitude=1e-3, phase_deg=73.0, stop_ns=425.0,
-        swap_lo=False, break_ns=0.0, make_ns=0.0):
+        swap_lo=False, break_ns=0.0, make_ns=0.0, gap_ns=0.0):
     """Simulate the model in Icarus and return its samples (time, outp, outn)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -141,7 +212,7 @@ def run(parameters, folder, frequency=403.125e6, amplitude=1e-3, phase_deg=73.0,
         raise MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
     arguments = [f"+params={parameter_file}", f"+samples={samples}", f"+frequency={frequency}",
                  f"+amplitude={amplitude}", f"+phase={phase_deg}", f"+stop={stop_ns}",
-                 f"+break={break_ns}", f"+make={make_ns}"]
+                 f"+break={break_ns}", f"+make={make_ns}", f"+gap={gap_ns}"]
     if swap_lo:
         arguments.append("+swap_lo")
     result = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)

@@ -22,9 +22,10 @@ module holsa_model #(
     // Voltages are deviations from VCM. Each node is one capacitor; the ideal
     // switches join nodes into groups, and a group holding VCM sits at zero.
     localparam int TA_P = 0, TA_N = 1, X_P = 2, X_M = 3, A_P = 4, B_P = 5,
-                   A_M = 6, B_M = 7, CB_P = 8, CB_M = 9, VCM = 10, NODES = 11;
+                   A_M = 6, B_M = 7, CB_P = 8, CB_M = 9, VCM = 10, BRANCH_P = 11,
+                   BRANCH_N = 12, NODES = 13;
 
-    real gm, g, c0, ron_lo, follower_gain;
+    real gm, g, c0, ron_lo, ron_bank, r_branch, follower_gain;
     real capacitance [NODES];
     real voltage [NODES];
     int  group [NODES];
@@ -39,12 +40,20 @@ module holsa_model #(
     // X node that each amplifier half reaches through its closed LO switch
     int  link [2];
 
+    // Bank behind each X node's closed SA or SB switch, when that switch has a resistance
+    int  bank [NODES];
+
+    // Longest step of the chain integration
+    localparam real SUBSTEP = 25.0e-12;
+
     // Read the parameters of the corner
     // The file holds one "name value" pair a line, capacitances in F,
     // conductances in S and resistances in ohm. A missing, repeated or garbled
-    // entry stops the run. ron_lo alone may be left out, which makes the LO
-    // switches ideal, because the logic bench's recursion holds only then.
-    localparam int PARAMETERS = 13;
+    // entry stops the run. ron_lo and ron_bank may be left out, which makes the
+    // LO and bank switches ideal, because the logic bench's recursion holds
+    // only then. c_branch and r_branch, left out together, drop the series RC
+    // branch of the amplifier's output admittance.
+    localparam int PARAMETERS = 16;
     localparam int OPTIONAL = 12;
 
     task automatic read_parameters();
@@ -53,7 +62,7 @@ module holsa_model #(
         real   value;
         string names [PARAMETERS] = '{"gm", "g", "c0", "ch_p", "ch_n", "cr_a_p", "cr_b_p",
                                       "cr_a_n", "cr_b_n", "cb_p", "cb_n", "follower_gain",
-                                      "ron_lo"};
+                                      "ron_lo", "ron_bank", "c_branch", "r_branch"};
         real   values [PARAMETERS];
         int    seen [PARAMETERS];
 
@@ -74,7 +83,7 @@ module holsa_model #(
                 $fatal(1, "holsa_model: %s: unknown name %s", file, name);
             if (seen[found] != 0)
                 $fatal(1, "holsa_model: %s: %s given twice", file, name);
-            if (!(value >= 0.0) || value > (found == OPTIONAL ? 1.0e6 : 1.0e3))
+            if (!(value >= 0.0) || value > (found >= OPTIONAL ? 1.0e6 : 1.0e3))
                 $fatal(1, "holsa_model: %s: %s = %g is out of range", file, name, value);
             values[found] = value;
             seen[found] = 1;
@@ -89,6 +98,12 @@ module holsa_model #(
         c0 = values[2];
         follower_gain = values[11];
         ron_lo = seen[12] ? values[12] : 0.0;
+        ron_bank = seen[13] ? values[13] : 0.0;
+        r_branch = seen[14] && seen[15] ? values[15] : 0.0;
+        if (seen[14] != seen[15])
+            $fatal(1, "holsa_model: %s: c_branch and r_branch go together", file);
+        if (r_branch > 0.0 && values[2] == 0.0)
+            $fatal(1, "holsa_model: %s: a branch needs c0 above zero", file);
         capacitance[TA_P] = c0;
         capacitance[TA_N] = c0;
         capacitance[X_P] = values[3];
@@ -100,6 +115,8 @@ module holsa_model #(
         capacitance[CB_P] = values[9];
         capacitance[CB_M] = values[10];
         capacitance[VCM] = 0.0;
+        capacitance[BRANCH_P] = r_branch > 0.0 ? values[14] : 0.0;
+        capacitance[BRANCH_N] = capacitance[BRANCH_P];
     endtask
 
     // Join two nodes through a closed switch
@@ -114,10 +131,15 @@ module holsa_model #(
 
     // Share charge within every group
     // Each group takes sum(C V) / sum(C); a group with VCM in it is reset.
-    // LO switches with a resistance join nothing: they only set the links,
-    // and the charge moves through them as the amplifier halves are driven.
+    // LO, SA and SB switches with a resistance join nothing. They only set the
+    // links, and the charge moves through them as the amplifier halves are
+    // driven. SA and SB never close together, and if they did, their banks
+    // would share one switch resistance.
     task share();
-        for (int node = 0; node < NODES; node++) group[node] = node;
+        for (int node = 0; node < NODES; node++) begin
+            group[node] = node;
+            bank[node] = -1;
+        end
         link[TA_P] = -1;
         link[TA_N] = -1;
         if (lo_p === 1'b1 && lo_n === 1'b1 || ron_lo == 0.0) begin
@@ -130,8 +152,14 @@ module holsa_model #(
             link[TA_P] = X_M;
             link[TA_N] = X_P;
         end
-        if (sa === 1'b1) begin connect(A_P, X_P); connect(A_M, X_M); end
-        if (sb === 1'b1) begin connect(B_P, X_P); connect(B_M, X_M); end
+        if (ron_bank == 0.0) begin
+            if (sa === 1'b1) begin connect(A_P, X_P); connect(A_M, X_M); end
+            if (sb === 1'b1) begin connect(B_P, X_P); connect(B_M, X_M); end
+        end else begin
+            if (sa === 1'b1) begin bank[X_P] = A_P; bank[X_M] = A_M; end
+            if (sb === 1'b1 && sa === 1'b1) begin connect(B_P, A_P); connect(B_M, A_M); end
+            else if (sb === 1'b1) begin bank[X_P] = B_P; bank[X_M] = B_M; end
+        end
         if (dump_a === 1'b1) begin connect(A_P, CB_P); connect(A_M, CB_M); end
         if (dump_b === 1'b1) begin connect(B_P, CB_P); connect(B_M, CB_M); end
         if (res_a === 1'b1) begin connect(A_P, VCM); connect(A_M, VCM); end
@@ -263,11 +291,136 @@ module holsa_model #(
         end
     endtask
 
-    task step_half(input int half, input real current, input real span);
-        if (link[half] < 0 || total[group[link[half]]] == 0.0)
-            drive(group[half], current, g, span);
-        else
-            couple(half, group[link[half]], current, span);
+    // Drive a chain of groups from an amplifier half
+    // The half's group (C0, G, the current) leads, and each further group hangs
+    // on the one before through a resistance: X behind ron_lo, a bank behind
+    // ron_bank. The half's branch capacitor, when there is one, sits ahead of
+    // the lead behind r_branch. A bank held at VCM ends the chain in a
+    // resistance to ground. The chain is integrated by the trapezoidal rule in
+    // substeps of at most SUBSTEP. The fastest time constant is some 20 ps
+    // (ff_cold), under one substep, but the rule is stable there, and 10 ps
+    // substeps move the gain by at most 0.001 dB. A lead without capacitance
+    // is folded into the next group as a Norton source, because the
+    // trapezoidal rule rings on a node that has none.
+    localparam int LONGEST = 4;
+
+    task automatic chain(input int lead, input int branch, input int middle, input real near,
+                         input int last, input real current, input real span);
+        real capacitance_of [LONGEST], ground [LONGEST], source [LONGEST], link_of [LONGEST];
+        real value [LONGEST], diagonal [LONGEST], upper [LONGEST], right [LONGEST];
+        real lower_link, upper_link, factor, h, fold;
+        int  heads [LONGEST];
+        int  nodes, first, steps, at;
+
+        // Order the chain: branch, lead, X, bank
+        nodes = 0;
+        for (int index = 0; index < LONGEST; index++) begin
+            ground[index] = 0.0;
+            source[index] = 0.0;
+            link_of[index] = 0.0;
+        end
+        if (branch >= 0) begin
+            heads[nodes] = branch;
+            link_of[nodes] = 1.0 / r_branch;
+            nodes++;
+        end
+        at = nodes;
+        heads[nodes] = lead;
+        ground[nodes] = g;
+        source[nodes] = current;
+        nodes++;
+        if (middle >= 0) begin
+            link_of[nodes - 1] = 1.0 / near;
+            heads[nodes] = middle;
+            nodes++;
+        end
+        if (last >= 0) begin
+            link_of[nodes - 1] = 1.0 / ron_bank;
+            heads[nodes] = last;
+            nodes++;
+        end
+        for (int index = 0; index < nodes; index++) begin
+            capacitance_of[index] = total[heads[index]];
+            value[index] = voltage[heads[index]];
+        end
+
+        // End the chain at a bank held at VCM
+        if (nodes > at + 1 && heads[nodes - 1] == group[VCM]) begin
+            ground[nodes - 2] += link_of[nodes - 2];
+            link_of[nodes - 2] = 0.0;
+            nodes--;
+        end
+
+        // Fold a lead without capacitance into the next group
+        first = 0;
+        fold = 0.0;
+        if (at == 0 && capacitance_of[0] == 0.0 && nodes > 1) begin
+            fold = ground[0] + link_of[0];
+            source[1] += source[0] * link_of[0] / fold;
+            ground[1] += ground[0] * link_of[0] / fold;
+            first = 1;
+        end
+
+        steps = $rtoi(span / SUBSTEP) + 1;
+        h = span / steps;
+        repeat (steps) begin
+            // Assemble (C/h + M/2) v' = (C/h - M/2) v + I
+            for (int index = first; index < nodes; index++) begin
+                lower_link = index > first ? link_of[index - 1] : 0.0;
+                upper_link = index < nodes - 1 ? link_of[index] : 0.0;
+                diagonal[index] = capacitance_of[index] / h + (ground[index] + lower_link + upper_link) / 2.0;
+                upper[index] = -upper_link / 2.0;
+                right[index] = (capacitance_of[index] / h - (ground[index] + lower_link + upper_link) / 2.0) * value[index]
+                             + source[index];
+                if (index > first) right[index] += lower_link / 2.0 * value[index - 1];
+                if (index < nodes - 1) right[index] += upper_link / 2.0 * value[index + 1];
+            end
+
+            // Solve the tridiagonal system
+            for (int index = first + 1; index < nodes; index++) begin
+                factor = upper[index - 1] / diagonal[index - 1];
+                diagonal[index] -= factor * upper[index - 1];
+                right[index] -= factor * right[index - 1];
+            end
+            value[nodes - 1] = right[nodes - 1] / diagonal[nodes - 1];
+            for (int index = nodes - 2; index >= first; index--)
+                value[index] = (right[index] - upper[index] * value[index + 1]) / diagonal[index];
+        end
+        if (first == 1) value[0] = (current + link_of[0] * value[1]) / fold;
+
+        for (int index = 0; index < nodes; index++)
+            for (int node = 0; node < NODES; node++)
+                if (group[node] == heads[index]) voltage[node] = value[index];
+    endtask
+
+    function automatic int bank_behind(input int head);
+        if (bank[X_P] >= 0 && group[X_P] == head && group[bank[X_P]] != head)
+            return group[bank[X_P]];
+        if (bank[X_M] >= 0 && group[X_M] == head && group[bank[X_M]] != head)
+            return group[bank[X_M]];
+        return -1;
+    endfunction
+
+    task automatic step_half(input int half, input real current, input real span);
+        int own, head, behind, branch;
+
+        own = group[half];
+        if (own == group[VCM]) return;
+        branch = r_branch > 0.0 ? (half == TA_P ? BRANCH_P : BRANCH_N) : -1;
+        if (link[half] < 0 || total[group[link[half]]] == 0.0) begin
+            behind = bank_behind(own);
+            if (behind < 0 && branch < 0)
+                drive(own, current, g, span);
+            else
+                chain(own, branch, behind, ron_bank, -1, current, span);
+        end else begin
+            head = group[link[half]];
+            behind = bank_behind(head);
+            if (behind < 0 && branch < 0)
+                couple(half, head, current, span);
+            else
+                chain(own, branch, head, ron_lo, behind, current, span);
+        end
     endtask
 
     // Read the outputs through the followers

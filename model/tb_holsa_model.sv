@@ -16,13 +16,16 @@ module tb_holsa_model;
     logic lo = 1'b1;
     logic pd;
     logic swap_lo = 1'b0;
-    logic lo_p, lo_n;
+    logic lo_p = 1'b0, lo_n = 1'b0, lo_p_line, lo_n_line;
     logic sa, sa_b, sb, sb_b, dump_a, dump_a_b, dump_b, dump_b_b;
     logic res_a, res_a_b, res_b, res_b_b, sclk;
     logic sa_line = 1'b0, sb_line = 1'b0, dump_a_line = 1'b0, dump_b_line = 1'b0;
     logic res_a_line = 1'b0, res_b_line = 1'b0;
     real  break_ns = 0.0;
     real  make_ns = 0.0;
+    real  gap_ns = 0.0;
+    real  rise_ns = 0.0;
+    real  fall_ns = 0.0;
     string samples_file;
     int   samples;
 
@@ -37,18 +40,24 @@ module tb_holsa_model;
     // Delay the switch lines behind the LO
     // A bank samples the ripple that C0's charge sharing leaves on X, some 15%
     // of its level, at the instant that its switch opens, so the lines follow
-    // the LO edge as they do in the transistors: every line opens break_ns
-    // after the edge, and SA and SB close make_ns after it.
-    always @(sa) if (sa) sa_line <= #(make_ns) 1'b1; else sa_line <= #(break_ns) 1'b0;
-    always @(sb) if (sb) sb_line <= #(make_ns) 1'b1; else sb_line <= #(break_ns) 1'b0;
-    always @(dump_a) dump_a_line <= #(break_ns) dump_a;
-    always @(dump_b) dump_b_line <= #(break_ns) dump_b;
-    always @(res_a) res_a_line <= #(break_ns) res_a;
-    always @(res_b) res_b_line <= #(break_ns) res_b;
+    // the incoming LO switch's closing as they do in the transistors: every
+    // line opens break_ns after it, and SA and SB close make_ns after it.
+    always @(sa) if (sa) sa_line <= #(rise_ns + make_ns) 1'b1; else sa_line <= #(rise_ns + break_ns) 1'b0;
+    always @(sb) if (sb) sb_line <= #(rise_ns + make_ns) 1'b1; else sb_line <= #(rise_ns + break_ns) 1'b0;
+    always @(dump_a) dump_a_line <= #(rise_ns + break_ns) dump_a;
+    always @(dump_b) dump_b_line <= #(rise_ns + break_ns) dump_b;
+    always @(res_a) res_a_line <= #(rise_ns + break_ns) res_a;
+    always @(res_b) res_b_line <= #(rise_ns + break_ns) res_b;
 
     // LO buffers, gated by pd
-    assign lo_p = (swap_lo ? ~lo : lo) & ~pd;
-    assign lo_n = (swap_lo ? lo : ~lo) & ~pd;
+    // The outgoing LO switch opens at the edge and the incoming one closes
+    // gap_ns later, as the LO pair's lines cross the switch threshold in the
+    // transistors. A negative gap_ns is an overlap, in which the outgoing
+    // switch opens that much after the incoming one closes.
+    assign lo_p_line = (swap_lo ? ~lo : lo) & ~pd;
+    assign lo_n_line = (swap_lo ? lo : ~lo) & ~pd;
+    always @(lo_p_line) lo_p <= #(lo_p_line ? rise_ns : fall_ns) lo_p_line;
+    always @(lo_n_line) lo_n <= #(lo_n_line ? rise_ns : fall_ns) lo_n_line;
 
     holsa_model model (
         .rf(rf), .lo_p(lo_p), .lo_n(lo_n),
@@ -64,8 +73,13 @@ module tb_holsa_model;
         void'($value$plusargs("stop=%f", stop_ns));
         void'($value$plusargs("break=%f", break_ns));
         void'($value$plusargs("make=%f", make_ns));
+        void'($value$plusargs("gap=%f", gap_ns));
         if (break_ns < 0.0 || make_ns < break_ns || make_ns >= PERIOD)
             $fatal(1, "tb_holsa_model: switch delays %g and %g ns are out of order", break_ns, make_ns);
+        if (gap_ns <= -PERIOD / 4 || gap_ns >= PERIOD / 4)
+            $fatal(1, "tb_holsa_model: LO dead time %g ns is over a quarter period", gap_ns);
+        rise_ns = gap_ns > 0.0 ? gap_ns : 0.0;
+        fall_ns = gap_ns < 0.0 ? -gap_ns : 0.0;
         swap_lo = $test$plusargs("swap_lo");
         if (!$value$plusargs("samples=%s", samples_file))
             $fatal(1, "tb_holsa_model: no +samples=FILE given");

@@ -58,7 +58,8 @@ def corner_parameters():
     shutil.copyfile(source, target)
     values = figures_of(output, [folder / "command.log"])
     parameters = model.read_parameters(target)
-    for name, key in (("switch_open_ps", "break_ns"), ("switch_close_ps", "make_ns")):
+    for name, key in (("switch_open_ps", "break_ns"), ("switch_close_ps", "make_ns"),
+                      ("lo_dead_time_ps", "gap_ns")):
         if name not in values:
             raise MeasurementError(f"the model bench printed no {name}")
         parameters[key] = values[name][0] * 1e-3
@@ -80,17 +81,19 @@ def noise_figures():
 def model_gain(parameters, folder, intermediate, count, start=START):
     """Model gain in dB at one IF, measured on the bin where the output tone falls.
 
-    parameters holds the model's parameters and the switch delays (break_ns, make_ns).
+    parameters holds the model's parameters, with the switch resistances that the bench took,
+    and the switch timing (break_ns, make_ns, gap_ns).
     """
     bin_index = round(intermediate * count / FS) % count
     bin_index = min(bin_index, count - bin_index)
     if bin_index == 0 or bin_index == count // 2:
         raise MeasurementError(f"{intermediate / 1e6:g} MHz folds onto DC or Nyquist")
     stop = (start + count / FS) * 1e9 + 20
-    values = {name: parameters[name] for name in model.PARAMETERS}
+    names = [*model.PARAMETERS, *(name for name in model.OPTIONAL if name in parameters)]
+    values = {name: parameters[name] for name in names}
     time, outp, outn = model.run(values, folder, frequency=FLO + intermediate, amplitude=AMPLITUDE,
                                  stop_ns=stop, break_ns=parameters["break_ns"],
-                                 make_ns=parameters["make_ns"])
+                                 make_ns=parameters["make_ns"], gap_ns=parameters["gap_ns"])
     return model.gain_db(time, outp, outn, start, AMPLITUDE, count, bin_index)
 
 

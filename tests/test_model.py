@@ -132,20 +132,38 @@ def square(time, period, delay, high=1.8):
 
 def test_switch_delays_read_a_known_timing():
     time = np.arange(0, 200e-9, 5e-12)
-    lo_p = square(time, 2.5e-9, 0.0)
+    # each LO line rises 40 ps after the other falls
+    lo_p = np.where(np.mod(time - 20e-12, 2.5e-9) < 1.21e-9, 1.8, 0.0)
+    lo_n = np.where(np.mod(time - 1.27e-9, 2.5e-9) < 1.21e-9, 1.8, 0.0)
     # each switch closes 0.6 ns after the LO edge that starts its window, opens 0.3 ns after the one that ends it
-    sa = np.where(np.mod(time - 0.6e-9, 20e-9) < 10e-9 - 0.3e-9, 1.8, 0.0)
-    sb = np.where(np.mod(time - 10.6e-9, 20e-9) < 10e-9 - 0.3e-9, 1.8, 0.0)
-    opening, closing = model.switch_delays(time, lo_p, sa, sb, 1.8, 50e-9)
+    sa = np.where(np.mod(time - 20e-12 - 0.6e-9, 20e-9) < 10e-9 - 0.3e-9, 1.8, 0.0)
+    sb = np.where(np.mod(time - 20e-12 - 10.6e-9, 20e-9) < 10e-9 - 0.3e-9, 1.8, 0.0)
+    gap, opening, closing = model.switch_delays(time, lo_p, lo_n, sa, sb, 1.2, 50e-9)
+    print(f"dead time {gap * 1e12:.1f} ps, open {opening * 1e12:.0f} ps, close {closing * 1e12:.0f} ps")
+    assert gap == pytest.approx(40e-12, abs=3e-12)
     assert opening == pytest.approx(0.3e-9, abs=10e-12)
     assert closing == pytest.approx(0.6e-9, abs=10e-12)
 
 
+def test_switch_delays_read_an_lo_overlap_as_a_negative_dead_time():
+    time = np.arange(0, 200e-9, 5e-12)
+    lo_p = np.where(np.mod(time, 2.5e-9) < 1.25e-9 + 30e-12, 1.8, 0.0)
+    lo_n = np.where(np.mod(time - 1.25e-9, 2.5e-9) < 1.25e-9 + 30e-12, 1.8, 0.0)
+    sa = np.where(np.mod(time - 0.6e-9, 20e-9) < 10e-9 - 0.3e-9, 1.8, 0.0)
+    sb = np.where(np.mod(time - 10.6e-9, 20e-9) < 10e-9 - 0.3e-9, 1.8, 0.0)
+    gap, _, _ = model.switch_delays(time, lo_p, lo_n, sa, sb, 1.2, 50e-9)
+    assert gap == pytest.approx(-30e-12, abs=3e-12)
+
+
 def test_switch_delays_fail_without_handovers():
     time = np.arange(0, 100e-9, 5e-12)
+    lo_p = square(time, 2.5e-9, 0.0)
+    lo_n = square(time, 2.5e-9, 1.25e-9)
     with pytest.raises(MeasurementError, match="handovers"):
-        model.switch_delays(time, square(time, 2.5e-9, 0.0), np.zeros_like(time),
-                            np.zeros_like(time), 1.8, 10e-9)
+        model.switch_delays(time, lo_p, lo_n, np.zeros_like(time), np.zeros_like(time), 1.2, 10e-9)
+    with pytest.raises(MeasurementError, match="LO handovers"):
+        model.switch_delays(time, lo_p, np.zeros_like(time), np.zeros_like(time),
+                            np.zeros_like(time), 1.2, 10e-9)
 
 
 def test_wire_capacitance_reads_the_top_level():
@@ -222,3 +240,140 @@ def test_parameter_file_keeps_the_lo_switch_resistance(tmp_path):
     assert model.read_parameters(tmp_path / "p.txt")["ron_lo"] == pytest.approx(262.5)
     with pytest.raises(MeasurementError, match="ron_lo"):
         model.write_parameters(tmp_path / "p.txt", {**IDEAL, "ron_lo": -1.0})
+
+
+def test_bank_resistance_reads_a_known_network():
+    frequency, ron, cx, rbank, cr, idle = 400e6, 300.0, 1e-12, 320.0, 0.5e-12, 8e-15
+    omega = 2 * math.pi * frequency
+    open_ = 1j * omega * idle
+    closed = open_ + 1 / (ron + 1 / (1j * omega * cx))
+    bank = open_ + 1 / (ron + 1 / (1j * omega * cx + 1 / (rbank + 1 / (1j * omega * cr))))
+    assert model.bank_resistance(closed, bank, open_, frequency) == pytest.approx((rbank, cr), rel=1e-9)
+    with pytest.raises(MeasurementError, match="bank switch changes nothing"):
+        model.bank_resistance(closed, closed, open_, frequency)
+    with pytest.raises(MeasurementError, match="not a resistor"):
+        negative = open_ + 1 / (ron + 1 / (1j * omega * cx + 1 / (-rbank + 1 / (1j * omega * cr))))
+        model.bank_resistance(closed, negative, open_, frequency)
+
+
+def test_small_bank_switch_resistance_gives_the_ideal_banks(tmp_path):
+    print("model: 1 ohm bank switches against ideal ones, with G, C0 and ron_lo")
+    lossy = {**IDEAL, "g": 80e-6, "c0": 150e-15, "ron_lo": 300.0}
+    ideal = settled_output(tmp_path / "ideal", lossy)
+    small = settled_output(tmp_path / "small", {**lossy, "ron_bank": 1.0})
+    print(f"ideal {ideal:.4f}, 1 ohm {small:.4f}")
+    assert small == pytest.approx(ideal, rel=0.002)
+    direct = settled_output(tmp_path / "direct", {**IDEAL, "g": 80e-6})
+    assert settled_output(tmp_path / "chain", {**IDEAL, "g": 80e-6, "ron_bank": 1.0}) == \
+        pytest.approx(direct, rel=0.002)
+
+
+def test_bank_switch_resistance_keeps_the_charge_at_zero_if(tmp_path):
+    # With G and C0 at zero, X repeats each window, so every bank still takes
+    # exactly the window's charge, whatever the switch resistance.
+    print("model: 2 kohm bank switches, no G or C0, input at the LO frequency")
+    expected = model.ideal_gain(0, IDEAL["gm"], IDEAL["ch_p"], IDEAL["cr_a_p"], IDEAL["cb_p"],
+                                IDEAL["follower_gain"])
+    measured = settled_output(tmp_path, {**IDEAL, "ron_bank": 2000.0})
+    print(f"measured {measured:.3f}, expected {expected:.3f}")
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
+def test_slow_bank_switch_divides_the_charge_with_g(tmp_path):
+    # With R CR far above the 10 ns window, X settles at I / (G + 1 / R) and
+    # the bank draws only X / R of the current, so the output is the ideal one
+    # over 1 + G R, less about half of the bank's own rise against X (2%).
+    print("model: 500 kohm bank switches with 200 uS of G, input at the LO frequency")
+    g, ron = 200e-6, 500e3
+    slow = {**IDEAL, "ch_p": 0.1e-12, "ch_n": 0.1e-12, "g": g, "ron_bank": ron}
+    ideal = model.ideal_gain(0, IDEAL["gm"], 0.1e-12, IDEAL["cr_a_p"], IDEAL["cb_p"],
+                             IDEAL["follower_gain"])
+    expected = ideal / (1 + g * ron) * (1 - 10e-9 / (2 * ron * IDEAL["cr_a_p"]))
+    measured = settled_output(tmp_path, slow)
+    print(f"measured {measured:.4f}, expected {expected:.4f}")
+    assert measured == pytest.approx(expected, rel=0.04)
+
+
+def test_lo_dead_time_drops_the_charge_of_a_node_without_capacitance(tmp_path):
+    # With C0 at zero the current of each half goes nowhere while both LO
+    # switches are open. An input in quadrature then gains -sin(w gap) / 2 of
+    # the in-phase output, because only the first gap of each half is lost.
+    # The difference with and without the gap is taken, because the input held
+    # over each 25 ps step already leaves some output in quadrature.
+    print("model: 100 ps LO dead time, input in quadrature")
+    gap = 0.1e-9
+    in_phase = settled_output(tmp_path / "phase", IDEAL)
+    outputs = []
+    for dead_time in (0.0, gap):
+        time, outp, outn = model.run(IDEAL, tmp_path / f"quadrature_{dead_time}", frequency=400e6,
+                                     amplitude=1e-3, phase_deg=90.0, stop_ns=600.0,
+                                     gap_ns=dead_time * 1e9)
+        outputs.append(float(np.mean((outp - outn)[time > 400e-9])) / 1e-3)
+    expected = -math.sin(2 * math.pi * 400e6 * gap) / 2 * in_phase
+    print(f"gained {outputs[1] - outputs[0]:.3f}, expected {expected:.3f}")
+    assert outputs[1] - outputs[0] == pytest.approx(expected, rel=0.02)
+
+
+def test_lo_dead_time_out_of_range_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="dead time"):
+        model.run(IDEAL, tmp_path, stop_ns=50.0, gap_ns=0.7)
+
+
+def test_parameter_file_keeps_the_bank_switch_resistance(tmp_path):
+    model.write_parameters(tmp_path / "p.txt", {**IDEAL, "ron_bank": 284.1})
+    assert model.read_parameters(tmp_path / "p.txt")["ron_bank"] == pytest.approx(284.1)
+    with pytest.raises(MeasurementError, match="ron_bank"):
+        model.write_parameters(tmp_path / "p.txt", {**IDEAL, "ron_bank": float("inf")})
+    path = tmp_path / "garbled.txt"
+    path.write_text((tmp_path / "p.txt").read_text().replace("ron_bank 2", "ron_bank x2"))
+    with pytest.raises(MeasurementError, match="garbled"):
+        model.run(path, tmp_path)
+
+
+def test_admittance_network_reads_a_known_branch():
+    frequencies = np.logspace(8, 10, 21)
+    omega = 2 * np.pi * frequencies
+    g0, c_inf, c_branch, r_branch = 200e-6, 127e-15, 45e-15, 820.0
+    admittances = g0 + 1j * omega * c_inf + 1j * omega * c_branch / (1 + 1j * omega * r_branch * c_branch)
+    fitted = model.admittance_network(frequencies, admittances)
+    print("fitted " + ", ".join(f"{value:.4g}" for value in fitted))
+    assert fitted == pytest.approx((g0, c_inf, c_branch, r_branch), rel=0.01)
+
+
+def test_admittance_network_refuses_a_bad_sweep():
+    frequencies = np.logspace(8, 10, 21)
+    omega = 2 * np.pi * frequencies
+    with pytest.raises(MeasurementError, match="no branch"):
+        model.admittance_network(frequencies, -200e-6 + 1j * omega * 127e-15)
+    with pytest.raises(MeasurementError, match="too few"):
+        model.admittance_network(frequencies[:3], 1j * omega[:3] * 1e-15)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        model.admittance_network(frequencies, np.full(21, np.nan))
+    ringing = 200e-6 + 1j * omega * 150e-15 + 100e-6 * np.sin(omega / 2e9)
+    with pytest.raises(MeasurementError, match="misses|no branch"):
+        model.admittance_network(frequencies, ringing)
+
+
+def test_branch_limits_give_the_lumped_admittance(tmp_path):
+    # 50 fF behind 1 Mohm still follows the slow part of the output node, by 0.3%
+    print("model: output branch of 1 ohm and of 1 Mohm against lumped C0")
+    lossy = {**IDEAL, "g": 80e-6, "c0": 100e-15, "ron_lo": 300.0, "ron_bank": 300.0}
+    branch = {"c_branch": 50e-15}
+    merged = settled_output(tmp_path / "merged", {**lossy, "c0": 150e-15})
+    short = settled_output(tmp_path / "short", {**lossy, **branch, "r_branch": 1.0})
+    alone = settled_output(tmp_path / "alone", lossy)
+    open_ = settled_output(tmp_path / "open", {**lossy, **branch, "r_branch": 1e6})
+    print(f"1 ohm {short:.4f} against {merged:.4f}, 1 Mohm {open_:.4f} against {alone:.4f}")
+    assert short == pytest.approx(merged, rel=0.002)
+    assert open_ == pytest.approx(alone, rel=0.005)
+    assert merged < 0.99 * alone
+
+
+def test_branch_needs_both_values(tmp_path):
+    path = tmp_path / "p.txt"
+    model.write_parameters(path, {**IDEAL, "c0": 100e-15, "c_branch": 45e-15})
+    with pytest.raises(MeasurementError, match="go together"):
+        model.run(path, tmp_path)
+    model.write_parameters(path, {**IDEAL, "c_branch": 45e-15, "r_branch": 800.0})
+    with pytest.raises(MeasurementError, match="needs c0"):
+        model.run(path, tmp_path)

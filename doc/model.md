@@ -1,16 +1,17 @@
 # Real-number model
 
 The real-number model (model/holsa_model.sv) describes the macro as charge moving between
-capacitors through ideal switches. It runs in Icarus Verilog with the phase generator's RTL
+capacitors through switches. It runs in Icarus Verilog with the phase generator's RTL
 driving its switches, so a frame, the pd release and sclk behave as in the macro. Voltages are
 deviations from VCM.
 
 ## Equations
 
 Each amplifier half is a Norton source: a current gm v into its output node, with G and C0 from
-that node to ground, where v is half the differential input. Each half reaches its X node through
-the on-resistance Ron of its closed LO switch. The bank, dump and reset switches are ideal and join
-nodes into groups.
+that node to ground and a series branch (r_branch, c_branch) beside them, where v is half the
+differential input. Each half reaches its X node through the on-resistance Ron of its closed LO
+switch, and X reaches the bank that samples it through the on-resistance Rbank of SA or SB. The
+dump and reset switches are ideal and join nodes into groups.
 
 | Switch | Joins |
 |---|---|
@@ -21,20 +22,28 @@ nodes into groups.
 | RES_A, RES_B | bank A or B to VCM |
 
 When a switch closes or opens, every group takes the voltage sum(C V) / sum(C), and a group
-that holds VCM returns to zero. This one rule gives a fresh bank's share of X, the dump of a bank
-onto CB, and its reset. Between switch events each amplifier half and the group of its X node
-(capacitance Cx) follow
+that holds VCM returns to zero. This one rule gives the dump of a bank onto CB and its reset.
+Between switch events each amplifier half drives a chain of nodes: its branch capacitor, its
+output node, the group of its X node (capacitance Cx) and the bank behind SA or SB (CR):
 
-    C0 dva/dt = I - G va - (va - vx) / Ron
-    Cx dvx/dt = (va - vx) / Ron
+    Cb dvb/dt = (va - vb) / Rb
+    C0 dva/dt = I - G va - (va - vb) / Rb - (va - vx) / Ron
+    Cx dvx/dt = (va - vx) / Ron - (vx - vr) / Rbank
+    CR dvr/dt = (vx - vr) / Rbank
 
-which the model solves exactly over each 25 ps step with the input current I held. The charge
-that C0 carries across an LO edge therefore moves through Ron, and the signal current leaves the
+with the input current I held over each 25 ps step. The model integrates the chain by the
+trapezoidal rule in substeps of at most 25 ps, and solves the output node and X alone exactly
+where no bank or branch hangs on them. The charge that C0 carries across an LO edge therefore
+moves through Ron, a fresh bank fills from X through Rbank, and the signal current leaves the
 output node some millivolts away from X. An LO edge moves no charge by itself. The outputs are the
 followers' gain times the voltage on each CB.
 
-With Ron at zero (or left out of the parameter file) the LO switches join the output node to X
-like the other switches, and the model is the ideal-switch model of earlier releases.
+The LO pair hands over with a dead time: the outgoing LO switch opens at the edge and the incoming
+one closes the dead time later. While both are open, the amplifier current charges C0 alone.
+
+Any of Ron, Rbank and the branch may be left out of the parameter file. Without Ron the LO switches
+join the output node to X, without Rbank SA and SB join X to the bank like the other switches, and
+without all three (and with no dead time) the model is the ideal-switch model of earlier releases.
 
 With G and C0 at zero, the model reduces to the transfer function of *A Study on Design of Low
 Noise Direct Sampling Mixer*, section 2, eq. (1) to (4), doubled, because both amplifier halves
@@ -42,7 +51,17 @@ are commutated onto each side and the output is taken differentially. At zero IF
 then 2 gm N TLO / (pi CR). The unit tests in tests/test_model.py hold the model to that within
 1%, and to the IIR1, FIR and IIR2 shape at 3.125 MHz within 0.1 dB. With C0 at zero, Ron only
 divides the Norton source, which becomes gm / (1 + G Ron) with G / (1 + G Ron), and with a 1 ohm
-Ron the model gives the ideal charge sharing; the tests hold both within 0.5%.
+Ron the model gives the ideal charge sharing. The tests hold both within 0.5%, and also the
+following known answers:
+
+| Piece | Known answer | Tolerance |
+|---|---|---|
+| Rbank of 1 ohm | the ideal banks, with G, C0 and Ron | 0.2% |
+| Rbank of 2 kohm, G and C0 at zero, zero IF | the ideal gain, because X repeats each window and the bank still takes the window's charge | 1% |
+| Rbank of 500 kohm, G of 200 uS | the ideal gain over 1 + G Rbank, less half of Tw / (Rbank CR), Tw being the 10 ns window | 4% |
+| LO dead time td of 100 ps, C0 at zero, input in quadrature | a change of -sin(w td) / 2 of the in-phase output, because the charge of the first td of each half is lost | 2% |
+| Branch of 1 ohm | C0 plus c_branch lumped | 0.2% |
+| Branch of 1 Mohm | no branch | 0.5% |
 
 ## Parameters
 
@@ -52,12 +71,15 @@ at the corner that it runs, from the same netlists that the transistor benches u
 | Parameter | Taken from |
 |---|---|
 | gm | .ac at 403.125 MHz of the amplifier, 50 ohm source, outputs held at their running level, the core attached with the LO switches open |
-| G, C0 | .ac at 400 MHz of the amplifier's output admittance, driven differentially at the same level, plus the top level's 10 fF wire load |
+| G, C0, r_branch, c_branch | .ac from 100 MHz to 13 GHz (10 points a decade) of the amplifier's output admittance, driven differentially at the same level, fitted as G + j w C0 + j w Cb / (1 + j w Rb Cb) within 5% at every point; C0 gets the top level's 10 fF wire load |
 | Ron (ron_lo) | .ac at 400 MHz of the core's ta_p port at the same level, with lo_p high and low: Ron = Re(1 / (Y_on - Y_off)) |
+| Rbank (ron_bank) | the same deck with lo_p and SA high and RES_A low: what SA adds behind X, taken as Rbank in series with the bank |
 | CH, CR of each bank, CB | .ac of the core's port admittances with static phases, plus the wire load on CB and the followers' input capacitance |
 | Followers' gain | .ac at 3.125 MHz of the followers with the 1 pF ADC loads |
 | Output level | mean common mode of ta_p and ta_n against vcm in the transistor conversion run |
-| Switch timing | mean delay from lo_p rising to SA or SB opening, and to the other closing, in the same run |
+| Switch threshold | .dc of one core switch (nfet_01v8_lvt, W = 4 um, L = 0.15 um) with its source at the running level and 50 mV across it: the gate voltage at which it carries 100 nA times W/L, as the switch overlap deck takes it |
+| LO dead time | mean time from one LO line falling through the switch threshold to the other rising through it, in the transistor run |
+| Switch timing | mean delay from lo_p rising through the threshold to SA or SB falling through it, and to the other rising through it, in the same run |
 
 The amplifier's output conductance changes by a third for 50 mV of output level at ss_hot, so
 gm, G and C0 are taken where the running macro holds its outputs
@@ -66,6 +88,8 @@ and a bank samples that ripple where its switch opens, so the model's switch lin
 by the delays of the transistor run (doc/failures/model_switch_timing.md).
 
 ## Missing physics
+
+### First round
 
 The model's error follows the corners: it reads low where G is highest (ff_hot) and high where
 the switches are slowest (ss_cold). The candidates below were tried one at a time on the
@@ -79,7 +103,7 @@ as it stood.
 | None (ideal switches, G and C0 at 400 MHz) | the bench | -0.91 | +0.35 | 0.00 | |
 | G at DC | the admittance deck at 1 MHz (164, 31 and 61 uS) | +0.02 | +0.64 | +0.49 | no, right at ff_hot only |
 | LO switch on-resistance | the lo_switch deck (263, 324 and 289 ohm) | -0.62 | +0.35 | +0.08 | yes |
-| Bank switches timed where they conduct | SA and SB crossings at 0.9 V (ff_hot) and 1.0 V (ss_cold) instead of half the supply, with Ron | -0.59 | +0.27 | | no, the threshold is a guess and the effect small |
+| Bank switches timed where they conduct | SA and SB crossings at 0.9 V (ff_hot) and 1.0 V (ss_cold) instead of half the supply, with Ron | -0.59 | +0.27 | | no, the threshold was a guess (measured in the second round below) |
 
 The output admittance does depend on frequency. At ff_hot, at the running level, G is 164 uS at
 1 MHz, 211 uS at 100 MHz, 221 uS at 400 MHz, 304 uS at 1.26 GHz and 1.9 mS at 10 GHz, while the
@@ -109,6 +133,40 @@ with 390 fF and 350 ohm with 60 fF) in place of the constant G and C0 recovered 
 0.41 dB below the model. The followers are not the cause: the gain at CB times the followers'
 .ac gain matches the gain at the outputs within 0.01 dB at both corners.
 
+### Second round
+
+The second round started from the bench at 22a61de, with the amplifier, core, followers and the
+phase generator's kit cells extracted: tt +0.05, ss_cold +0.42, ss_hot +0.02, ff_cold -0.01 and
+ff_hot -0.57 dB. Each candidate below was added on top of those kept before it, and only the model
+was rerun on those transistor runs. The LO pair's lines came from repeats of the same transistor
+decks with lo_n saved, and the branch row reran the model on the bench runs of the working tree at
+35def9c, which read tt -0.09, ss_cold +0.15, ss_hot -0.27, ff_cold -0.02 and ff_hot -0.48 dB with
+the three rows above it.
+
+| Candidate | Parameter taken from | tt | ss_cold | ss_hot | ff_cold | ff_hot | Kept |
+|---|---|---|---|---|---|---|---|
+| None (Ron, bank switches timed at half the supply) | the bench at 22a61de | +0.05 | +0.42 | +0.02 | -0.01 | -0.57 | |
+| Bank switches timed at the switch threshold | the threshold deck (1.240, 1.235, 1.201, 1.292 and 1.261 V) | -0.03 | +0.30 | -0.20 | -0.04 | -0.62 | yes, the instant at which a switch starts to conduct |
+| Bank switch on-resistance | the lo_switch deck (308, 339, 534, 185 and 286 ohm) | -0.14 | +0.04 | -0.51 | -0.08 | -0.52 | yes, the transistors agree (below) |
+| LO dead time, every line timed at the threshold | the transistor run (8, 54, 44, 13 and 9 ps) | -0.11 | +0.14 | -0.32 | -0.03 | -0.44 | yes |
+| Output admittance branch | the sweep fit (at ff_hot 198 uS and 127 fF, with 45 fF behind 820 ohm) | -0.06 | +0.13 | -0.32 | | -0.31 | yes |
+
+The bank switch's resistance was checked against the transistors. With SA and SB given m=4 in the
+extracted core (scratch decks, not benches), the transistor gain rose by 0.22 dB at ss_hot and
+0.27 dB at ss_cold, while the model with a quarter of Rbank rose by 0.18 and 0.19 dB. At ff_hot
+the model falls by 0.13 dB, against 0.15 dB for the four times wider switches of the first round.
+
+The dead time is the span in which both LO lines are below the threshold. It is 45 to 55 ps at
+the slow corners, where the LO buffer's edges take 135 to 150 ps from 10% to 90%, and under 15 ps
+elsewhere. Alone, without Rbank, it gives tt -0.03, ss_cold +0.39, ss_hot -0.04, ff_cold 0.00 and
+ff_hot -0.57 dB, so it is Rbank and the dead time together that hold the slow corners.
+
+The branch fits the admittance within 3% from 100 MHz to 13 GHz at every corner. It matters where
+G rises fastest above the LO frequency (ff_hot, 209 uS at 400 MHz and 295 uS at 1.26 GHz), and at
+ss_cold it shrinks to a few femtofarads. The branch in the model differs from the G at DC of the
+first round: it keeps G at the LO frequency and changes only how the output node answers the
+edges of the chopped signal.
+
 ## Running it
 
 The model bench runs the transistor conversion run, the parameter decks and the model at each
@@ -117,14 +175,23 @@ difference (gain_error_db), which the model_agreement row holds within 1 dB:
 
     signoff sim signoff/holsa.toml model --corner tt --samples 0
 
-In the CI run of af5ddd1, before the model had Ron, the error lay between -0.91 dB (ff_hot) and
-0.35 dB (ss_cold), and doc/datasheet.md gives it at every corner. With Ron, the bench read
--0.62 dB at ff_hot (ron_lo 262 ohm) and +0.47 dB at ss_cold (359 ohm), with the amplifier and the
-followers as their configurations then extracted them and the bias and LO buffer from schematic
-(`signoff sim signoff/holsa.toml model --corner ff_hot --samples 0`, and the same at ss_cold).
-The lo_switch deck adds about a second to the bench. The bench's transistor run is the conversion bench's
-deck with more nodes saved, and it read within 0.1 dB of the conversion bench at every corner
-of that run.
+| Corner | Model (dB) | Transistors (dB) | Error (dB) | Rbank (ohm) | Dead time (ps) |
+|---|---|---|---|---|---|
+| tt | 30.77 | 30.81 | -0.041 | 308 | 8 |
+| ss_cold | 30.25 | 30.10 | +0.157 | 343 | 56 |
+| ss_hot | 27.73 | 27.90 | -0.168 | 541 | 46 |
+| ff_cold | 32.80 | 32.80 | +0.008 | 184 | 13 |
+| ff_hot | 28.89 | 29.22 | -0.324 | 284 | 8 |
 
-`make records` takes the parameters of the tt corner and sweeps the model for the records that
-CI has no time for: the transfer function and the gain against CR (doc/records.md).
+These figures come from `signoff sim signoff/holsa.toml model --corner C --samples 0 --out
+build/model_final_C` at each corner, on commit 4def8fe with this release's model changes in the
+working tree, not yet committed. The transistor side is the whole macro with the amplifier, core,
+followers and kit cells extracted and the bias and LO buffer from schematic. Its deck is the
+conversion bench's deck with more nodes saved, and it read within 0.1 dB of the conversion bench
+at every corner in the CI run of af5ddd1. The threshold deck, the admittance sweep and the third
+core copy of the switch deck add about two seconds to a transistor run of 80 s, and the model's
+chain raises its Icarus run from 1.3 s to 6 s of CPU.
+
+`make records` takes the parameters of the tt corner, with the switch resistances, the branch and
+the switch timing, and sweeps the model for the records that CI has no time for: the transfer
+function and the gain against CR (doc/records.md).
