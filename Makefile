@@ -10,7 +10,7 @@ WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 CELLS := holsa_ta holsa_sc_core holsa_sf_buffer holsa_bias holsa_lo_buffer
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/holsa.toml
-CONFIGS := signoff/holsa.toml signoff/holsa_sc_core.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conversion
 CORNER ?= tt
 

@@ -11,6 +11,12 @@ DEVICE_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 GEOMETRY = ("ad", "as", "pd", "ps")
 
+# Magic gives no source and drain squares, and the kit's models then take 0.14 um / W, while
+# the schematics (and so the bias block's replica of an amplifier half) take the 0.29 um / W
+# of the kit's symbols. Left so, the drawn amplifier's PMOS inputs ran 3% off their replica,
+# and the CMFB's standing error rose from 21 to 52 mV at tt.
+SOURCE_DRAIN_LENGTH = 0.29
+
 
 class NetlistError(Exception):
     pass
@@ -124,9 +130,10 @@ def group_lines(groups, schematic):
         else:
             name, units, shape = f"Xf{index}", len(fingers), (width, 1)
         unit = {part: value / units for part, value in total.items()}
+        squares = SOURCE_DRAIN_LENGTH / shape[0]
         line = (f"{name} {drain} {gate} {source} {body} {model} w={shape[0]:.6g} l={length:.6g} "
                 f"nf={shape[1]} ad={unit['ad']:.6g} as={unit['as']:.6g} pd={unit['pd']:.6g} "
-                f"ps={unit['ps']:.6g}")
+                f"ps={unit['ps']:.6g} nrd={squares:.6g} nrs={squares:.6g}")
         yield line + (f" mult={units} m={units}" if units > 1 else "")
 
 

@@ -52,6 +52,7 @@ def test_parallel_fingers_of_either_orientation_become_one_device():
     # X1 has its drain on vss, so its areas swap before they are averaged
     assert float(values["ad"]) == pytest.approx((0.58 + 0.58) / 2)
     assert float(values["as"]) == pytest.approx((1.16 + 0.29) / 2)
+    assert float(values["nrd"]) == float(values["nrs"]) == pytest.approx(0.29 / 4)
     assert float(values["ps"]) == pytest.approx((8.58 + 2.29) / 2)
 
 

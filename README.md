@@ -95,15 +95,31 @@ gain against CR (`make records`, doc/records.md), the gain against input amplitu
 
 ### Layout
 
-The switched-capacitor core is drawn by layout/holsa_sc_core.tcl with Magic's own device
-generators: a 10 x 5 array of 0.25 pF MIM units, common-centroid for CH, CR and CB of both
+Three blocks are drawn, each by one Magic script with the kit's own device generators
+(`make layout`), and each passes the kit's KLayout DRC deck and Magic's full rules with no
+error and matches its schematic in LVS. The areas are signoff's CELL.area_um2 figures.
+
+| Block | Script | Size | Area | Notes |
+|---|---|---|---|---|
+| holsa_sc_core | layout/holsa_sc_core.tcl | 196.4 um x 71.7 um | 14,083 um2 | doc/sc_core.md |
+| holsa_ta | layout/holsa_ta.tcl | 145.4 um x 123.3 um | 17,928 um2 | doc/ta_layout.md |
+| holsa_sf_buffer | layout/holsa_sf_buffer.tcl | 88.25 um x 24.15 um | 2,131 um2 | doc/sf_layout.md |
+
+The core is a 10 x 5 array of 0.25 pF MIM units, common-centroid for CH, CR and CB of both
 sides with a ring of dummies, the bank switches of each side in a row beside it, mirrored, and
-the four LO switches together above its centre. It measures 196.4 um x 71.7 um
-(14,083 um2, signoff's holsa_sc_core.area_um2), passes the kit's KLayout DRC deck and Magic's
-full rules with no error, and matches its schematic in LVS. doc/sc_core.md describes the
-floorplan, the matching and the extracted capacitances.
+the four LO switches together above its centre. The amplifier's halves are mirrored about its
+centre line, its input devices of both halves interdigitated common-centroid in one row each
+with dummies at the ends, as are the CMFB's sense pair and reference, and ta_p and ta_n leave
+on the edge that faces the core with equal wires. The followers are split into parts in their
+own wells, interdigitated common-centroid with dummy parts, and their current sources share
+one interdigitated strip. The simulations take each block's extraction (capacitance only),
+with the parallel fingers of the amplifier and the followers merged (doc/ta_layout.md).
 
 ![holsa_sc_core layout](doc/plots/holsa_sc_core_layout.png)
+
+![holsa_ta layout](doc/plots/holsa_ta_layout.png)
+
+![holsa_sf_buffer layout](doc/plots/holsa_sf_buffer_layout.png)
 
 ### CPU time
 
@@ -143,8 +159,9 @@ its flow scripts under `$FLOW_HOME`) with the SKY130 kit under `$PDK_ROOT`. Only
 whose last line is `SIGNOFF PASS` is signed off. While a row of the specification stands in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Build everything (netlists, the phase generator's gate netlist and the core's layout) and run
-the conversion bench at the typical corner:
+Build everything (netlists, the phase generator's gate netlist, the three layouts and the
+merged extractions of the amplifier and the followers) and run the conversion bench at the
+typical corner:
 
     make sim BENCH=conversion CORNER=tt
 
@@ -152,7 +169,7 @@ Run the tests:
 
     make test
 
-`make signoff` runs both sign-off configurations and `.ci/run` does what CI does. Outside CI,
+`make signoff` runs the four sign-off configurations and `.ci/run` does what CI does. Outside CI,
 `make flow` takes the phase generator through the stock OpenROAD flow, and `make records`,
 `make compression` and `make crossings` rerun the records.
 
@@ -199,8 +216,8 @@ sclk, on its rising edge.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one block a schematic |
-| layout/ | the Magic script that draws holsa_sc_core |
-| rtl/, synth/, scripts/ | the phase generator, its Yosys script, the gate-netlist writer and the plot, render, crossing, compression and record scripts |
+| layout/ | the Magic scripts that draw holsa_sc_core, holsa_ta and holsa_sf_buffer |
+| rtl/, synth/, scripts/ | the phase generator, its Yosys script, the gate-netlist writer, the finger merge of the extracted netlists and the plot, render, crossing, compression and record scripts |
 | model/ | the real-number model of the macro and its conversion testbench, in SystemVerilog for Icarus |
 | flow/ | the phase generator's configuration, constraints and run script for the stock OpenROAD flow |
 | spice/ | the hand-written top level |

@@ -28,6 +28,9 @@ The last `signoff run signoff/holsa_sf_buffer.toml --only drc,lvs,pex` passed wi
 errors in both decks, "4 devices and 7 ports match" in LVS, and 247 fF of wiring in the
 capacitance-only extraction. `make layout_png` renders a picture of the cell.
 
+The simulations use Magic's extraction with the parallel fingers merged, as described for
+the amplifier in doc/ta_layout.md.
+
 ## Floorplan
 
 The cell is 88.25 um x 24.15 um in the GDS, and signoff's `holsa_sf_buffer.area_um2` is

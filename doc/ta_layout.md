@@ -88,6 +88,20 @@ of the cascodes.
 The schematic no longer has the cw_ta_p and cw_ta_n wire estimates (15 fF each), because the
 extraction replaces them.
 
+## Simulated netlist
+
+Magic's extraction gives every finger a transistor of its own: 276 in the amplifier and 118 in
+the followers, against 20 devices in their schematics. That more than doubled the CPU time of
+a whole-macro transient. `make extracted` runs `signoff extract` on the drawn block and merges
+the parallel fingers with scripts/merge_fingers.py into build/extracted/NAME_merged.spice,
+which the `extracted` key of every configuration names. A group of fingers that the schematic
+describes with the same nets, model, length, finger width and total width takes that device's
+name, units and fingers, so the wake-up bench probes the input devices by their schematic
+names. Other groups (the CMFB's 3 um fingers) become one finger repeated by m. Every wiring
+capacitance is kept, signoff's LVS compares the merged netlist with the schematic, and a
+conversion run at tt reads the same gain within 0.002 dB as with Magic's own netlist, in
+half the CPU time (84 against 158 CPU-s).
+
 ## Ports
 
 | Port | Layer | Where |
