@@ -25,19 +25,17 @@ common mode against vref. It was run with `signoff sim signoff/holsa.toml cm_ste
 | tt | 21.3 mV | 32.0 mV | 97% | 99% |
 | ss_cold | 16.1 mV | 35.5 mV | 95% | 98% |
 
-With the drawn amplifier extracted (commit 8372f82, same command):
+With the drawn amplifier extracted (commit bbff7c3, same command):
 
 | Corner | Error before the step | Shift by the step | Settled after 10 ns | after 50 ns |
 |---|---|---|---|---|
-| tt | 52.5 mV | 35.1 mV | 96% | 99% |
-| ss_cold | 33.6 mV | 39.1 mV | 94% | 98% |
+| tt | 23.4 mV | 35.2 mV | 96% | 99% |
+| ss_cold | 18.3 mV | 38.4 mV | 94% | 98% |
 
-The standing error grows by 31 mV at tt. The same run with the schematic's device lines put
-into the extraction, with the extracted capacitances kept, reads 21.3 mV. Taking only the
-drain and source squares (nrd, nrs) out of those schematic lines gives 47.8 mV, so the
-difference lies in the source and drain resistance that the schematic's 0.29 um / W sets
-and the extraction leaves at the model's own default. The conversion rows are met with this
-level at every corner (README).
+The extracted amplifier first read a standing error of 52.5 mV at tt, because its
+transistors carried the model's default source and drain squares rather than the
+schematic's, which its replica in the bias block keeps
+(doc/failures/ta_layout_source_drain_squares.md).
 
 The step settles within a few ns, as the .ac crossing predicts, so the static-LO
 loop bench represents the running loop's speed. The shift of 32 to 36 mV is larger
