@@ -107,7 +107,7 @@ def gain_corners(run_folder, out, run):
     axis.bar(positions + 0.2, models, 0.4, label="real-number model")
     axis.axhline(24, color="C3", lw=0.8, label="limit, 24 dB")
     axis.set_xticks(positions, CORNERS)
-    axis.set_ylim(20, 32)
+    axis.set_ylim(20, 34)
     axis.set_ylabel("conversion gain (dB)")
     axis.set_title("403.125 MHz in, 3.125 MHz out", fontsize=9)
     axis.legend(fontsize=7, loc="lower right")
