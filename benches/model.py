@@ -135,16 +135,26 @@ CELL_INCLUDE = re.compile(r"^\.include\s+\$ROOT/build/xschem/\S+\.spice\s*$", re
 ROOT_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
 
-def kit_cells(netlist, folder):
-    """Copy the kit's subcircuits that the gate netlist uses into the run folder."""
+def kit_cells(netlist, given, folder):
+    """Copy the kit's subcircuits that the gate netlist uses and the configuration's netlist lacks.
+
+    The configuration lists the kit cells that it simulates from their extracted layouts, and
+    those come with its netlist; any other comes from the kit's SPICE. Returns the file to
+    include, or None when the configuration gives every cell.
+    """
     used = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", Path(netlist).read_text())))
     if not used:
         raise MeasurementError(f"{netlist} uses no kit cells")
+    text = Path(given).read_text()
+    missing = [name for name in used
+               if not re.search(rf"^\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE)]
+    if not missing:
+        return None
     if not KIT_CELLS.is_file():
         raise MeasurementError(f"{KIT_CELLS} not found")
     text = KIT_CELLS.read_text()
     copies = []
-    for name in used:
+    for name in missing:
         match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL)
         if match is None:
             raise MeasurementError(f"kit cell {name} not found in {KIT_CELLS}")
@@ -167,8 +177,9 @@ def conversion_deck(settings, folder):
             if not path.is_file():
                 raise MeasurementError(f"{path} not found")
             out.append(f".include {path}")
-            if path.name == "holsa_phase_gen.spice":
-                out.append(f".include {kit_cells(path, folder)}")
+            copies = kit_cells(path, settings["netlist"], folder) if path.name == "holsa_phase_gen.spice" else None
+            if copies:
+                out.append(f".include {copies}")
             continue
         out.append(line)
     return "\n".join(out) + "\n"
