@@ -4,7 +4,7 @@ Design review of the HOLSA plan
 The plan was reviewed before any circuit existed, by reviewers who had only the
 specification and the plan, and a second set of cases (SR) was read from the plan
 later. A third set (RV) was found by reading the first landed circuit, its benches
-and its records. Each finding below is kept with its fix and with the test or run
+and its records, and RV-7 to RV-10 by reading the first macro that signed off. Each finding below is kept with its fix and with the test or run
 that now covers it. A status names the run that shows it; "open" means the part
 that would show it is not built yet.
 
@@ -220,3 +220,53 @@ that would show it is not built yet.
        ``test_switch_noise_equal_to_both_sidebands_of_source_reads_3_db``: passing.
        Noise bench at e8e8a56, schematic: 6.86 to 9.66 dB over the five corners,
        worst at ss_hot (was 10.47 dB), switch part 1.50 at ss_hot.
+   * - RV-7
+     - medium
+     - signoff/holsa.toml simulated the phase generator's cells from the kit's own
+       SPICE, without junction areas or wiring, and kept that as a 'tool:' row, though
+       a ``[[cell]]`` entry with ``parasitics = "c"`` makes signoff simulate a kit cell
+       extracted from its layout.
+     - The ten kit cells of the generator are listed so, and the row leaves
+       signoff/pending.
+       With the cells extracted, RES rose past the next LO edge at ss_cold and three
+       complements rested up to 24% of the supply from VDD, so RES now takes an inv_4
+       driver and every complement a clkinv_2
+       (doc/failures/phase_gen_extracted_cells.md). A 0.2 ns pd pulse then left the
+       Johnson ring outside its sequence in some mismatch samples, so its feedback now
+       returns any stray state within three edges
+       (doc/failures/phase_gen_ring_stray_state.md). doc/phase_gen.md records the
+       effect on the handovers and on the CPU time of a conversion run (about 8%).
+     - Every bench of signoff/holsa.toml in the CI run of 30a72ef simulates the cells
+       extracted. The logic bench sets the RTL ring to each stray state: 0 failures.
+       The row is gone from signoff/pending.
+   * - RV-8
+     - medium
+     - model_agreement read -0.91 dB at ff_hot and +0.35 dB at ss_cold, so a change
+       to G or C0 could push it past 1 dB. The error followed G and the switch speed.
+     - The model now carries the LO switch's and the bank switches' on-resistance, the
+       LO pair's dead time, the switch lines timed at their conduction threshold, and a
+       series branch beside G and C0 fitted to the amplifier's output admittance up to
+       13 GHz, each taken by the model bench at its corner. Each candidate's effect is
+       in doc/model.md; G taken at DC and G's level dependence were tried and dropped.
+     - Model bench at every corner in the CI run of 30a72ef: 0.13 (tt), 0.14 (ss_cold),
+       -0.17 (ss_hot), 0.09 (ff_cold) and -0.29 dB (ff_hot), against
+       the goal of 0.5 dB and the 1 dB limit. Unit tests with known answers for each
+       piece in tests/test_model.py: passing.
+   * - RV-9
+     - medium
+     - The switch overlap deck ran in no row, so a change to the generator, its
+       drivers, the LO buffer or the switch loads could reopen an overlap unseen.
+     - Its worst handover (positive for an overlap) is the project's own row
+       switch_handover of signoff/holsa.toml, at most 0 ps at every corner, with the
+       deck's swing and rest checks voiding a run that fails them.
+     - switch_overlap at every corner in the CI run of 30a72ef: every pair a
+       gap, the worst handover from -308 ps (ff_hot) to -787 ps (ss_cold)
+       (doc/phase_gen.md has each pair).
+   * - RV-10
+     - low
+     - The active power was given at tt alone, while the constant-gm bias raises the
+       amplifier's current with temperature and process.
+     - The datasheet gives the active power at every corner, from the conversion runs.
+     - Conversion bench in the CI run of 30a72ef: 4.78 mW at ss_cold,
+       7.10 mW at ss_hot, 8.66 mW at tt, 9.37 mW at ff_cold and 14.76 mW at
+       ff_hot, in doc/datasheet.md.

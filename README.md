@@ -26,70 +26,85 @@ sample-clock output that tells the ADC when the outputs hold.
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit af5ddd1 (empty HOME,
-shared documents beside it), which ran `signoff run` on signoff/holsa.toml and
-signoff/holsa_sc_core.toml at the five locked corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C;
-ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch
-samples at ss_cold. In every whole-macro run the switched-capacitor core is simulated from its
-extracted layout (capacitance only) and the other blocks from their schematics, with the phase
-generator as kit transistors, and that is what "extracted core" means below. signoff's own
-table says "met on the schematic" for these rows, because the other blocks stay schematic.
-The noise and loop benches take the amplifier and the bias block from their schematics with
-the extracted core as the load, and the start-up bench has the bias block and the amplifier
-alone. Both configurations ended SIGNOFF PASS. The stretch row of the noise figure, which
-gates nothing, is met at every corner.
+The figures below come from the `.ci/run` on a clean clone of commit 30a72ef (empty HOME,
+shared documents beside it), which ran `signoff run` on signoff/holsa.toml,
+signoff/holsa_sc_core.toml, signoff/holsa_sf_buffer.toml and signoff/holsa_ta.toml at their
+locked corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V
+-40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch samples at ss_cold. All four ended
+SIGNOFF PASS.
+
+In every whole-macro run of signoff/holsa.toml the amplifier, the switched-capacitor core and
+the followers are simulated from their drawn and extracted layouts (capacitance only), and so
+are the phase generator's kit cells. Only the bias block and the LO buffer stay schematic,
+which is why signoff's own table says "met on the schematic" for these rows. "Drawn blocks
+extracted" in the Source column means exactly that. The noise and loop benches take the
+extracted amplifier with the extracted core and followers as its load, and the start-up
+bench has the bias block and the extracted amplifier alone. The stretch row of the noise
+figure, which gates nothing, is met at every corner.
 
 | Row | Limit | Worst | Where | Range over the run | Margin | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, typical corner | at least 24 dB | 30.36 dB | tt |  | 6.36 dB | extracted core |
-| Conversion gain, every corner | at least 24 dB | 27.27 dB | ss_hot | 27.27 to 32.39 dB | 3.27 dB | extracted core |
-| Conversion gain, the core's own configuration | at least 24 dB | 28.74 dB | ff_hot | 28.74 to 30.47 dB (tt, ss_cold, ff_hot) | 4.74 dB | extracted core and extracted logic cells |
-| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 8.82 dB | ss_hot | 6.28 to 8.82 dB | 4.18 dB | schematic, extracted core as load |
-| Noise figure, stretch (gates nothing) | at most 9 dB | 8.82 dB | ss_hot | 6.28 to 8.82 dB | 0.18 dB | schematic, extracted core as load |
-| Active supply power | at most 10 mW | 8.57 mW | tt |  | 1.43 mW | extracted core |
-| Power-down supply current, LO stopped high and low | at most 2 uA | 0.43 uA | ff_hot | 0.05 to 0.43 uA | 1.57 uA | extracted core |
-| Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 310 ns | ss_cold | 200 to 310 ns | 190 ns | extracted core |
-| Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA | 16.4 uA | schematic |
-| CMFB phase margin, LO static in either state | at least 45 deg | 94.2 deg | ff_cold | 94.2 to 105.1 deg | 49.2 deg | schematic, extracted core as load |
-| Gain in every one of 30 mismatch samples | at least 22 dB | 27.83 dB | ss_cold, sample 18 | 27.83 to 30.25 dB | 5.83 dB | extracted core |
-| Differential output offset, mean and 3 sigma | within 30 mV | -6.23 mV | ss_cold | -6.23 to 5.96 mV | 23.8 mV | extracted core |
-| Model gain minus transistor gain | within 1 dB | -0.91 dB | ff_hot | -0.91 to 0.35 dB | 0.09 dB | model against extracted core |
+| Conversion gain, typical corner | at least 24 dB | 30.63 dB | tt |  | 6.63 dB | drawn blocks extracted |
+| Conversion gain, every corner | at least 24 dB | 27.81 dB | ss_hot | 27.81 to 32.66 dB | 3.81 dB | drawn blocks extracted |
+| Conversion gain, the core's own configuration | at least 24 dB | 29.25 dB | ff_hot | 29.25 to 31.14 dB (tt, ss_cold, ff_hot) | 5.25 dB | extracted core and kit cells, other blocks schematic |
+| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 8.91 dB | ss_hot | 6.35 to 8.91 dB | 4.09 dB | drawn blocks extracted |
+| Noise figure, the amplifier's own configuration | at most 13 dB | 8.95 dB | ss_hot | 6.92 to 8.95 dB (tt, ss_cold, ss_hot, ff_hot) | 4.05 dB | extracted amplifier, other blocks schematic |
+| Noise figure, stretch (gates nothing) | at most 9 dB | 8.91 dB | ss_hot | 6.35 to 8.91 dB | 0.09 dB | drawn blocks extracted |
+| Active supply power | at most 10 mW | 8.66 mW | tt |  | 1.34 mW | drawn blocks extracted |
+| Power-down supply current, LO stopped high and low | at most 2 uA | 0.47 uA | ff_hot | 0.08 to 0.47 uA | 1.53 uA | drawn blocks extracted |
+| Power-down current, the followers' own configuration | at most 2 uA | 0.43 uA | ff_hot | 0.06 to 0.43 uA (tt, ss_cold, ff_hot) | 1.57 uA | extracted followers, other blocks schematic |
+| Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 330 ns | ss_cold | 210 to 330 ns | 170 ns | drawn blocks extracted |
+| Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA | 16.4 uA | schematic bias, extracted amplifier |
+| CMFB phase margin, LO static in either state | at least 45 deg | 92.4 deg | ff_cold | 92.4 to 104.7 deg | 47.4 deg | drawn blocks extracted |
+| Gain in every one of 30 mismatch samples | at least 22 dB | 28.76 dB | ss_cold, sample 11 | 28.76 to 31.10 dB | 6.76 dB | drawn blocks extracted |
+| Differential output offset, mean and 3 sigma | within 30 mV | 5.97 mV | ss_cold | -5.34 to 5.97 mV | 24.0 mV | drawn blocks extracted |
+| Model gain minus transistor gain | within 1 dB | -0.29 dB | ff_hot | -0.29 to 0.14 dB | 0.71 dB | model against drawn blocks extracted |
+| Worst switch handover, positive for an overlap (the project's own) | at most 0 ps | -308 ps | ff_hot | -787 to -308 ps | 308 ps | extracted core and kit cells |
 | Logic bench failures, RTL and gate netlist, with the model | 0 | 0 | Icarus |  |  | RTL and gate netlist |
 | Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus |  |  | RTL and gate netlist |
 | Routing violations of the phase generator | 0 | 0 | stock flow |  |  | routed netlist |
-| Setup slack, 5% derate | at least 0 ns | 1.22 ns | ss_100C_1v60 | 1.22 to 2.10 ns | 1.22 ns | routed netlist, OpenSTA |
-| Hold slack, 5% derate | at least 0 ns | 0.19 ns | ff_n40C_1v95 | 0.19 to 0.64 ns | 0.19 ns | routed netlist, OpenSTA |
-| Setup and hold slack at ss_n40C_1v60 (the project's own) | none | 1.12 ns, 0.65 ns | ss_n40C_1v60 |  |  | routed netlist, OpenSTA |
-| Core area (gates nothing) | none | 14,083 um2 |  |  |  | layout |
+| Setup slack, 5% derate | at least 0 ns | 0.52 ns | ss_100C_1v60 | 0.52 to 1.91 ns | 0.52 ns | routed netlist, OpenSTA |
+| Hold slack, 5% derate | at least 0 ns | 0.20 ns | ff_n40C_1v95 | 0.20 to 0.67 ns | 0.20 ns | routed netlist, OpenSTA |
+| Setup and hold slack at ss_n40C_1v60 (the project's own, printed) | none | 0.29 ns, 0.68 ns | ss_n40C_1v60 |  |  | routed netlist, OpenSTA |
+| Areas (gate nothing) | none | core 14,083 um2, amplifier 17,928 um2, followers 2,131 um2 |  |  |  | layout |
 
-The gain is the IF bin of 32 samples from 100 ns into the conversion run. The noise figure is
-an estimate from .noise at the odd LO harmonics and the sampled switch densities, not a
-periodic noise analysis, which ngspice does not have. The real-number model (doc/model.md)
-agrees with the transistors at every corner of the same run:
+The worst gain margin is 3.81 dB, at ss_hot. The gain is the IF bin of 32 samples from 100 ns
+into the conversion run. The noise figure is an estimate from .noise at the odd LO harmonics
+and the sampled switch densities, not a periodic noise analysis, which ngspice does not have.
+The active power grows with the bias current, which the constant-gm bias raises with
+temperature and fast process: 4.78 mW at ss_cold, 7.10 mW at ss_hot, 8.66 mW at tt, 9.37 mW at
+ff_cold and 14.76 mW at ff_hot in the same conversion runs (the specification holds it at tt).
+The real-number model (doc/model.md) agrees with the transistors at every corner of the same
+run:
 
 | Corner | Model gain (dB) | Transistor gain (dB) | model_agreement (dB) |
 |---|---|---|---|
-| tt | 30.34 | 30.34 | 0.00 |
-| ss_cold | 29.95 | 29.60 | 0.35 |
-| ss_hot | 27.27 | 27.28 | -0.01 |
-| ff_cold | 32.30 | 32.37 | -0.07 |
-| ff_hot | 27.89 | 28.80 | -0.91 |
+| tt | 30.75 | 30.63 | 0.13 |
+| ss_cold | 30.53 | 30.39 | 0.14 |
+| ss_hot | 27.64 | 27.81 | -0.17 |
+| ff_cold | 32.76 | 32.66 | 0.09 |
+| ff_hot | 28.28 | 28.57 | -0.29 |
 
-The transistor gain here is the model bench's own conversion run, which reads within 0.1 dB of
-the conversion bench. Four faults are planted and caught, each in a copy of the project: a start-up
-device left off the bias block's schematic (bias_startup fails), the LO switches at ta_p on each
-other's LO line in the core's schematic and layout alike (model_agreement fails, by 48.6 dB
-at least), an LO switch gate on the wrong phase in the core's layout alone (LVS fails), and the
-RES decodes without their DUMP term (the logic bench fails). The corner crossings are run outside
-CI and recorded in doc/crossings.md. Every binding row is met there, with the thinnest gain
-margin (26.62 dB) at ff, 1.62 V, 85 C, where the noise estimate also misses the stretch goal
-(9.78 dB).
+The transistor gain here is the model bench's own conversion run, which reads as the conversion
+bench does at every corner. Five faults are planted and caught, each in a copy of the project:
+- a start-up device left off the bias block's schematic (bias_startup fails);
+- the bias block's vbn_cas diode drawn 4 um wide, the width of the device beside it, which
+  drops the amplifier's gm and raises its G, figures of the model (noise_figure fails);
+- an LO switch gate on the wrong phase in the core's layout (LVS fails);
+- one half's NMOS cascode gate on vbp_cas in the amplifier's layout (LVS fails);
+- the RES decodes without their DUMP term (the logic bench fails).
+
+The corner crossings were last run outside CI at 705ff69, before the amplifier and the
+followers were drawn, and are recorded in doc/crossings.md. Every binding row was met there,
+with the thinnest gain margin (26.62 dB) at ff, 1.62 V, 85 C, where the noise estimate also
+missed the stretch goal (9.78 dB).
 
 doc/datasheet.md is the user guide, with every row and its plots. Records that take too long for
 CI are make targets, whose last results are committed: the model's transfer function and its
 gain against CR (`make records`, doc/records.md), the gain against input amplitude with the
 1 dB compression point (`make compression`, doc/compression.md) and the corner crossings
-(`make crossings`, doc/crossings.md).
+(`make crossings`, doc/crossings.md). They were last run before the drawn amplifier and
+followers and before the model gained its switch resistances, dead time and branch.
 
 ![conversion at tt](doc/plots/conversion_tt.png)
 
@@ -123,33 +138,33 @@ with the parallel fingers of the amplifier and the followers merged (doc/ta_layo
 
 ### CPU time
 
-The whole `.ci/run` of commit af5ddd1 took 127.4 CPU-min (user plus system, children included,
-as `.ci/run` prints at its end) and 43 minutes of wall time on this 8-core machine, with
-`signoff run -j 4`, within the budget of 150 CPU-min that keeps CI within 120 minutes on a
+The whole `.ci/run` of commit 30a72ef took 56.0 CPU-min (user plus system, children included,
+as `.ci/run` prints at its end) and 17 minutes of wall time on this 8-core machine, with
+`signoff run -j 4`, within the budget of 140 CPU-min that keeps CI within 120 minutes on a
 2-core machine. A run of signoff/holsa.toml makes 35 conversion runs (five corners and 30
 mismatch samples), five model runs that each hold a conversion run of their own, five of each
-other bench, one flow run and four fault runs, of which the model fault repeats the model bench
-at five corners. signoff/holsa_sc_core.toml makes three more conversion runs and its layout
-fault.
+other bench, one flow run and three fault runs, all of them short: the fault that moves the
+model's gm and G is caught by the noise bench. signoff/holsa_sc_core.toml makes three more
+conversion runs and its layout fault, signoff/holsa_ta.toml four noise runs and its layout
+fault, and signoff/holsa_sf_buffer.toml three power-down runs.
 
 | Bench | Simulated | Time of one run |
 |---|---|---|
-| conversion | 425 ns transient of the whole macro | 2.2 min |
-| model | the same conversion run, five .ac decks and the model in Icarus | 2.3 min |
-| wakeup | 520 ns transient of the whole macro | 2.5 min |
-| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 29 s |
-| flow | the stock flow and OpenSTA at three Liberty corners | 2.1 min |
-| noise | .ac and .noise decks | 5 s |
-| logic_bench | two testbenches on the RTL and the gate netlist in Icarus | 3 s |
-| startup | three transients of the bias block and amplifier | 3 s |
-| loop | two .ac runs | 1 s |
+| conversion | 425 ns transient of the whole macro | 49 s |
+| model | the same conversion run, .ac and .dc decks and the model in Icarus | 67 s |
+| wakeup | 520 ns transient of the whole macro | 65 s |
+| switch_overlap | 66 ns transient of the LO buffer, phase generator and core | 72 s |
+| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 16 s |
+| flow | the stock flow and OpenSTA at three Liberty corners | 85 s |
+| noise | .ac and .noise decks | 4 s |
 
 Each time in the table is the mean wall time of the bench's runs in that CI run, from the
-files that signoff writes at each run's start and end, where four runs shared eight cores,
-which is close to their CPU time. CPU time varies by about a quarter between runs of the same
-decks on this machine. The CI run of ca8458d, with the same benches and the amplifier before
-its NMOS inputs were widened, took 99.2 CPU-min, with each conversion run at 1.7 min. The
-release before this one, which had no model, no flow and two faults fewer, took 108.2 CPU-min.
+files of each run's folder, where four runs shared eight cores, which is close to their CPU
+time. The drawn amplifier and followers are simulated with their parallel fingers merged
+(doc/ta_layout.md): Magic's own netlists, 394 transistors where the schematics have 20, took a
+conversion run at tt from 84 to 158 CPU-s. The CI run of bbff7c3, the same circuits with the
+model bench still on the kit's cell netlists, took 67.0 CPU-min. The CI run of af5ddd1, before
+this release, took 127.4 CPU-min, and the review of a92eb85 measured 101.7 CPU-min.
 
 ## Using it
 
@@ -179,22 +194,21 @@ Run the real-number model against the transistors at one corner (doc/model.md):
 
 ## Known limits
 
-- At ff, 1.62 V, 85 C (a crossing, outside the locked corners) the conversion gain is
-  26.62 dB and the noise estimate 9.78 dB, above the stretch goal, because the amplifier runs
-  short of headroom there (doc/crossings.md).
-- signoff/holsa.toml simulates the phase generator's cells from the kit's own SPICE, without
-  the junction areas that scripts/gates_to_spice.py gives them. signoff/holsa_sc_core.toml
-  simulates them extracted from the kit's layouts. This stands in signoff/pending as a
-  `tool:` row.
-- The noise figure is an estimate from .noise, not a periodic noise analysis.
-- The model agrees with the transistors within 1 dB at every corner, but with only 0.09 dB of
-  margin at ff_hot, where it reads 0.91 dB low (doc/model.md).
-- The input 1 dB compression point at tt is 14.0 mV peak differential (doc/compression.md).
+- The noise figure is an estimate from .noise, not a periodic noise analysis. Its stretch goal
+  is met by only 0.09 dB at ss_hot.
+- The CMFB holds the common mode within 35 to 38 mV against a 3% imbalance step, against the
+  plan's 20 mV (doc/cmfb.md).
+- The bias block and the LO buffer are not drawn. The amplifier's NMOS current comes from a
+  replica half in the bias block, and the extracted amplifier carries the schematic's
+  convention for the source and drain squares, which Magic does not extract
+  (doc/failures/ta_layout_source_drain_squares.md).
+- The crossings, the compression sweep and the model's records were last run before the
+  amplifier and the followers were drawn. At ff, 1.62 V, 85 C the gain was then 26.62 dB and
+  the noise estimate 9.78 dB (doc/crossings.md), and the input 1 dB compression point at tt
+  14.0 mV peak differential (doc/compression.md).
 - Tones near 100, 200 and 300 MHz from the LO fold into the output band only 9 to 17 dB below
   an in-band tone (model, doc/records.md), because the charge that C0 carries at each LO edge
   fills the FIR's notches.
-- The CMFB holds the common mode within 32 to 36 mV against a 3% imbalance step, against the
-  plan's 20 mV (doc/cmfb.md).
 
 ## Ports
 

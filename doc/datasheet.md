@@ -8,12 +8,13 @@ rotating capacitors, and source followers drive the buffer capacitors to the out
 Low Noise Direct Sampling Mixer*, section 2. You feed it RF and a 400 MHz LO, clock your ADC from
 its sclk output, and power it down between bursts with pd.
 
-Every figure below names the run that made it and whether it comes from the extracted core,
-the schematic or the real-number model. "Extracted core" means that the switched-capacitor core
-is simulated from its drawn and extracted layout (capacitance only), with the other blocks from
-their schematics and the phase generator as the kit's transistors. The CI run is `.ci/run` on a
-clean clone of commit af5ddd1, which ran `signoff run` on signoff/holsa.toml and
-signoff/holsa_sc_core.toml at the five corners below.
+Every figure below names the run that made it and whether it comes from the drawn blocks'
+extractions, the schematic or the real-number model. "Drawn blocks extracted" means that the
+amplifier, the switched-capacitor core, the output followers and the phase generator's kit
+cells are simulated from their drawn and extracted layouts (capacitance only), with the bias
+block and the LO buffer from their schematics. The CI run is `.ci/run` on a clean clone of
+commit 30a72ef, which ran `signoff run` on signoff/holsa.toml, signoff/holsa_sc_core.toml,
+signoff/holsa_sf_buffer.toml and signoff/holsa_ta.toml at the corners below.
 
 ## Ports
 
@@ -48,29 +49,47 @@ Gain is the differential output over the differential input at the pins, with 40
 
 | Row | Limit | Worst | Corner | Margin | Source and run |
 |---|---|---|---|---|---|
-| Conversion gain, typical corner | at least 24 dB | 30.36 dB | tt | 6.36 dB | extracted core, CI run |
-| Conversion gain, every corner | at least 24 dB | 27.27 dB | ss_hot | 3.27 dB | extracted core, CI run |
-| Conversion gain, the core's own configuration | at least 24 dB | 28.74 dB | ff_hot | 4.74 dB | extracted core and extracted logic cells, CI run |
-| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 8.82 dB | ss_hot | 4.18 dB | schematic, extracted core as load, CI run |
-| Noise figure, stretch goal (gates nothing) | at most 9 dB | 8.82 dB | ss_hot | 0.18 dB | schematic, extracted core as load, CI run |
-| Active supply power | at most 10 mW | 8.57 mW | tt | 1.43 mW | extracted core, CI run |
-| Power-down supply current, LO stopped high and low | at most 2 uA | 0.43 uA | ff_hot | 1.57 uA | extracted core, CI run |
-| Wake-up to 1% of final | at most 500 ns | 310 ns | ss_cold | 190 ns | extracted core, CI run |
-| Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 16.4 uA | schematic, CI run |
-| CMFB phase margin | at least 45 deg | 94.2 deg | ff_cold | 49.2 deg | schematic, extracted core as load, CI run |
-| Gain in each of 30 mismatch samples | at least 22 dB | 27.83 dB | ss_cold | 5.83 dB | extracted core, CI run |
-| Differential offset, mean and 3 sigma, 30 samples | within 30 mV | -6.23 mV | ss_cold | 23.8 mV | extracted core, CI run |
-| Model gain minus transistor gain | within 1 dB | -0.91 dB | ff_hot | 0.09 dB | model against extracted core, CI run |
+| Conversion gain, typical corner | at least 24 dB | 30.63 dB | tt | 6.63 dB | drawn blocks extracted, CI run |
+| Conversion gain, every corner | at least 24 dB | 27.81 dB | ss_hot | 3.81 dB | drawn blocks extracted, CI run |
+| Conversion gain, the core's own configuration | at least 24 dB | 29.25 dB | ff_hot | 5.25 dB | extracted core and kit cells, CI run |
+| DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 8.91 dB | ss_hot | 4.09 dB | drawn blocks extracted, CI run |
+| Noise figure, the amplifier's own configuration | at most 13 dB | 8.95 dB | ss_hot | 4.05 dB | extracted amplifier, CI run |
+| Noise figure, stretch goal (gates nothing) | at most 9 dB | 8.91 dB | ss_hot | 0.09 dB | drawn blocks extracted, CI run |
+| Active supply power | at most 10 mW | 8.66 mW | tt | 1.34 mW | drawn blocks extracted, CI run |
+| Power-down supply current, LO stopped high and low | at most 2 uA | 0.47 uA | ff_hot | 1.53 uA | drawn blocks extracted, CI run |
+| Power-down current, the followers' own configuration | at most 2 uA | 0.43 uA | ff_hot | 1.57 uA | extracted followers, CI run |
+| Wake-up to 1% of final | at most 500 ns | 330 ns | ss_cold | 170 ns | drawn blocks extracted, CI run |
+| Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 16.4 uA | schematic bias, extracted amplifier, CI run |
+| CMFB phase margin | at least 45 deg | 92.4 deg | ff_cold | 47.4 deg | drawn blocks extracted, CI run |
+| Gain in each of 30 mismatch samples | at least 22 dB | 28.76 dB | ss_cold | 6.76 dB | drawn blocks extracted, CI run |
+| Differential offset, mean and 3 sigma, 30 samples | within 30 mV | 5.97 mV | ss_cold | 24.0 mV | drawn blocks extracted, CI run |
+| Model gain minus transistor gain | within 1 dB | -0.29 dB | ff_hot | 0.71 dB | model against drawn blocks extracted, CI run |
+| Worst switch handover (positive for an overlap) | at most 0 ps | -308 ps | ff_hot | 308 ps | extracted core and kit cells, CI run |
 | Logic bench failures | 0 | 0 | Icarus |  | RTL and gate netlist, CI run |
 | Unknown outputs after reset | 0 | 0 | Icarus |  | RTL and gate netlist, CI run |
 | Routing violations, phase generator | 0 | 0 | stock flow |  | routed netlist, CI run |
-| Setup slack, 5% derate | at least 0 ns | 1.22 ns | ss_100C_1v60 | 1.22 ns | routed netlist, OpenSTA, CI run |
-| Hold slack, 5% derate | at least 0 ns | 0.19 ns | ff_n40C_1v95 | 0.19 ns | routed netlist, OpenSTA, CI run |
-| Core area (gates nothing) | none | 14,083 um2 |  |  | layout, CI run |
+| Setup slack, 5% derate | at least 0 ns | 0.52 ns | ss_100C_1v60 | 0.52 ns | routed netlist, OpenSTA, CI run |
+| Hold slack, 5% derate | at least 0 ns | 0.20 ns | ff_n40C_1v95 | 0.20 ns | routed netlist, OpenSTA, CI run |
+| Areas (gate nothing) | none | core 14,083 um2, amplifier 17,928 um2, followers 2,131 um2 |  |  | layout, CI run |
+
+The active power is held to 10 mW at the typical corner. It grows with the amplifier's bias
+current, which the constant-gm bias raises with temperature and with fast process so that gm
+tracks 1/R, so size the supply for the fast hot corner:
+
+| Corner | Active power (mW) |
+|---|---|
+| ss_cold (1.62 V, -40 C) | 4.78 |
+| ss_hot (1.62 V, 85 C) | 7.10 |
+| tt (1.80 V, 27 C) | 8.66 |
+| ff_cold (1.98 V, -40 C) | 9.37 |
+| ff_hot (1.98 V, 85 C) | 14.76 |
+
+These are the supply power over the window of each corner's conversion run in the CI run,
+drawn blocks extracted.
 
 The noise figure is an estimate from .noise at the odd LO harmonics and the switches' sampled
 kT/C densities, not a periodic noise analysis, which ngspice does not have. The 9 dB stretch goal
-is met at every corner, by 0.18 dB at ss_hot, where the amplifier's output conductance and C0
+is met at every corner, by 0.09 dB at ss_hot, where the amplifier's output conductance and C0
 are highest (doc/failures/noise_figure_stretch.md).
 
 ![conversion gain over corners](plots/gain_corners.png)
@@ -86,7 +105,7 @@ Within the 50 MHz output band the gain falls with the IIR poles of CH and CB, by
 LO periods would notch them, but the charge that C0 carries across at every LO edge fills the
 notches, so a tone 96.875 MHz from the LO reaches the output about 11.3 dB below one at
 3.125 MHz (transistor point of doc/records.md, with the model's curve beside it). The input 1 dB compression point at
-tt is 14.0 mV peak differential (doc/compression.md, extracted core).
+tt was 14.0 mV peak differential before the amplifier was drawn (doc/compression.md, extracted core).
 
 ![transfer function](plots/transfer_function.png)
 
@@ -102,7 +121,7 @@ corner.
 Release pd with the LO running. The phase generator takes the release through two flip-flops
 on the LO, and the first frame starts on the third rising LO edge after it. The amplifier's bias
 currents and the output common mode are within 1% of their final values within 500 ns of the
-release at every corner (310 ns at worst). Discard the samples of that time.
+release at every corner (330 ns at worst, ss_cold). Discard the samples of that time.
 
 ![wake-up at tt](plots/wakeup_tt.png)
 
@@ -119,42 +138,50 @@ released.
 
 ## Layout
 
-The switched-capacitor core is drawn by layout/holsa_sc_core.tcl with Magic's device
-generators: a 10 x 5 array of 0.25 pF MIM units, common-centroid for CH, CR and CB of both sides
-with a ring of dummies, the bank switches of each side in a row beside it, and the four LO
-switches together above its centre. It measures 196.4 um x 71.7 um (14,083 um2), passes the
-kit's DRC with no error and matches its schematic in LVS (signoff/holsa_sc_core.toml, SIGNOFF
-PASS in the CI run). The phase generator is placed and routed by the stock OpenROAD flow on a
-50 um x 50 um die (flow/, `make flow`). The other blocks are not drawn.
+Three blocks are drawn, each by one Magic script with Magic's device generators, and each
+passes the kit's DRC with no error and matches its schematic in LVS in its own configuration
+(SIGNOFF PASS in the CI run).
+
+| Block | Size | Area | Matching |
+|---|---|---|---|
+| holsa_sc_core | 196.4 um x 71.7 um | 14,083 um2 | common-centroid MIM array with a ring of dummies, mirrored switch rows |
+| holsa_ta | 145.4 um x 123.3 um | 17,928 um2 | mirrored halves, common-centroid input rows and CMFB pair with dummies |
+| holsa_sf_buffer | 88.25 um x 24.15 um | 2,131 um2 | followers in their own wells and current sources, both interdigitated with dummies |
+
+The amplifier's ta_p and ta_n leave on its edge that faces the core. The phase generator is
+placed and routed by the stock OpenROAD flow on a 50 um x 50 um die (flow/, `make flow`). The
+bias block and the LO buffer are not drawn.
 
 ![holsa_sc_core layout](plots/holsa_sc_core_layout.png)
 
+![holsa_ta layout](plots/holsa_ta_layout.png)
+
+![holsa_sf_buffer layout](plots/holsa_sf_buffer_layout.png)
+
 ## Real-number model
 
-model/holsa_model.sv models the macro as charge moving between capacitors through ideal
-switches, with each amplifier half a Norton source gm with G and C0. The model bench takes its
-parameters at each corner from the same netlists and compares its gain with the transistors'
+model/holsa_model.sv models the macro as charge moving between capacitors through switches,
+with each amplifier half a Norton source gm with G, C0 and a fitted series branch, the LO and
+bank switches' on-resistance and the LO pair's dead time. The model bench takes its parameters
+at each corner from the same netlists and compares its gain with the transistors'
 (doc/model.md).
 
 | Corner | Model (dB) | Transistors (dB) | Error (dB) |
 |---|---|---|---|
-| tt | 30.34 | 30.34 | 0.00 |
-| ss_cold | 29.95 | 29.60 | 0.35 |
-| ss_hot | 27.27 | 27.28 | -0.01 |
-| ff_cold | 32.30 | 32.37 | -0.07 |
-| ff_hot | 27.89 | 28.80 | -0.91 |
+| tt | 30.75 | 30.63 | 0.13 |
+| ss_cold | 30.53 | 30.39 | 0.14 |
+| ss_hot | 27.64 | 27.81 | -0.17 |
+| ff_cold | 32.76 | 32.66 | 0.09 |
+| ff_hot | 28.28 | 28.57 | -0.29 |
 
 ## Known limits
 
-- The input 1 dB compression point is 14.0 mV peak differential at tt (doc/compression.md).
-- At ff with 1.62 V and 85 C, a crossing outside the locked corners, the gain is 26.62 dB and the
-  noise estimate 9.78 dB, above the stretch goal, because the amplifier runs short of headroom
-  there (doc/crossings.md).
-- The model agrees with the transistors within 1 dB at every corner, but by only 0.09 dB of
-  margin at ff_hot, where the model reads 0.91 dB low.
-- The CMFB holds the common mode within 32 to 36 mV against a 3% imbalance step, against the
+- The noise figure is an estimate from .noise, not a periodic noise analysis.
+- The CMFB holds the common mode within 35 to 38 mV against a 3% imbalance step, against the
   plan's 20 mV (doc/cmfb.md).
 - Tones near 100, 200 and 300 MHz from the LO fold into the output band only 9 to 17 dB below
   an in-band tone (model, doc/records.md), because C0 fills the FIR's notches.
-- signoff/holsa.toml simulates the phase generator's cells from the kit's own SPICE, without
-  junction areas. signoff/holsa_sc_core.toml simulates them extracted from the kit's layouts.
+- The crossings, the compression sweep and the records were last run before the amplifier and
+  the followers were drawn. At ff with 1.62 V and 85 C the gain was then 26.62 dB and the noise
+  estimate 9.78 dB, above the stretch goal (doc/crossings.md), and the input 1 dB compression
+  point at tt 14.0 mV peak differential (doc/compression.md).

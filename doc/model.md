@@ -135,8 +135,8 @@ with 390 fF and 350 ohm with 60 fF) in place of the constant G and C0 recovered 
 
 ### Second round
 
-The second round started from the bench at 22a61de, with the amplifier, core, followers and the
-phase generator's kit cells extracted: tt +0.05, ss_cold +0.42, ss_hot +0.02, ff_cold -0.01 and
+The second round started from the bench at 22a61de, with the amplifier, core and followers
+extracted and, in the bench's own transistor run, the kit's cell netlists for the phase generator: tt +0.05, ss_cold +0.42, ss_hot +0.02, ff_cold -0.01 and
 ff_hot -0.57 dB. Each candidate below was added on top of those kept before it, and only the model
 was rerun on those transistor runs. The LO pair's lines came from repeats of the same transistor
 decks with lo_n saved, and the branch row reran the model on the bench runs of the working tree at
@@ -177,20 +177,21 @@ difference (gain_error_db), which the model_agreement row holds within 1 dB:
 
 | Corner | Model (dB) | Transistors (dB) | Error (dB) | Rbank (ohm) | Dead time (ps) |
 |---|---|---|---|---|---|
-| tt | 30.77 | 30.81 | -0.041 | 308 | 8 |
-| ss_cold | 30.25 | 30.10 | +0.157 | 343 | 56 |
-| ss_hot | 27.73 | 27.90 | -0.168 | 541 | 46 |
-| ff_cold | 32.80 | 32.80 | +0.008 | 184 | 13 |
-| ff_hot | 28.89 | 29.22 | -0.324 | 284 | 8 |
+| tt | 30.75 | 30.63 | +0.125 | 299 | 6 |
+| ss_cold | 30.53 | 30.39 | +0.139 | 334 | 47 |
+| ss_hot | 27.64 | 27.81 | -0.169 | 516 | 40 |
+| ff_cold | 32.76 | 32.66 | +0.094 | 181 | 13 |
+| ff_hot | 28.28 | 28.57 | -0.287 | 272 | 4 |
 
-These figures come from `signoff sim signoff/holsa.toml model --corner C --samples 0 --out
-build/model_final_C` at each corner, on commit 4def8fe with this release's model changes in the
-working tree, not yet committed. The transistor side is the whole macro with the amplifier, core,
-followers and kit cells extracted and the bias and LO buffer from schematic. Its deck is the
-conversion bench's deck with more nodes saved, and it read within 0.1 dB of the conversion bench
-at every corner in the CI run of af5ddd1. The threshold deck, the admittance sweep and the third
-core copy of the switch deck add about two seconds to a transistor run of 80 s, and the model's
-chain raises its Icarus run from 1.3 s to 6 s of CPU.
+These figures come from the CI run of 30a72ef. The transistor side is the whole macro with the
+amplifier, core, followers and the phase generator's kit cells extracted, and the bias block
+and LO buffer from their schematics. Its deck is the conversion bench's deck with more nodes
+saved, and it read the conversion bench's gain at every corner of that run. The bench's own
+transistor run took the kit's cell netlists until commit 30a72ef, so the figures of the second
+round above (and the first CI run of this release, at bbff7c3, -0.44 dB at ff_hot) compare the
+model with a macro whose phase generator had no junction areas. The threshold deck, the
+admittance sweep and the third core copy of the switch deck add about two seconds to a
+transistor run, and the model's chain raises its Icarus run from 1.3 s to 6 s of CPU.
 
 `make records` takes the parameters of the tt corner, with the switch resistances, the branch and
 the switch timing, and sweeps the model for the records that CI has no time for: the transfer

@@ -148,3 +148,27 @@ The noise figure of the extracted amplifier meets the 13 dB row (noise_figure_ex
 both corners, and stays within the 9 dB stretch goal at ss_hot. gm falls 3% at ss_hot,
 which may come from the CMFB's narrower fingers. That has not been checked. ss_cold and ff_hot,
 the mismatch samples and the conversion bench with the extracted amplifier were not run.
+
+## C0, G and gain over the corners
+
+C0 and G are the noise bench's figures of the amplifier's output admittance at 400 MHz, with
+the core's LO switches open, and gm its transconductance. Before is the schematic amplifier
+with its 15 fF wire estimates, loaded by the extracted core (`signoff sim signoff/holsa.toml
+noise --corner C --samples 0` at commit 35bc75f). After is the CI run of 30a72ef, with the
+amplifier, the core and the followers extracted. The gains are whole-macro conversion runs:
+before, the model bench's own run in the CI run of af5ddd1 (schematic amplifier and
+followers, the kit's cell netlists); after, the conversion bench of the CI run of 30a72ef,
+which also has the phase generator's stronger RES drivers and its kit cells extracted.
+
+| Corner | gm before (mS) | gm after | C0 before (fF) | C0 after | G before (uS) | G after | Gain before (dB) | Gain after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 21.78 | 21.49 | 151.1 | 143.9 | 85.3 | 83.9 | 30.34 | 30.63 |
+| ss_cold | 17.58 | 17.41 | 144.4 | 133.8 | 44.9 | 41.3 | 29.60 | 30.39 |
+| ss_hot | 17.26 | 17.05 | 199.7 | 194.5 | 143.7 | 144.8 | 27.28 | 27.81 |
+| ff_cold | 24.10 | 23.78 | 126.9 | 120.4 | 66.5 | 64.3 | 32.37 | 32.66 |
+| ff_hot | 24.85 | 24.38 | 187.1 | 188.4 | 242.6 | 246.2 | 28.80 | 28.57 |
+
+The drawn outputs carry 5 to 11 fF less than the schematic's estimate except at ff_hot, and
+gm is 1 to 2% lower. The gain rises by 0.3 to 0.8 dB
+except at ff_hot, where G is highest, and the worst corner, ss_hot, keeps 3.81 dB of margin.
+

@@ -44,4 +44,6 @@ Four more pieces closed the spread, each with its parameter taken at the corner 
 - The amplifier's output admittance carries a series RC branch, fitted from 100 MHz to 13 GHz.
 
 The model bench then read tt -0.04, ss_cold +0.16, ss_hot -0.17, ff_cold +0.01 and ff_hot
--0.32 dB (runs named in doc/model.md), within 0.5 dB at every corner.
+-0.32 dB with its transistor run on the kit's cell netlists. With that run on the kit cells
+extracted, as in every other whole-macro run, the CI run of 30a72ef reads tt +0.13, ss_cold
++0.14, ss_hot -0.17, ff_cold +0.09 and ff_hot -0.29 dB, within 0.5 dB at every corner.
