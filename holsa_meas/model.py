@@ -73,12 +73,16 @@ def switch_resistance(closed, open_, frequency):
     switch closed and open. Their difference is the switch in series with X,
     1 / (Ron + 1 / (j w Cx)).
     """
-    difference = complex(closed) - complex(open_)
-    if difference == 0:
-        raise MeasurementError("the LO switch changes nothing at the amplifier port")
-    impedance = 1 / difference
+    return series_rc(complex(closed) - complex(open_), frequency, "LO switch")
+
+
+def series_rc(admittance, frequency, switch):
+    """Resistance (ohm) and capacitance (F) of a resistor in series with a capacitor."""
+    if admittance == 0:
+        raise MeasurementError(f"the {switch} changes nothing at the amplifier port")
+    impedance = 1 / admittance
     if not impedance.real > 0 or not impedance.imag < 0:
-        raise MeasurementError(f"the LO switch reads {impedance:.4g} ohm, not a resistor in series with a capacitor")
+        raise MeasurementError(f"the {switch} reads {impedance:.4g} ohm, not a resistor in series with a capacitor")
     return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
 
 
@@ -95,12 +99,7 @@ def bank_resistance(closed, bank, open_, frequency):
     if with_bank == 0:
         raise MeasurementError("the LO switch changes nothing at the amplifier port")
     behind = 1 / (1 / with_bank - ron) - 1 / (1 / (complex(closed) - complex(open_)) - ron)
-    if behind == 0:
-        raise MeasurementError("the bank switch changes nothing at the amplifier port")
-    impedance = 1 / behind
-    if not impedance.real > 0 or not impedance.imag < 0:
-        raise MeasurementError(f"the bank switch reads {impedance:.4g} ohm, not a resistor in series with a capacitor")
-    return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
+    return series_rc(behind, frequency, "bank switch")
 
 
 def admittance_network(frequencies, admittances, worst=0.05):
