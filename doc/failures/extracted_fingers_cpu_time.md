@@ -4,7 +4,7 @@
 
 With the drawn amplifier and followers simulated from Magic's extraction, a conversion run at
 tt took 223 CPU-s (`signoff sim signoff/holsa.toml conversion --corner tt --samples 0`,
-working tree of commit 82482bc), against 79 CPU-s with their schematics a few minutes before.
+working tree of commit 35bc75f), against 79 CPU-s with their schematics a few minutes before.
 At that rate the 35 conversion runs of signoff/holsa.toml alone would have taken some
 130 CPU-min, past the CI budget of 140 CPU-min for the whole run.
 
