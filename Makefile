@@ -47,8 +47,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 
 # Magic's extraction of the drawn amplifier and followers, each transistor's fingers merged
 # Magic gives every finger a device of its own, which more than doubled the CPU time of a
-# whole-macro transient. One device of nf fingers is the schematic's form, and its mismatch
-# draw scales with its whole area, as the fingers' independent draws do together.
+# whole-macro transient. Each group of parallel fingers becomes one device, in the
+# schematic's units and fingers where they agree, and its mismatch draw scales with its
+# whole area, as the fingers' independent draws do together.
 MERGED := holsa_ta holsa_sf_buffer
 extracted: $(MERGED:%=$(BUILD)/extracted/%_merged.spice)
 

@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from holsa_meas import MeasurementError  # noqa: E402
 from holsa_meas import conversion, model, noise  # noqa: E402
 from holsa_meas.decks import (CORE_PROBES, OUTPUT_ADMITTANCE, PREAMBLE,  # noqa: E402
-                              STATIC_PHASES, block_includes, capacitance_deck)
+                              STATIC_PHASES, block_includes, capacitance_deck,
+                              defined_subckts)
 from holsa_meas.records import read_wrdata  # noqa: E402
 from holsa_meas.spice import run_deck  # noqa: E402
 
@@ -145,9 +146,8 @@ def kit_cells(netlist, given, folder):
     used = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", Path(netlist).read_text())))
     if not used:
         raise MeasurementError(f"{netlist} uses no kit cells")
-    text = Path(given).read_text()
-    missing = [name for name in used
-               if not re.search(rf"^\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE)]
+    defined = defined_subckts(given)
+    missing = [name for name in used if name.lower() not in defined]
     if not missing:
         return None
     if not KIT_CELLS.is_file():

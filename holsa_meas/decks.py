@@ -115,16 +115,22 @@ def capacitance_deck(settings):
     return CORE_CAPACITANCE.format(cores="\n".join(lines), prints=prints, **settings)
 
 
+def defined_subckts(netlist):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    return {name.lower() for name in
+            re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE)}
+
+
 def block_includes(netlist):
     """Include lines for the blocks that the configuration's netlist leaves out.
 
     A configuration of one drawn block hands its benches that block alone; the
     other blocks then come from their schematic netlists.
     """
-    text = Path(netlist).read_text()
+    defined = defined_subckts(netlist)
     lines = []
     for block in BLOCKS:
-        if re.search(rf"^\.subckt\s+{block}\s", text, re.IGNORECASE | re.MULTILINE):
+        if block in defined:
             continue
         path = ROOT / "build/xschem" / f"{block}.spice"
         if not path.is_file():

@@ -92,9 +92,11 @@ def merge(text, schematic=None):
     same finger width and the same total width takes that device's name, units (m, and
     mult for the mismatch) and fingers, with its diffusion shared among the units, so the
     drawn device simulates as the schematic's and a testbench can probe it by name. Any
-    other group becomes one device of nf fingers with the total width, whose mismatch draw
-    scales with its whole area. A transistor whose four terminals are one net (a shorted
-    dummy) carries no current and is left out.
+    other group becomes one finger repeated by m, with the mean diffusion of its fingers,
+    which simulates as they do. Either way the single mismatch draw of the merged device
+    scales with its whole area through mult. Every merged transistor gets the source and
+    drain squares of the schematic's convention. A transistor whose four terminals are one
+    net (a shorted dummy) carries no current and is left out.
     """
     schematic = schematic or {}
     out, groups = [], {}
