@@ -118,30 +118,39 @@ foreach x0 [list -$xd $xd] {
 puts "holsa_sf_buffer: follower row placed"
 
 # place the current-source strip
-# One strip in the vdd well: fingers 1 to 32 are Msrc_p and Msrc_n, fingers 0 and 33 are dummies.
-# Odd columns are vdd, the 16 drain columns between them go A B B A four times.
+# One strip in the vdd well: fingers 5 to 28 are Msrc_p and Msrc_n, fingers 0 to 4 and 29 to 33
+# are dummies. Odd columns are vdd, and of the 16 drain columns between them the outer two at
+# each end (d) are vdd too, which leaves the pattern B A A B B A A B B A A B in the middle.
 place $strip S 0 $ys
-set drains {p n n p p n n p p n n p p n n p}
+set drains {d d n p p n n p p n n p p n d d}
 for {set j 0} {$j <= 34} {incr j} {
     set x [expr {-13.43 + $sp * $j}]
-    if {$j % 2 == 1 || $j == 0 || $j == 34} {
+    set side [expr {$j % 2 == 0 && $j > 0 && $j < 34 ? [lindex $drains [expr {$j/2 - 1}]] : "d"}]
+    if {$side eq "d"} {
         drop $x [expr {$ys - 2.0}] $yt(vdd)
     } else {
-        drop $x [expr {$ys - 2.0}] $yt(out[lindex $drains [expr {$j/2 - 1}]]_s)
+        drop $x [expr {$ys - 2.0}] $yt(out${side}_s)
     }
 }
 foreach x {-14.0 14.0} { drop $x [expr {$ys - 2.5}] $yt(vdd) }
-# take the active gates to vb_sf and the dummy gates to their outer vdd column
-set g1 [expr {-13.43 + $sp * 1.5}]
-set g32 [expr {-13.43 + $sp * 32.5}]
-R m1 [expr {$g1-0.155}] [expr {$ys+2.025}] [expr {$g32+0.155}] [expr {$ys+2.255}]
-foreach x [list $g1 -3.555 3.555 $g32] {
+
+# take the active gates to vb_sf
+set g5 [expr {-13.43 + $sp * 5.5}]
+set g28 [expr {-13.43 + $sp * 28.5}]
+R m1 [expr {$g5-0.155}] [expr {$ys+2.025}] [expr {$g28+0.155}] [expr {$ys+2.255}]
+foreach x [list $g5 -3.555 3.555 $g28] {
     R m1 [expr {$x-0.13}] [expr {$ys+2.025}] [expr {$x+0.13}] $yvb
     via1 $x $yvb
 }
+
+# tie the dummy gates to their outer vdd column
+# The bar stays at the gate contacts' height, because lower down it would come within 0.125 um
+# of the metal1 on column 5.
 foreach x {-13.43 13.43} {
-    set xp [expr {$x < 0 ? $x + 0.395 : $x - 0.395}]
+    set xp [expr {$x < 0 ? $x + $sp * 0.5 : $x - $sp * 0.5}]
+    set xg [expr {$x < 0 ? $x + $sp * 4.5 : $x - $sp * 4.5}]
     R m1 [expr {min($x, $xp) - 0.115}] [expr {$ys+1.7}] [expr {max($x, $xp) + 0.115}] [expr {$ys+2.255}]
+    R m1 [expr {min($xp, $xg) - 0.155}] [expr {$ys+2.025}] [expr {max($xp, $xg) + 0.155}] [expr {$ys+2.255}]
 }
 puts "holsa_sf_buffer: current-source strip placed"
 
