@@ -7,7 +7,7 @@ BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
-CELLS := holsa_ta holsa_sc_core holsa_sf_buffer holsa_bias holsa_lo_buffer
+CELLS := holsa_ta holsa_sc_core holsa_sf_buffer holsa_bias holsa_lo_buffer holsa_lo_quad
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/holsa.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -26,13 +26,18 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  -o $(@D) -N $(@F) $< > $(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subckt for $*"; exit 1; }
 
-logic: $(BUILD)/logic/holsa_phase_gen.spice
+logic: $(BUILD)/logic/holsa_phase_gen.spice $(BUILD)/logic/holsa_phase_gen_iq.spice
 
 $(BUILD)/logic/holsa_phase_gen.json: rtl/holsa_phase_gen.sv synth/holsa_phase_gen.ys
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/yosys.log -s synth/holsa_phase_gen.ys
 
-$(BUILD)/logic/holsa_phase_gen.spice: $(BUILD)/logic/holsa_phase_gen.json scripts/gates_to_spice.py
+# the I/Q generator takes its gate and driver modules from the single path's source
+$(BUILD)/logic/holsa_phase_gen_iq.json: rtl/holsa_phase_gen.sv rtl/holsa_phase_gen_iq.sv synth/holsa_phase_gen_iq.ys
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/yosys_iq.log -s synth/holsa_phase_gen_iq.ys
+
+$(BUILD)/logic/%.spice: $(BUILD)/logic/%.json scripts/gates_to_spice.py
 	python3 scripts/gates_to_spice.py $< $@
 
 # drawn blocks, one Magic script each with the kit's device generators

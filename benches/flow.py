@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 ROUTE_LOG = "logs/sky130hd/holsa_phase_gen/base/5_2_route.log"
+IQ_ROUTE_LOG = "logs/sky130hd/holsa_phase_gen_iq/base/5_2_route.log"
 SLACKS = [
     ("setup_slack_slow_ns", "ss_100C_1v60", "setup"),
     ("hold_slack_slow_ns", "ss_100C_1v60", "hold"),
@@ -58,9 +59,9 @@ def limit_slack(report, check):
     return float(slacks[0])
 
 
-def read_figure(work, name):
+def read_figure(work, name, route_log=ROUTE_LOG):
     if name == "route_violations":
-        return route_violations((work / ROUTE_LOG).read_text())
+        return route_violations((work / route_log).read_text())
     for figure, corner, check in LIMITS:
         if figure == name:
             return limit_slack((work / "timing" / f"{corner}_limits.rpt").read_text(), check)
@@ -68,14 +69,19 @@ def read_figure(work, name):
     return worst_slack((work / "timing" / f"{corner}_{check}.rpt").read_text(), check)
 
 
-def main():
+def main(argv):
+    iq = "--iq" in argv[1:]
+    if any(argument != "--iq" for argument in argv[1:]):
+        print("usage: flow.py [--iq]", file=sys.stderr)
+        return 2
     if "SIGNOFF_DIR" in os.environ:
         work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
     else:
-        work = ROOT / "build/flow"
+        work = ROOT / ("build/flow_iq" if iq else "build/flow")
 
     # Run the flow
-    result = subprocess.run([sys.executable, str(ROOT / "flow/run.py"), "--work", str(work)], cwd=ROOT)
+    command = [sys.executable, str(ROOT / "flow/run.py"), "--work", str(work)] + (["--iq"] if iq else [])
+    result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
         print("flow: the flow failed, so no figure is printed", file=sys.stderr)
         return 1
@@ -84,7 +90,7 @@ def main():
     failed = False
     for name in ["route_violations", *(figure for figure, _, _ in SLACKS + LIMITS)]:
         try:
-            value = read_figure(work, name)
+            value = read_figure(work, name, IQ_ROUTE_LOG if iq else ROUTE_LOG)
         except (OSError, ValueError) as error:
             print(f"flow: no {name}: {error}", file=sys.stderr)
             failed = True
@@ -99,4 +105,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

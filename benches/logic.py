@@ -15,6 +15,10 @@ BENCHES = {
     "bench": ("failures", ("tb_holsa_phase_gen.sv", "tb_holsa_model_logic.sv")),
     "reset": ("unknown_outputs", ("tb_holsa_phase_gen_reset.sv",)),
 }
+IQ_BENCHES = {
+    "bench": ("failures", ("tb_holsa_phase_gen_iq.sv",)),
+    "reset": ("unknown_outputs", ("tb_holsa_phase_gen_iq_reset.sv",)),
+}
 
 # Benches that drive the model, and its settings
 # tb_holsa_model_logic.sv reads the file back for its expected samples. Its
@@ -28,9 +32,11 @@ MODEL_PARAMETERS = {
 
 
 def simulate(bench, figure, sources, defines, folder, plusargs=()):
+    # Name the testbench as the root, since the I/Q generator's RTL reads the
+    # single path's source, whose own top module would otherwise be elaborated too
     binary = Path(folder) / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", *defines, "-o", str(binary), *map(str, sources),
-                    str(ROOT / "tests/logic" / bench)], check=True, cwd=ROOT)
+    subprocess.run(["iverilog", "-g2012", *defines, "-s", Path(bench).stem, "-o", str(binary),
+                    *map(str, sources), str(ROOT / "tests/logic" / bench)], check=True, cwd=ROOT)
     result = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=ROOT,
                             capture_output=True, text=True)
     for line in (result.stdout + result.stderr).splitlines():
@@ -55,23 +61,32 @@ def run(bench, figure, design, defines, folder, parameters=None):
     return simulate(bench, figure, sources, defines, folder, plusargs)
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print("usage: logic.py bench|reset", file=sys.stderr)
-        return 2
-    gates = ROOT / "build/logic/holsa_phase_gen.v"
-    if not gates.is_file():
-        print(f"logic: {gates} is missing; run make logic", file=sys.stderr)
-        return 1
-    designs = {
-        "RTL": ([ROOT / "rtl/holsa_phase_gen.sv"], []),
+def designs(iq):
+    """The RTL and the gate netlist of one generator, with their sources and defines."""
+    name = "holsa_phase_gen_iq" if iq else "holsa_phase_gen"
+    rtl = [ROOT / "rtl/holsa_phase_gen.sv"] + ([ROOT / "rtl/holsa_phase_gen_iq.sv"] if iq else [])
+    gates = ROOT / f"build/logic/{name}.v"
+    return gates, {
+        "RTL": (rtl, []),
         "gate netlist": ([KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", gates],
                          ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]),
     }
-    figure, benches = BENCHES[argv[1]]
+
+
+def main(argv):
+    iq = "--iq" in argv[1:]
+    arguments = [argument for argument in argv[1:] if argument != "--iq"]
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print("usage: logic.py bench|reset [--iq]", file=sys.stderr)
+        return 2
+    gates, versions = designs(iq)
+    if not gates.is_file():
+        print(f"logic: {gates} is missing; run make logic", file=sys.stderr)
+        return 1
+    figure, benches = (IQ_BENCHES if iq else BENCHES)[arguments[0]]
     counts = {}
     with tempfile.TemporaryDirectory() as folder:
-        for design, (sources, defines) in designs.items():
+        for design, (sources, defines) in versions.items():
             counts[design] = 0
             for bench in benches:
                 print(f"logic: {bench} on the {design}")

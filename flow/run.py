@@ -17,7 +17,20 @@ KIT_LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 DESIGN = "holsa_phase_gen"
 NETLIST = ROOT / "build/logic/holsa_phase_gen.v"
 NETLIST_SOURCES = [ROOT / "rtl/holsa_phase_gen.sv", ROOT / "synth/holsa_phase_gen.ys"]
-CLOCK = "clk"
+CONFIG = ROOT / "flow/config.mk"
+SDC = ROOT / "flow/holsa_phase_gen.sdc"
+CLOCKS = ("clk",)
+
+# The I/Q generator, selected by --iq
+IQ_DESIGN = {
+    "DESIGN": "holsa_phase_gen_iq",
+    "NETLIST": ROOT / "build/logic/holsa_phase_gen_iq.v",
+    "NETLIST_SOURCES": [ROOT / "rtl/holsa_phase_gen.sv", ROOT / "rtl/holsa_phase_gen_iq.sv",
+                        ROOT / "synth/holsa_phase_gen_iq.ys"],
+    "CONFIG": ROOT / "flow/holsa_phase_gen_iq.mk",
+    "SDC": ROOT / "flow/holsa_phase_gen_iq.sdc",
+    "CLOCKS": ("clk_i", "clk_q"),
+}
 STAGES = [
     ("synth", "synthesis"),
     ("floorplan", "floorplan"),
@@ -57,7 +70,7 @@ def run_stage(work, target):
     # Hold the synthesis checkpoint as up to date. With SYNTH_NETLIST_FILES the
     # flow copies the netlist and never writes its canonical RTLIL, so each
     # later make would otherwise run every stage again from synthesis.
-    command = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={ROOT / 'flow/config.mk'}",
+    command = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", target]
     if target != "synth":
         command[1:1] = ["-o", str(results(work) / "1_1_yosys_canonicalize.rtlil")]
@@ -121,6 +134,7 @@ def netlist_changes(project, final):
     # Compare each cell and pin
     # The clock tree moves every clock pin onto a leaf net of its own, so
     # clock pins are not compared.
+    clocks = {root(clock) for clock in CLOCKS}
     changes = []
     for name, (cell, pins) in project_instances.items():
         if name not in final_instances:
@@ -132,7 +146,7 @@ def netlist_changes(project, final):
         if final_family != family or final_drive < drive:
             changes.append(f"{name} is {final_cell}, not {cell}")
         for pin, net in pins.items():
-            if root(net) == root(CLOCK):
+            if root(net) in clocks:
                 continue
             final_net = final_pins.get(pin)
             if final_net is None or root(final_net) != root(net):
@@ -148,7 +162,8 @@ def time_corner(work, corner):
                        HOLSA_LIBERTY=str(liberty),
                        HOLSA_NETLIST=str(results(work) / "6_final.v"),
                        HOLSA_SPEF=str(results(work) / "6_final.spef"),
-                       HOLSA_SDC=str(ROOT / "flow/holsa_phase_gen.sdc"),
+                       HOLSA_SDC=str(SDC),
+                       HOLSA_DESIGN=DESIGN,
                        HOLSA_REPORT=str(work / "timing" / corner))
     log = work / "timing" / f"{corner}.log"
     with open(log, "w") as output:
@@ -160,9 +175,14 @@ def time_corner(work, corner):
 
 def main():
     parser = argparse.ArgumentParser(description="Run the phase generator through the stock flow.")
-    parser.add_argument("--work", type=Path, default=ROOT / "build/flow",
+    parser.add_argument("--work", type=Path, default=None,
                         help="work folder for the flow's logs, reports and results")
-    work = parser.parse_args().work.resolve()
+    parser.add_argument("--iq", action="store_true", help="run the I/Q generator, holsa_phase_gen_iq")
+    arguments = parser.parse_args()
+    if arguments.iq:
+        globals().update(IQ_DESIGN)
+    work = (arguments.work or ROOT / ("build/flow_iq" if arguments.iq else "build/flow")).resolve()
+    print(f"flow: {DESIGN}", flush=True)
 
     # Stop on a missing or stale gate netlist
     check_netlist_is_current()

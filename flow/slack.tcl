@@ -3,7 +3,7 @@
 # Load the routed netlist and its parasitics
 read_liberty $::env(HOLSA_LIBERTY)
 read_verilog $::env(HOLSA_NETLIST)
-link_design holsa_phase_gen
+link_design $::env(HOLSA_DESIGN)
 read_spef $::env(HOLSA_SPEF)
 
 # Apply the constraints with the built tree
@@ -24,3 +24,18 @@ puts $limits "max slew slack [format %.4f [sta::max_slew_check_slack]]"
 puts $limits "max capacitance slack [format %.5f [sta::max_capacitance_check_slack]]"
 close $limits
 report_check_types -max_slew -max_capacitance -digits 4 >> $::env(HOLSA_REPORT)_limits.rpt
+
+# Report the paths from one clock to another on their own
+# The I/Q generator's Q ring takes the I ring's flops on the fall of clk_q.
+set clocks [all_clocks]
+if {[llength $clocks] > 1} {
+    set crossing $::env(HOLSA_REPORT)_crossing.rpt
+    close [open $crossing w]
+    foreach launch $clocks {
+        foreach capture $clocks {
+            if {$launch ne $capture} {
+                report_checks -path_delay min_max -from $launch -to $capture -format end -digits 4 >> $crossing
+            }
+        }
+    }
+}

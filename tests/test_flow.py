@@ -270,3 +270,87 @@ def test_stale_netlist_stops_the_flow(tmp_path, monkeypatch):
     monkeypatch.setattr(run, "NETLIST_SOURCES", [source])
     with pytest.raises(RuntimeError, match="older than holsa_phase_gen.sv"):
         run.check_netlist_is_current()
+
+
+# The I/Q generator's run
+
+IQ_PROJECT_NETLIST = """\
+module holsa_phase_gen_iq(clk_i, clk_q, pd, sa_q);
+  input clk_i;
+  input clk_q;
+  output sa_q;
+  sky130_fd_sc_hd__dfrtn_1 _41_ (
+    .CLK_N(clk_q),
+    .D(ring[0]),
+    .Q(ring_q[1]),
+    .RESET_B(_00_)
+  );
+  sky130_fd_sc_hd__dfrtp_1 _27_ (
+    .CLK(clk_i),
+    .D(ring_next),
+    .Q(ring[0]),
+    .RESET_B(_00_)
+  );
+endmodule
+"""
+
+IQ_FINAL_NETLIST = """\
+module holsa_phase_gen_iq (clk_i, clk_q, sa_q);
+ sky130_fd_sc_hd__dfrtn_1 _41_ (.D(ring[0]),
+    .Q(ring_q[1]),
+    .RESET_B(_00_),
+    .CLK_N(clknet_1_0__leaf_clk_q));
+ sky130_fd_sc_hd__dfrtp_1 _27_ (.D(ring_next),
+    .Q(ring[0]),
+    .RESET_B(_00_),
+    .CLK(clknet_1_1__leaf_clk_i));
+ sky130_fd_sc_hd__clkbuf_8 clkbuf_0_clk_q (.A(clk_q),
+    .X(clknet_0_clk_q));
+endmodule
+"""
+
+
+def test_iq_clock_trees_pass(monkeypatch):
+    print("flow: I/Q netlist with a tree on each clock")
+    monkeypatch.setattr(run, "CLOCKS", run.IQ_DESIGN["CLOCKS"])
+    assert run.netlist_changes(IQ_PROJECT_NETLIST, IQ_FINAL_NETLIST) == []
+
+
+def test_q_flop_moved_off_its_clock_is_reported(monkeypatch):
+    print("flow: Q ring flop on the I clock's net")
+    monkeypatch.setattr(run, "CLOCKS", run.IQ_DESIGN["CLOCKS"])
+    final = IQ_FINAL_NETLIST.replace(".Q(ring_q[1])", ".Q(ring_q[2])")
+    assert run.netlist_changes(IQ_PROJECT_NETLIST, final) == ["_41_/Q is on ring_q[2], not ring_q[1]"]
+
+
+def test_iq_figures_are_read_from_their_own_log(tmp_path):
+    print("flow: I/Q work folder with its router log")
+    log = tmp_path / flow.IQ_ROUTE_LOG
+    log.parent.mkdir(parents=True)
+    log.write_text(ROUTE_LOG)
+    assert flow.read_figure(tmp_path, "route_violations", flow.IQ_ROUTE_LOG) == 1
+    with pytest.raises(OSError):
+        flow.read_figure(tmp_path, "route_violations")
+
+
+def test_iq_netlist_older_than_the_single_path_rtl_stops_the_flow(tmp_path, monkeypatch):
+    print("flow: I/Q gate netlist older than the RTL whose gates it reuses")
+    netlist = tmp_path / "build/logic/holsa_phase_gen_iq.v"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(IQ_PROJECT_NETLIST)
+    os.utime(netlist, (1000, 1000))
+    sources = [tmp_path / source.relative_to(ROOT) for source in run.IQ_DESIGN["NETLIST_SOURCES"]]
+    for source in sources:
+        source.parent.mkdir(parents=True, exist_ok=True)
+        source.write_text("")
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    monkeypatch.setattr(run, "NETLIST", netlist)
+    monkeypatch.setattr(run, "NETLIST_SOURCES", sources)
+    with pytest.raises(RuntimeError, match="older than rtl/holsa_phase_gen.sv"):
+        run.check_netlist_is_current()
+
+
+def test_flow_bench_rejects_an_unknown_option(capsys):
+    print("flow: unknown option")
+    assert flow.main(["flow.py", "--fast"]) == 2
+    assert "usage" in capsys.readouterr().err

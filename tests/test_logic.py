@@ -2,6 +2,7 @@
 
 import importlib.util
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -18,6 +19,17 @@ def test_logic_bench(bench, figure):
                             capture_output=True, text=True, cwd=ROOT)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
+    assert f"{figure}_rtl = 0" in result.stdout
+    assert f"{figure}_gates = 0" in result.stdout
+
+
+@pytest.mark.parametrize("bench, figure", [("bench", "failures"), ("reset", "unknown_outputs")])
+def test_iq_logic_bench(bench, figure):
+    result = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), bench, "--iq"],
+                            capture_output=True, text=True, cwd=ROOT)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "tb_holsa_phase_gen_iq" in result.stdout
     assert f"{figure}_rtl = 0" in result.stdout
     assert f"{figure}_gates = 0" in result.stdout
 
@@ -62,8 +74,8 @@ def test_writer_counts_transistors(tmp_path):
     assert "with 2 instances, 32 transistors" in result.stdout
 
 
-def test_generator_stays_within_its_transistor_budget():
-    text = (ROOT / "build/logic/holsa_phase_gen.spice").read_text()
+def count_transistors(name):
+    text = (ROOT / f"build/logic/{name}.spice").read_text()
     devices, current, top = {}, None, []
     for line in text.splitlines():
         words = line.split()
@@ -72,15 +84,35 @@ def test_generator_stays_within_its_transistor_budget():
             devices[current] = 0
         elif words[:1] == [".ends"]:
             current = None
-        elif current == "holsa_phase_gen" and line.startswith("X"):
+        elif current == name and line.startswith("X"):
             top.append(words[-1])
         elif current and line.startswith("X") and "fet_01v8" in line:
             devices[current] += 1
     total = sum(devices[kind] for kind in top)
-    print(f"{len(top)} cells, {total} transistors")
+    print(f"{name}: {len(top)} cells, {total} transistors")
     assert top and all(devices[kind] > 0 for kind in top)
+    return total
+
+
+def test_generator_stays_within_its_transistor_budget():
     # x4 RES drivers, clkinv_2 complements and the ring's way back into its sequence
-    assert total <= 310
+    assert count_transistors("holsa_phase_gen") <= 310
+
+
+def test_iq_generator_stays_within_its_transistor_budget():
+    # two cores' lines, the I ring and the five flops of the Q ring
+    assert count_transistors("holsa_phase_gen_iq") <= 586
+
+
+def test_iq_netlist_keeps_the_rtl_port_order():
+    rtl = (ROOT / "rtl/holsa_phase_gen_iq.sv").read_text()
+    header = rtl[rtl.index("module holsa_phase_gen_iq ("):rtl.index(");")]
+    ports = re.findall(r"(?:input|output)\s+logic\s+(\w+)", header)
+    spice = (ROOT / "build/logic/holsa_phase_gen_iq.spice").read_text()
+    subckt = next(line.split() for line in spice.splitlines() if line.startswith(".subckt holsa_phase_gen_iq "))
+    print(ports)
+    assert len(ports) == 28
+    assert subckt[2:] == ports + ["vdd", "vss"]
 
 
 def test_writer_gives_kit_transistors_junction_areas():
@@ -389,3 +421,41 @@ def test_model_bench_fails_without_its_parameters(tmp_path, text):
         print(error)
         return
     assert failures > 0
+
+
+# I/Q generator's benches against deliberate bugs, each in a copy of the RTL
+
+def run_iq_mutant(tmp_path, bench, figure, original, replacement):
+    rtl = (ROOT / "rtl/holsa_phase_gen_iq.sv").read_text()
+    assert rtl.count(original) == 1
+    mutant = tmp_path / "holsa_phase_gen_iq.sv"
+    mutant.write_text(rtl.replace(original, replacement))
+    return load_logic().run(bench, figure, [ROOT / "rtl/holsa_phase_gen.sv", mutant], [], tmp_path)
+
+
+def test_iq_bench_catches_a_late_entering_bit(tmp_path, capsys):
+    # the Q ring's entering bit captured one edge late, as a missed setup would leave it
+    failures = run_iq_mutant(tmp_path, "tb_holsa_phase_gen_iq.sv", "failures",
+                             "ring_q <= {ring[2:0], ring_q_next};", "ring_q <= {ring[2:0], ring[0]};")
+    output = capsys.readouterr().out
+    print(output)
+    assert failures > 0
+    assert "DUMP_B_Q rose while its switch to X was high or falling" in output
+    assert "sa went to 1 with its Q line" in output
+
+
+def test_iq_bench_catches_q_lines_on_the_i_edge(tmp_path, capsys):
+    failures = run_iq_mutant(tmp_path, "tb_holsa_phase_gen_iq.sv", "failures",
+                             ".run(run_q), .ring(ring_q)", ".run(run), .ring(ring)")
+    output = capsys.readouterr().out
+    print(output)
+    assert failures > 0
+    assert "sb_q went to 1 and sb did not follow a quarter period later" in output
+
+
+def test_iq_reset_test_catches_an_unreset_q_ring(tmp_path, capsys):
+    unknown = run_iq_mutant(tmp_path, "tb_holsa_phase_gen_iq_reset.sv", "unknown_outputs",
+                            "always_ff @(negedge clk_q or posedge pd)", "always_ff @(negedge clk_q)")
+    print(capsys.readouterr().out)
+    # every Q line while the clocks are stopped under pd, and no I line
+    assert unknown == 12

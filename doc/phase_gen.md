@@ -246,3 +246,130 @@ on a rising clock edge, so the half-period path of DR-5 does not exist. The stoc
 `make lvs` is not run, because it fails as installed. With the flow's own synthesis every line
 was driven by inv_1 and each port had a delay cell. With 60 fF on sclk, as on the switch lines,
 its XOR was 9 ps over the Liberty slew limit at ss_n40C_1v60.
+
+## I/Q generator
+
+holsa_phase_gen_iq drives both cores of HOLSA-IQ from clk_i and clk_q, the two clocks of
+holsa_lo_quad. Its I side is holsa_phase_gen on clk_i, with the same synchroniser, ring,
+decodes, break-before-make gates, line drivers and sclk. The Q core's lines come from a
+second ring of five flops on the fall of clk_q and from a second set of gates and drivers,
+so that the Q core runs through the same sequence a quarter LO period (625 ps) ahead of the
+I core. Each Q line and complement has its own driver, of the same cell as its I line's,
+and each Q interlock senses the Q core's own lines.
+
+The module is in rtl/holsa_phase_gen_iq.sv, with holsa_phase_lines, one core's decodes,
+gates and drivers, which it instantiates once per core. holsa_phase_gate and
+holsa_line_driver are read from rtl/holsa_phase_gen.sv, so synthesis
+(synth/holsa_phase_gen_iq.ys), the benches and the flow read both files, and the single
+path's source and netlists stay as they are. `make logic` writes
+build/logic/holsa_phase_gen_iq.json, .v and .spice. The SPICE subcircuit has the ports in
+the order below, then vdd and vss.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk_i | input | 400 MHz, rising with lo_0 |
+| clk_q | input | 400 MHz, rising with lo_90, a quarter period after clk_i |
+| pd | input | power-down, active high, asynchronous; all phases of both cores low |
+| sa, sa_b, sb, sb_b, dump_a, dump_a_b, dump_b, dump_b_b, res_a, res_a_b, res_b, res_b_b | output | the I core's lines, as in holsa_phase_gen |
+| sa_q, sa_q_b, sb_q, sb_q_b, dump_a_q, dump_a_q_b, dump_b_q, dump_b_q_b, res_a_q, res_a_q_b, res_b_q, res_b_q_b | output | the Q core's lines |
+| sclk | output | 100 MHz sample clock from the I ring, rising at the I core's t = 0 and 4 |
+
+### Q ring
+
+| Register | Clock | Next state |
+|---|---|---|
+| sync[1:0] | rise of clk_i | {sync[0], not pd} |
+| ring[3:0] | rise of clk_i | {ring[2:0], ring_next} |
+| run_q | fall of clk_q | sync[0] |
+| ring_q[3:0] | fall of clk_q | {ring[2:0], ring_q_next} |
+
+ring_q_next is the ring's feedback applied to ring_q and run_q. The fall of clk_q comes
+1.875 ns after a rise of clk_i and 625 ps before the next one, so at each fall ring_q and
+run_q take the state that the I ring and run will take a quarter period later. Each Q line
+therefore makes the transition of its I line 625 ps earlier. The Q core opens its banks at
+the rise of lo_270, the start of its lo_n window, as the I core does at the rise of lo_0.
+Both cores hold their outputs at the rise of sclk.
+
+Only flop outputs cross from clk_i to clk_q. A shadow flop that took ring_next itself, the I
+ring's longest path, missed setup by 0.54 ns at ss_n40C_1v60 in 1.875 ns. A missed capture
+hands SA_Q and SB_Q over one LO period late, on the edge on which DUMP_Q rises, and shorts
+X_Q to CB_Q, because nothing but the ring's sequence separates a bank's switch to X from its
+switch to CB. With its own entering bit the Q ring's feedback has a whole period, from one
+fall of clk_q to the next. Registering on the rise of clk_q would leave 625 ps for the
+crossing.
+
+run_q takes sync[0], the synchroniser's first stage, which can be metastable after a pd
+release close to a rise of clk_i, and it has 1.875 ns to settle rather than the 2.5 ns of
+sync[1]. It is kept, because it is the only flop output that starts the Q ring a quarter
+period before the I ring, and because a late or unsettled run_q only delays the Q core's
+first frame. ring_q[3:1] are reloaded from the I ring at every fall of clk_q, so a run_q one
+period late leaves SA_Q's first window three periods long instead of four, and the Q ring is
+in step from the next period on. SA_Q stays low during that time, since ring_q[0] is low, so
+a runt on SB_Q can only join bank B to X before the first frame. A second flop on clk_q
+would delay the Q core's start by a period at every release.
+
+pd resets every flop of both rings. The Q ring's flops are dfrtn_1, the kit's flop with a
+falling-edge clock.
+
+### Cells
+
+| Cells | Count | Transistors |
+|---|---|---|
+| dfrtp_1, dfrtn_1 | 6, 5 | 308 |
+| inv_1 | 18 | 36 |
+| inv_2, inv_4, clkinv_2 | 4, 8, 12 | 140 |
+| nand2_1, nand3_1, a211oi_1, o21ai_0, and3_1, xor2_1 | 7, 6, 1, 2, 1, 1 | 102 |
+| Total | 71 | 586 |
+
+The I side maps to the cells of holsa_phase_gen. The Q ring's feedback is o21ai_0 and and3_1,
+because the synthesis script keeps ABC off a2111oi_0, which missed setup at ss_n40C_1v60
+(doc/failures/phase_gen_iq_q_feedback_cell.md), and off the NOR cells. dfrtn_1 and and3_1
+are the two kit cells that holsa_phase_gen does not use, and signoff/holsa_iq.toml must list
+both among its `[[cell]]` entries, as it lists the other ten. gates_to_spice.py prints the
+count, and a unit test holds it at 586 or fewer.
+
+### Verification
+
+`python3 benches/logic.py bench --iq` and `python3 benches/logic.py reset --iq` run
+tests/logic/tb_holsa_phase_gen_iq.sv and tb_holsa_phase_gen_iq_reset.sv in Icarus on the
+RTL and on the gate netlist, with clk_q rising a quarter period after clk_i. The bench
+releases pd at 0.10, 0.62, 1.25, 1.85, 1.90 and 2.40 ns after a rise of clk_i and checks,
+for both cores, the reset state, the outputs before the first frame, five frames of the
+sequence, the complements, and at every rise of SA, SB, DUMP or RES that the other switch of
+its pair is low in the time step of the rise. At every rise of DUMP it also checks that the
+bank's switch to X is low and did not fall in the same time step. sclk is checked against
+the I core's frame. Every edge of a Q line must find the same edge of its I line 625 ps
+later, and every edge of an I line the Q line's edge 625 ps earlier, within 10 ps. After
+each rise of clk_i, ring_q and run_q must equal ring and run. On the RTL the bench also sets
+the I ring to each state outside its sequence, with ring_q set to another, and fails unless
+both rings are back in step within four edges of clk_i (three at most in the current RTL)
+and stay so. Both benches report 0 on the RTL and on the gate netlist.
+
+The unit tests in tests/test_logic.py run a copy of the RTL with the Q ring's entering bit
+captured one edge late, as a missed setup would leave it (the bench reports DUMP_B_Q rising
+while SB_Q falls), with the Q lines driven from the I ring, and with the Q ring's
+asynchronous reset removed (the reset test finds the twelve Q lines unknown).
+
+### Place and route
+
+`python3 benches/flow.py --iq` runs the stock flow as for the single path, on
+build/logic/holsa_phase_gen_iq.v with flow/holsa_phase_gen_iq.mk and
+flow/holsa_phase_gen_iq.sdc, in build/flow_iq, on a 65 um x 65 um die (19% utilisation).
+The SDC defines clk_i with a 2.5 ns period and clk_q with the same period and its rise at
+0.625 ns, so the paths from the I ring to the Q ring's falling-edge flops are timed in
+1.875 ns. flow/slack.tcl writes those paths on their own to timing/CORNER_crossing.rpt.
+
+| Figure | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 |
+|---|---|---|---|
+| Setup slack (ns) | 0.50 | 1.48 | 0.29 |
+| Hold slack (ns) | 0.73 | 0.23 | 0.75 |
+| Setup slack, clk_q paths (ns) | 0.50 | 1.48 | 0.35 |
+| Setup slack, clk_i to clk_q (ns) | 0.50 | 1.48 | 0.51 |
+| Hold slack, clk_i to clk_q (ns) | 1.04 | 0.75 | 0.93 |
+| Slew slack (ns) | 0.66 | 1.13 | 0.39 |
+| Capacitance slack (pF) | 0.020 | 0.063 | 0.009 |
+
+The detailed router left 0 violations, and the routed netlist kept every cell of the
+project's own on its nets. The worst setup path at ss_n40C_1v60 is the I ring's feedback,
+as in the single path. The crossing keeps about 0.5 ns at both slow corners, which is the
+margin for a divider whose clk_i rise to clk_q fall is shorter than 1.875 ns.
