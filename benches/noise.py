@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """HOLSA noise-figure estimate (double sideband, 1 MHz IF)."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -19,6 +20,19 @@ FLO = 400e6
 FS = 100e6
 IF = 1e6
 HARMONICS = (1, 3, 5, 7)
+
+# the I/Q pair's load: the Q core beside the I core, its LO switches open, and the
+# longer amplifier wires of the floorplan with the amplifier between the cores
+SINGLE_LOAD = """\
+xcore tap tan lo_p lo_n sa sa_b sb sb_b dump_a dump_a_b dump_b dump_b_b res_a res_a_b
++ res_b res_b_b vcm cb_p cb_n 0 holsa_sc_core
+"""
+IQ_LOAD = SINGLE_LOAD + """\
+xcore_q tap tan 0 0 sa sa_b sb sb_b dump_a dump_a_b dump_b dump_b_b res_a res_a_b
++ res_b res_b_b vcm cb_p_q cb_n_q 0 holsa_sc_core
+cw_ta_p ta_p 0 25f
+cw_ta_n ta_n 0 25f
+"""
 
 AMPLIFIER_NOISE = PREAMBLE + STATIC_PHASES + """\
 * 50 ohm differential source at {temp} C, noisy or not
@@ -75,7 +89,18 @@ echo "sf_input_density = $&sf_in"
 """
 
 
-def main():
+def iq_deck(deck):
+    """The deck with the I/Q pair's load in place of the single core."""
+    if SINGLE_LOAD not in deck:
+        raise MeasurementError("the deck has no single core to replace")
+    return deck.replace(SINGLE_LOAD, IQ_LOAD)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--iq", action="store_true", help="the I/Q pair: two cores, 25% LO windows")
+    args = parser.parse_args(argv)
+    load = iq_deck if args.iq else (lambda deck: deck)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     settings = {
         "header": os.environ["SIGNOFF_HEADER"],
@@ -88,15 +113,15 @@ def main():
     temperature = settings["temp"] + 273.15
 
     print("noise: amplifier output admittance")
-    admittance = run_deck(OUTPUT_ADMITTANCE.format(**settings), folder, "admittance",
+    admittance = run_deck(load(OUTPUT_ADMITTANCE.format(**settings)), folder, "admittance",
                           ["g_us", "c0_ff"])
 
     print("noise: amplifier current noise at the odd LO harmonics")
     runs = "".join(NOISE_RUN.format(frequency=n * FLO + IF, order=n) for n in HARMONICS)
     names = [f"{kind}_{n}" for n in HARMONICS for kind in ("density", "gain")]
-    total = run_deck(AMPLIFIER_NOISE.format(noisy=1, noise_runs=runs, **settings),
+    total = run_deck(load(AMPLIFIER_NOISE.format(noisy=1, noise_runs=runs, **settings)),
                      folder, "amplifier", names)
-    quiet = run_deck(AMPLIFIER_NOISE.format(noisy=0, noise_runs=runs, **settings),
+    quiet = run_deck(load(AMPLIFIER_NOISE.format(noisy=0, noise_runs=runs, **settings)),
                      folder, "amplifier_quiet", names)
 
     print("noise: follower input noise")
@@ -116,8 +141,13 @@ def main():
     sides = noise.core_capacitances(
         {key: complex(capacitances[f"y_{key}_re"], capacitances[f"y_{key}_im"]) for key in CORE_PROBES}, IF)
     ch, cr, cb = np.mean([sides["p"], sides["n"]], axis=0)
-    gain_cb = noise.conversion_gain(IF, gains[0], admittance["c0_ff"] * 1e-15,
-                                    admittance["g_us"] * 1e-6, ch, cr, cb, FLO, FS)
+    model = (admittance["c0_ff"] * 1e-15, admittance["g_us"] * 1e-6, ch, cr, cb, FLO, FS)
+    if args.iq:
+        # Refer to both sidebands, whose gains differ in the I/Q pair
+        upper, lower = noise.conversion_gain_iq(IF, gains[0], *model)
+        gain_cb = np.sqrt((upper ** 2 + lower ** 2) / 2)
+    else:
+        gain_cb = noise.conversion_gain(IF, gains[0], *model)
     switches = noise.switch_noise(IF, temperature, FS, sides.values())
     parts = noise.noise_parts(excess, source, switches, follower["sf_input_density"], gain_cb)
 

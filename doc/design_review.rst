@@ -270,3 +270,109 @@ that would show it is not built yet.
      - Conversion bench in the CI run of 30a72ef: 4.78 mW at ss_cold,
        7.10 mW at ss_hot, 8.66 mW at tt, 9.37 mW at ff_cold and 14.76 mW at
        ff_hot, in doc/datasheet.md.
+
+HOLSA-IQ
+--------
+
+The plan's part on the I/Q pair was reviewed before any of it was built (IQ-1 to
+IQ-5, worked by hand on the plan and the single path's documents). The design of
+holsa_lo_quad and of the Q register bank (doc/holsa_iq.md) was then given, with the
+specification and the plan, to one reviewer who had nothing else, and who showed
+each of IQR-1 to IQR-4 with a run of its own (OpenSTA on the kit's Liberty, Icarus,
+and ngspice on a transistor model of the divider with sizes of its own choosing) and
+stopped at four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and status
+   * - IQ-1
+     - high
+     - If both cores opened their banks on one clk edge (a lo_0 rise for the I core,
+       the end of lo_270 for the Q core), C0's step of k (v_I + v_Q) on X, about 0.08
+       of the node voltage and ramping back within the node's own window, would be
+       sampled at different points of each core's cycle: 25.5 to 31.5 dB of image
+       rejection, moving with the corner.
+     - The Q core's phases are registered in the clk_q domain from the ring on
+       clk_i, so that each core opens its banks on a phase edge of its own LO cycle,
+       a quarter LO period from the other core.
+     - I/Q conversion bench, iq_image_rejection at every corner; logic bench on the
+       Q bank. Open.
+   * - IQ-2
+     - high
+     - Line drivers sized for one core and shared by two would stretch the DUMP to
+       RES gap at ss_cold from 1.2 to about 2.2 ns, leaving RES 0.3 ns against
+       Ron CR = 0.21 ns, so about a quarter of each bank's charge would survive its
+       reset.
+     - A line driver for each line of each core; each break-before-make interlock
+       senses its own core's lines.
+     - The I/Q phase generator's gate netlist and the flow with each line's load.
+       Open.
+   * - IQ-3
+     - medium
+     - The power budget was 10.0 mW with the second follower pair at 0.8 mW (it is
+       0.86 mW) and holsa_lo_quad at 0.5 mW (about 0.9 mW with its input, latches,
+       decode and clocks).
+     - Budget rebuilt: holsa_lo_buffer removed, holsa_lo_quad 0.9 mW, Q registers
+       0.2 mW, followers and the CMFB's standing current to be trimmed if needed.
+     - iq_active_power from the I/Q conversion bench at tt; the power at every
+       corner in the README. Open.
+   * - IQ-4
+     - medium
+     - The I/Q runs, at about twice a single-path run, would take the whole CI past
+       150 CPU-min.
+     - Budget set at 150 CPU-min for the whole CI; the I/Q wake-up runs at ss_cold
+       alone and the model at tt.
+     - Whole ``.ci/run``, CPU minutes in the README. Open.
+   * - IQ-5
+     - medium
+     - The I/Q lock left out ss_hot, where the single path has its lowest gain and
+       highest noise and, with the largest C0, the largest image term of IQ-1.
+     - holsa_iq runs at tt, ss_cold, ss_hot and ff_hot.
+     - Every row of signoff/holsa_iq.toml at the four corners. Open.
+   * - IQR-1
+     - high
+     - A shadow flop taking ring_next (the I ring's longest path) on the fall of
+       clk_q, 1.875 ns after the rise of clk_i, missed setup by 0.536 ns at
+       ss_n40C_1v60 and 0.264 ns at ss_100C_1v60 (OpenSTA), and the extra load cost
+       the I ring its own slack. A missed capture made SA_Q and SB_Q hand over one LO
+       period late, on the edge on which DUMP_Q rises (Icarus), joining X_Q to CB_Q.
+     - The shadow makes its own entering bit from its own outputs; only flop outputs
+       cross from clk_i to clk_q.
+     - The flow with clk_q defined a quarter period after clk_i, positive slack at its
+       three corners (iq_logic_setup_* rows); the logic bench compares the Q bank with
+       the I bank a quarter period later. Open.
+   * - IQR-2
+     - medium
+     - Only lo_270 was gated by rst, and the master latch's storage node followed the
+       slave while lo2x was high, so I and its complement node were both low and lo_0
+       was high in power-down whenever lo2x was high: 150 uA with lo2x running and
+       72 nA of driver leakage at ff_hot with lo2x stopped high.
+     - Every decode is gated by rst.
+     - iq_powerdown_current with lo2x stopped high and low at every corner; the
+       quadrature bench starts from pd high. Open.
+   * - IQR-3
+     - high
+     - Each decode took one literal from a latch's output and one from its storage
+       node, a gate delay apart, so two handovers overlapped above the switch
+       threshold (90 and 65 ps at tt, 71 and 49 ps at ff_hot) while the other two had
+       gaps of 120 to 170 ps: an I node joined to a Q node.
+     - Both polarities of each latch from matched nodes, or each phase blocked by the
+       line of the phase before it.
+     - iq_lo_handover (quadrature bench, longest overlap of the four handovers at the
+       LO switch threshold, at most 0 ps) at every corner. Open.
+   * - IQR-4
+     - high
+     - The windows were set by unequal gate delays (a NOR3 for lo_270 against NOR2
+       for the others, and unequal loads): -2.18 degrees of quadrature error and
+       -0.47 dB of Q/I gain at tt with an exact 50% lo2x, 29.8 dB of image rejection
+       before mismatch.
+     - Four identical decode paths, equal loads on the I and Q nodes, and the input
+       pair's rise and fall balanced at every corner.
+     - Quadrature bench (quad_error_deg and the four widths) and iq_image_rejection
+       at every corner. Open.

@@ -84,6 +84,25 @@ def conversion_gain(frequency, gm, c0, g, ch, cr, cb, flo=400e6, fs=100e6):
     return 2 / np.pi * gm * reff * history * dump
 
 
+def conversion_gain_iq(frequency, gm, c0, g, ch, cr, cb, flo=400e6, fs=100e6):
+    """Gains of the upper and lower sideband from the RF pins to CB of one path of the I/Q pair.
+
+    The 25% window's fundamental is 1/sqrt(2) of the 50% one's. Each X node meets an
+    amplifier output half the time, so G loads it half as much, and C0 carries the other
+    core's node: per X node C dz/dt = -2 fLO C0 (1 - j) z for z = v_I + j v_Q. The real
+    part sets 1/Reff = 2 fLO C0 + fs CR + G/2, and the imaginary part moves the baseband
+    response by 2 fLO C0 / (2 pi (CH + CR)), up for one sideband and down for the other.
+    """
+    reff = 1.0 / (2 * flo * c0 + fs * cr + g / 2)
+    z1 = np.exp(-2j * np.pi * frequency / fs)
+    dump = abs(cr / (cr + cb * (1 - z1)))
+    gains = []
+    for sign in (1, -1):
+        history = 1.0 / abs(1 + 1j * (2 * np.pi * frequency * (ch + cr) - sign * 2 * flo * c0) * reff)
+        gains.append(2 / np.pi / np.sqrt(2) * gm * reff * history * dump)
+    return tuple(gains)
+
+
 def two_sideband_source(gain, resistance=SOURCE_OHM, temperature=T0):
     """Source noise of both sidebands at the fundamental, referred through a tone's gain (V^2/Hz)."""
     return 2.0 * source_density(resistance, temperature) * gain ** 2

@@ -53,14 +53,20 @@ def settle_time(time, wave, release, name):
 
 
 def wakeup_time(time, currents, common_mode, release):
-    """Worst settling time of the input devices' currents and the output common mode, with the parts."""
+    """Worst settling time of the input devices' currents and the output common mode, with the parts.
+
+    common_mode is one trace, or a dict of named traces (one for each output pair).
+    """
+    if not isinstance(common_mode, dict):
+        common_mode = {"out_cm": common_mode}
     after = time >= release
     time = time[after]
     frames = {}
     for name, current in currents.items():
         ends, means = frame_means(time, current[after], release)
         frames[name] = np.abs(means)
-    ends, frames["out_cm"] = frame_means(time, common_mode[after], release)
+    for name, trace in common_mode.items():
+        ends, frames[name] = frame_means(time, trace[after], release)
 
     # Check for a dead bias first
     final_frames = ends >= ends[-1] - FINAL_WINDOW
@@ -68,9 +74,10 @@ def wakeup_time(time, currents, common_mode, release):
         final = np.mean(frames[name][final_frames])
         if final < CURRENT_FLOOR_A:
             raise MeasurementError(f"{name} ends at {final * 1e6:.1f} uA: the amplifier bias is dead")
-    final_cm = np.mean(frames["out_cm"][final_frames])
-    if final_cm < CM_FLOOR_V:
-        raise MeasurementError(f"output common mode ends at {final_cm:.3f} V: the outputs are not driven")
+    for name in common_mode:
+        final_cm = np.mean(frames[name][final_frames])
+        if final_cm < CM_FLOOR_V:
+            raise MeasurementError(f"{name} ends at {final_cm:.3f} V: the outputs are not driven")
 
     # Settle each frame mean into its band
     times = {name: settle_time(ends, means, release, name) for name, means in frames.items()}
@@ -81,13 +88,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", default=None)
     parser.add_argument("--release", type=float, default=20e-9)
+    parser.add_argument("--iq", action="store_true", help="the I/Q pair's two output pairs")
     args = parser.parse_args(argv)
     record = args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "wakeup.dat"
+    suffixes = ("_i", "_q") if args.iq else ("",)
     try:
-        columns = read_wrdata(record, [*CURRENTS, "out_p", "out_n"])
+        outputs = [f"out_{side}{suffix}" for suffix in suffixes for side in ("p", "n")]
+        columns = read_wrdata(record, [*CURRENTS, *outputs])
+        common_mode = {f"out_cm{suffix}": (columns[f"out_p{suffix}"] + columns[f"out_n{suffix}"]) / 2
+                       for suffix in suffixes}
         worst, parts = wakeup_time(
-            columns["time"], {name: columns[name] for name in CURRENTS},
-            (columns["out_p"] + columns["out_n"]) / 2, args.release)
+            columns["time"], {name: columns[name] for name in CURRENTS}, common_mode, args.release)
     except MeasurementError as error:
         print(f"wakeup post: {error}", file=sys.stderr)
         return 1

@@ -45,6 +45,29 @@ def conversion(record, out, run, vdd=1.8):
     plt.close(figure)
 
 
+def conversion_iq(record, out, run, vdd=1.8):
+    columns = read_wrdata(record, ["outp_i", "outn_i", "outp_q", "outn_q", "sclk"])
+    time = columns["time"]
+    edges = rising_edges(time, columns["sclk"], vdd / 2, START)[:SAMPLES]
+    window = time >= START - 20e-9
+
+    print(f"plot: I/Q conversion from {record}")
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for path, color in (("i", "C0"), ("q", "C3")):
+        differential = columns[f"outp_{path}"] - columns[f"outn_{path}"]
+        axis.plot(time[window] * 1e9, differential[window] * 1e3, lw=0.6, color=color, alpha=0.4)
+        axis.plot(edges * 1e9, sample(time, differential, edges) * 1e3, "o", ms=3, color=color,
+                  label=f"outp_{path} - outn_{path} at sclk rising edges")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("differential output (mV)")
+    axis.set_title("HOLSA-IQ, 1 mV at 403.125 MHz in, tt, drawn blocks extracted", fontsize=9)
+    axis.legend(fontsize=7, loc="upper right")
+    figure.text(0.01, 0.01, STAMP.format(run=run), fontsize=5, color="0.5")
+    figure.tight_layout()
+    figure.savefig(out / "conversion_iq_tt.png")
+    plt.close(figure)
+
+
 def wakeup(record, out, run, release=20e-9):
     columns = read_wrdata(record, ["mp_in_p", "mp_in_n", "mn_in_p", "mn_in_n", "out_p", "out_n"])
     time = (columns["time"] - release) * 1e9
@@ -176,10 +199,14 @@ def main():
                         "build/signoff/holsa")
     parser.add_argument("--run", required=True, help="words naming the run, for the stamp")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--iq", action="store_true", help="the folder is a run of signoff/holsa_iq.toml")
     args = parser.parse_args()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     folder = Path(args.folder)
+    if args.iq:
+        conversion_iq(folder / "spec/conversion/tt/conversion.dat", out, args.run)
+        return 0
     conversion(folder / "spec/conversion/tt/conversion.dat", out, args.run)
     wakeup(folder / "spec/wakeup/tt/wakeup.dat", out, args.run)
     gain_corners(folder, out, args.run)

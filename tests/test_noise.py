@@ -64,6 +64,24 @@ def test_conversion_gain_of_the_plan_budget():
     assert 20 * np.log10(droop) == pytest.approx(-0.9, abs=0.1)
 
 
+def test_iq_conversion_gain_of_the_plan_arithmetic():
+    # 15 mS, C0 100 fF, CR 0.5 pF, G 20 uS: 1/Reff = 80 + 50 + 10 uS, so Reff = 7.143 kohm,
+    # and C0 moves the response by 2 fLO C0 Reff = 0.571 of its bandwidth
+    upper, lower = noise.conversion_gain_iq(1e3, 15e-3, 100e-15, 20e-6, 1e-12, 0.5e-12, 1e-12)
+    assert upper == pytest.approx(lower, rel=1e-3)
+    expected = 2 / np.pi / np.sqrt(2) * 15e-3 * 7142.86 / np.sqrt(1 + 0.5714 ** 2)
+    assert upper == pytest.approx(expected, rel=1e-3)
+    assert 20 * np.log10(upper) == pytest.approx(32.44, abs=0.02)
+
+    # one sideband peaks where 2 pi f (CH + CR) = 2 fLO C0, at 8.49 MHz
+    peak = 80e-6 / (2 * np.pi * 1.5e-12)
+    upper, lower = noise.conversion_gain_iq(peak, 15e-3, 100e-15, 20e-6, 1e-12, 0.5e-12, 1e-12)
+    z1 = np.exp(-2j * np.pi * peak / 100e6)
+    dump = abs(0.5e-12 / (0.5e-12 + 1e-12 * (1 - z1)))
+    assert upper == pytest.approx(2 / np.pi / np.sqrt(2) * 15e-3 * 7142.86 * dump, rel=1e-3)
+    assert lower == pytest.approx(upper / np.sqrt(1 + (2 * 0.5714) ** 2), rel=1e-3)
+
+
 def test_switch_noise_sums_the_sides():
     side = (1e-12, 0.5e-12, 1e-12)
     single = noise.side_noise(1e6, 300.0, FS, *side)

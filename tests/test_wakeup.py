@@ -149,3 +149,32 @@ def test_garbled_record_fails(tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     assert main([str(path)]) == 1
     assert "garbled" in capsys.readouterr().err
+
+
+def test_slower_q_outputs_set_the_iq_time(tmp_path, capsys):
+    path = tmp_path / "wakeup.dat"
+    currents, common_i = traces(tau_cm=30e-9)
+    common_q = settling(0.0, 1.1, 50e-9)
+    data = np.column_stack([TIME, *currents.values(), common_i + 0.01, common_i - 0.01,
+                            common_q + 0.01, common_q - 0.01])
+    names = (*CURRENTS, "out_p_i", "out_n_i", "out_p_q", "out_n_q")
+    np.savetxt(path, data, header=" time " + " ".join(names), comments="")
+    assert main(["--iq", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "time_out_cm_i_ns = " in out
+    worst = float(out.split("time_ns = ")[1])
+    assert worst == pytest.approx(frame_answer(50e-9) * 1e9, abs=0.05)
+
+
+def test_iq_record_without_q_outputs_fails(tmp_path, capsys):
+    path = tmp_path / "wakeup.dat"
+    write_record(path, *traces(), names=(*CURRENTS, "out_p_i", "out_n_i"))
+    assert main(["--iq", str(path)]) == 1
+    assert "no column out_p_q" in capsys.readouterr().err
+
+
+def test_undriven_q_outputs_fail():
+    currents, common_mode = traces()
+    with pytest.raises(MeasurementError, match="out_cm_q ends"):
+        wakeup_time(TIME, currents, {"out_cm_i": common_mode, "out_cm_q": np.full_like(TIME, 0.01)},
+                    RELEASE)

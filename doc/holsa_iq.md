@@ -1,0 +1,77 @@
+# HOLSA-IQ: design of the divider and the Q register bank
+
+This note gives the design of the two parts that HOLSA-IQ adds to the single path:
+holsa_lo_quad, which makes the four 25% LO phases and the two clocks, and the Q
+core's register bank in the phase generator. Both were reviewed as a design before
+they were built, and both changed with the review.
+
+## holsa_lo_quad
+
+Ports: lo2x, pd (inputs); lo_0, lo_90, lo_180, lo_270, clk_i, clk_q (outputs); vdd, vss.
+doc/lo_quad.md describes the block as built and gives its figures at each corner.
+
+A master-slave pair of differential static latches divides lo2x by two: I changes on
+rises of lo2x and Q on falls, so (I, Q) runs (1,0), (1,1), (0,1), (0,0), each state a
+quarter LO period. Both latches open alike, from equal clock inverters with equal
+loads, so the four windows come from lo2x edges and not from gate delays. Each phase
+is a NAND3 of one I literal, one Q literal and an enable, followed by the output stage
+of holsa_lo_buffer; the four decode paths are identical and the four literals are
+equal inverters with equal loads. The wide NAND pull-ups make the outgoing line cross
+the LO switch threshold before the incoming one, so each handover is a short gap.
+
+pd is retimed by two flip-flops clocked by lo2x, which release the divider on a fall of
+lo2x; every decode has an enable, lo_270's waits for the first rise of clk_i, and the
+divider's own supply is cut by a high-Vt header in power-down. No phase or clock is
+high in power-down, whatever lo2x does, and no line starts with a runt.
+
+The first design, as reviewed, decoded each phase from one latch output and one
+latch storage node with NOR gates, gated only lo_270 with the reset, and took the reset
+from one flop. The review showed an overlap of two handovers, lo_0 high in power-down,
+and 2.2 degrees of quadrature error from unequal decode paths (IQR-2 to IQR-4 of
+doc/design_review.rst); the design above is the fix.
+
+## The Q register bank
+
+The phase generator for HOLSA-IQ is a module of its own, holsa_phase_gen_iq, with
+ports clk_i, clk_q, pd, the twelve lines of the I core, the twelve lines of the Q
+core (the same names with _q) and sclk. The single path keeps holsa_phase_gen.
+
+1. The I side is the single path's generator unchanged: pd synchroniser (two flops),
+   four-bit self-correcting Johnson ring, decodes, break-before-make gates, one line
+   driver per line, sclk = ring[0] xor ring[2], all on the rising edge of clk_i.
+2. Shadow ring. Five flops, clocked on the falling edge of clk_q (the rise of
+   lo_270, a quarter LO period before each rise of clk_i) and reset by pd, hold the
+   state that the I ring takes a quarter LO period later: run_q <= sync[0], and
+   ring_q <= {ring[2:0], next(ring_q, run_q)}, where next is the ring's feedback
+   applied to the shadow's own outputs. Only flop outputs cross from clk_i to clk_q,
+   with 1.875 ns from a rise of clk_i to the next fall of clk_q, and the shadow's
+   entering bit has a whole period on its own clock. A shadow flop taking the I
+   ring's ring_next instead missed setup at ss_n40C_1v60 and ss_100C_1v60 (IQR-1 of
+   the design review).
+3. Q decodes. The Q lines are decoded from ring_q and run_q by the same gates as
+   the I lines, with the same break-before-make structure, and each interlock senses
+   the Q core's own lines (SA_Q blocked by SB_Q, SB_Q by SA_Q, RES_A_Q by DUMP_A_Q,
+   RES_B_Q by DUMP_B_Q). Every Q line and complement has its own driver, sized as
+   the I line's, because each line carries one core.
+4. Timing of the cores. The Q core switches its banks a quarter LO period before the
+   I core, at the rise of lo_270, which is the start of its lo_n window as the rise
+   of lo_0 is the start of the I core's lo_p window. Both openings therefore fall on
+   a phase edge of their own core (an opening fraction f = 0 in the plan's IQ-1
+   arithmetic); which of a core's two windows starts a frame only moves that core's
+   window by half an LO period and does not change the sign of its output. The Q
+   outputs settle 625 ps before the I outputs, and both hold at the rise of sclk,
+   which the I ring makes. The lead costs little: in one I/Q conversion run at tt
+   each (reltol 1e-4, a 50 ps maximum step) with ideal LO phases and clocks in place
+   of holsa_lo_quad, a Q side a quarter period ahead of the I side read 0.23 degrees
+   of phase error and 47.3 dB of image rejection, and one a quarter period behind
+   read 0.02 degrees and 58.5 dB. A Q side behind the I side needs four more flops,
+   on the fall of clk_i, to give its crossing more than 625 ps, so the lead is kept.
+5. Start. pd resets every flop. The divider's first clk_i rise follows pd's fall by
+   two to two and a half lo2x periods, and the synchroniser starts the I ring as in
+   the single path. run_q rises at the fall of clk_q between the two clk_i rises that
+   raise sync[0] and run, so SB_Q rises a quarter LO period before SB.
+6. Checks. The logic bench runs on the RTL and the gate netlist with clk_q a quarter
+   period after clk_i, and checks both banks' sequences, the order at every rise in
+   both cores, and that each Q line changes a quarter LO period before its I line.
+   The flow times the clk_i to clk_q paths with clk_q defined a quarter period after
+   clk_i.
