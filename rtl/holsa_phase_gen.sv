@@ -18,11 +18,36 @@ module holsa_phase_gen (
     output logic sclk
 );
 
-    logic [1:0] sync;
     logic       run;
     logic [3:0] ring;
     logic       ring_next;
-    logic       sa_n, sb_n, dump_a_n, dump_b_n, res_a_n, res_b_n;
+
+    // Count the frame
+    holsa_phase_ring counter (
+        .clk(clk), .pd(pd), .sync(), .run(run), .ring(ring), .ring_next(ring_next), .sclk(sclk)
+    );
+
+    // Drive the core's lines
+    holsa_phase_lines lines (
+        .run(run), .ring(ring), .ring_next(ring_next),
+        .sa(sa), .sa_b(sa_b), .sb(sb), .sb_b(sb_b),
+        .dump_a(dump_a), .dump_a_b(dump_a_b), .dump_b(dump_b), .dump_b_b(dump_b_b),
+        .res_a(res_a), .res_a_b(res_a_b), .res_b(res_b), .res_b_b(res_b_b)
+    );
+
+endmodule
+
+// Pd synchroniser, frame ring and sample clock
+
+module holsa_phase_ring (
+    input  logic       clk,
+    input  logic       pd,
+    output logic [1:0] sync,
+    output logic       run,
+    output logic [3:0] ring,
+    output logic       ring_next,
+    output logic       sclk
+);
 
     // Synchronise the pd release
     // The first flop takes ~pd rather than a constant. The two are equal
@@ -43,7 +68,7 @@ module holsa_phase_gen (
     // after a 0, so the ring leaves any other state within three edges. A pd
     // pulse too short to reset every flop (0.2 ns at ss_cold, with the kit's
     // cells extracted) had left the ring cycling through such states.
-    assign ring_next = run & ~ring[3] & (ring[0] | ~ring[1]) & (ring[1] | ~ring[2]);
+    holsa_ring_feedback feedback (.run(run), .ring(ring), .next(ring_next));
 
     always_ff @(posedge clk or posedge pd)
         if (pd) ring <= 4'b0000;
@@ -53,6 +78,41 @@ module holsa_phase_gen (
     // sclk rises at t = 0 with ring[0] and at t = 4 with its fall, while
     // ring[2] holds, so both rising edges come from the same bit.
     assign sclk = ring[0] ^ ring[2];
+
+endmodule
+
+// Feedback of the self-correcting Johnson ring
+
+module holsa_ring_feedback (
+    input  logic       run,
+    input  logic [3:0] ring,
+    output logic       next
+);
+    assign next = run & ~ring[3] & (ring[0] | ~ring[1]) & (ring[1] | ~ring[2]);
+endmodule
+
+// One core's phase lines
+// Every interlock senses this core's own lines.
+
+module holsa_phase_lines (
+    input  logic       run,
+    input  logic [3:0] ring,
+    input  logic       ring_next,
+    output logic       sa,
+    output logic       sa_b,
+    output logic       sb,
+    output logic       sb_b,
+    output logic       dump_a,
+    output logic       dump_a_b,
+    output logic       dump_b,
+    output logic       dump_b_b,
+    output logic       res_a,
+    output logic       res_a_b,
+    output logic       res_b,
+    output logic       res_b_b
+);
+
+    logic sa_n, sb_n, dump_a_n, dump_b_n, res_a_n, res_b_n;
 
     // Decode the dumps
     // Each dump has a gate of its own, so that both banks see the same cells.

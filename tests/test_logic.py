@@ -446,7 +446,8 @@ def test_iq_bench_catches_a_late_entering_bit(tmp_path, capsys):
 
 def test_iq_bench_catches_q_lines_on_the_i_edge(tmp_path, capsys):
     failures = run_iq_mutant(tmp_path, "tb_holsa_phase_gen_iq.sv", "failures",
-                             ".run(run_q), .ring(ring_q)", ".run(run), .ring(ring)")
+                             ".run(run_q), .ring(ring_q), .ring_next(ring_q_next)",
+                             ".run(run), .ring(ring), .ring_next(ring_next)")
     output = capsys.readouterr().out
     print(output)
     assert failures > 0

@@ -185,7 +185,7 @@ module tb_holsa_phase_gen;
         for (int state = 0; state < 16; state++) begin
             if (in_sequence(state[3:0])) continue;
             @(negedge clk);
-            dut.ring = state[3:0];
+            dut.counter.ring = state[3:0];
             edges = 0;
             while (!in_sequence(dut.ring) && edges < 8) begin
                 @(posedge clk);

@@ -301,7 +301,7 @@ module tb_holsa_phase_gen_iq;
             if (in_sequence(state[3:0])) continue;
             stray_q = state ^ 4'b0101;
             @(negedge clk_i);
-            dut.ring = state[3:0];
+            dut.counter.ring = state[3:0];
             @(negedge clk_q);
             #0.1 dut.ring_q = stray_q[3:0];
             edges = 0;

@@ -257,11 +257,13 @@ so that the Q core runs through the same sequence a quarter LO period (625 ps) a
 I core. Each Q line and complement has its own driver, of the same cell as its I line's,
 and each Q interlock senses the Q core's own lines.
 
-The module is in rtl/holsa_phase_gen_iq.sv, with holsa_phase_lines, one core's decodes,
-gates and drivers, which it instantiates once per core. holsa_phase_gate and
-holsa_line_driver are read from rtl/holsa_phase_gen.sv, so synthesis
-(synth/holsa_phase_gen_iq.ys), the benches and the flow read both files, and the single
-path's source and netlists stay as they are. `make logic` writes
+The module is in rtl/holsa_phase_gen_iq.sv. It takes its parts from rtl/holsa_phase_gen.sv,
+where both generators find them: holsa_phase_ring (the synchroniser, the I ring and sclk),
+holsa_ring_feedback (the ring's self-correcting feedback, used again by the Q ring) and
+holsa_phase_lines (one core's decodes, gates and drivers, instantiated once per core), so
+synthesis (synth/holsa_phase_gen_iq.ys), the benches and the flow read both files. The single
+path's generator is the same ring and one holsa_phase_lines, and its gate netlist has the
+same cells and connections as before the parts were shared. `make logic` writes
 build/logic/holsa_phase_gen_iq.json, .v and .spice. The SPICE subcircuit has the ports in
 the order below, then vdd and vss.
 
