@@ -26,12 +26,16 @@ sample-clock output that tells the ADC when the outputs hold.
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 30a72ef (empty HOME,
+The figures below come from the `.ci/run` on a clean clone of commit 80ac7cc (empty HOME,
 shared documents beside it), which ran `signoff run` on signoff/holsa.toml,
 signoff/holsa_sc_core.toml, signoff/holsa_sf_buffer.toml and signoff/holsa_ta.toml at their
 locked corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V
 -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch samples at ss_cold. All four ended
-SIGNOFF PASS.
+SIGNOFF PASS. The same run signed off HOLSA-IQ (signoff/holsa_iq.toml) as SIGNOFF OPEN, with
+its model row pending; its figures are in the section on HOLSA-IQ below. The followers run at
+six current-source units since that commit (doc/failures/iq_active_power.md), which moved the
+single path's power at tt from 8.66 to 8.46 mW and its gains by 0.02 dB at most against the CI
+run of 30a72ef.
 
 In every whole-macro run of signoff/holsa.toml the amplifier, the switched-capacitor core and
 the followers are simulated from their drawn and extracted layouts (capacitance only), and so
@@ -44,20 +48,20 @@ figure, which gates nothing, is met at every corner.
 
 | Row | Limit | Worst | Where | Range over the run | Margin | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, typical corner | at least 24 dB | 30.63 dB | tt |  | 6.63 dB | drawn blocks extracted |
-| Conversion gain, every corner | at least 24 dB | 27.81 dB | ss_hot | 27.81 to 32.66 dB | 3.81 dB | drawn blocks extracted |
-| Conversion gain, the core's own configuration | at least 24 dB | 29.25 dB | ff_hot | 29.25 to 31.14 dB (tt, ss_cold, ff_hot) | 5.25 dB | extracted core and kit cells, other blocks schematic |
+| Conversion gain, typical corner | at least 24 dB | 30.64 dB | tt |  | 6.64 dB | drawn blocks extracted |
+| Conversion gain, every corner | at least 24 dB | 27.83 dB | ss_hot | 27.83 to 32.68 dB | 3.83 dB | drawn blocks extracted |
+| Conversion gain, the core's own configuration | at least 24 dB | 29.26 dB | ff_hot | 29.26 to 31.16 dB (tt, ss_cold, ff_hot) | 5.26 dB | extracted core and kit cells, other blocks schematic |
 | DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 8.91 dB | ss_hot | 6.35 to 8.91 dB | 4.09 dB | drawn blocks extracted |
 | Noise figure, the amplifier's own configuration | at most 13 dB | 8.95 dB | ss_hot | 6.92 to 8.95 dB (tt, ss_cold, ss_hot, ff_hot) | 4.05 dB | extracted amplifier, other blocks schematic |
 | Noise figure, stretch (gates nothing) | at most 9 dB | 8.91 dB | ss_hot | 6.35 to 8.91 dB | 0.09 dB | drawn blocks extracted |
-| Active supply power | at most 10 mW | 8.66 mW | tt |  | 1.34 mW | drawn blocks extracted |
+| Active supply power | at most 10 mW | 8.46 mW | tt |  | 1.54 mW | drawn blocks extracted |
 | Power-down supply current, LO stopped high and low | at most 2 uA | 0.47 uA | ff_hot | 0.08 to 0.47 uA | 1.53 uA | drawn blocks extracted |
 | Power-down current, the followers' own configuration | at most 2 uA | 0.43 uA | ff_hot | 0.06 to 0.43 uA (tt, ss_cold, ff_hot) | 1.57 uA | extracted followers, other blocks schematic |
-| Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 330 ns | ss_cold | 210 to 330 ns | 170 ns | drawn blocks extracted |
+| Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 320 ns | ss_cold | 210 to 320 ns | 180 ns | drawn blocks extracted |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA | 16.4 uA | schematic bias, extracted amplifier |
 | CMFB phase margin, LO static in either state | at least 45 deg | 92.4 deg | ff_cold | 92.4 to 104.7 deg | 47.4 deg | drawn blocks extracted |
-| Gain in every one of 30 mismatch samples | at least 22 dB | 28.76 dB | ss_cold, sample 11 | 28.76 to 31.10 dB | 6.76 dB | drawn blocks extracted |
-| Differential output offset, mean and 3 sigma | within 30 mV | 5.97 mV | ss_cold | -5.34 to 5.97 mV | 24.0 mV | drawn blocks extracted |
+| Gain in every one of 30 mismatch samples | at least 22 dB | 28.78 dB | ss_cold, sample 11 | 28.78 to 31.11 dB | 6.78 dB | drawn blocks extracted |
+| Differential output offset, mean and 3 sigma | within 30 mV | 6.04 mV | ss_cold | -5.40 to 6.04 mV | 23.96 mV | drawn blocks extracted |
 | Model gain minus transistor gain | within 1 dB | -0.29 dB | ff_hot | -0.29 to 0.14 dB | 0.71 dB | model against drawn blocks extracted |
 | Worst switch handover, positive for an overlap (the project's own) | at most 0 ps | -308 ps | ff_hot | -787 to -308 ps | 308 ps | extracted core and kit cells |
 | Logic bench failures, RTL and gate netlist, with the model | 0 | 0 | Icarus |  |  | RTL and gate netlist |
@@ -68,22 +72,22 @@ figure, which gates nothing, is met at every corner.
 | Setup and hold slack at ss_n40C_1v60 (the project's own, printed) | none | 0.29 ns, 0.68 ns | ss_n40C_1v60 |  |  | routed netlist, OpenSTA |
 | Areas (gate nothing) | none | core 14,083 um2, amplifier 17,928 um2, followers 2,131 um2 |  |  |  | layout |
 
-The worst gain margin is 3.81 dB, at ss_hot. The gain is the IF bin of 32 samples from 100 ns
+The worst gain margin is 3.83 dB, at ss_hot. The gain is the IF bin of 32 samples from 100 ns
 into the conversion run. The noise figure is an estimate from .noise at the odd LO harmonics
 and the sampled switch densities, not a periodic noise analysis, which ngspice does not have.
 The active power grows with the bias current, which the constant-gm bias raises with
-temperature and fast process: 4.78 mW at ss_cold, 7.10 mW at ss_hot, 8.66 mW at tt, 9.37 mW at
-ff_cold and 14.76 mW at ff_hot in the same conversion runs (the specification holds it at tt).
+temperature and fast process: 4.67 mW at ss_cold, 6.93 mW at ss_hot, 8.46 mW at tt, 9.15 mW at
+ff_cold and 14.41 mW at ff_hot in the same conversion runs (the specification holds it at tt).
 The real-number model (doc/model.md) agrees with the transistors at every corner of the same
 run:
 
 | Corner | Model gain (dB) | Transistor gain (dB) | model_agreement (dB) |
 |---|---|---|---|
-| tt | 30.75 | 30.63 | 0.13 |
-| ss_cold | 30.53 | 30.39 | 0.14 |
-| ss_hot | 27.64 | 27.81 | -0.17 |
-| ff_cold | 32.76 | 32.66 | 0.09 |
-| ff_hot | 28.28 | 28.57 | -0.29 |
+| tt | 30.76 | 30.64 | 0.12 |
+| ss_cold | 30.54 | 30.41 | 0.14 |
+| ss_hot | 27.65 | 27.83 | -0.17 |
+| ff_cold | 32.77 | 32.68 | 0.09 |
+| ff_hot | 28.30 | 28.59 | -0.29 |
 
 The transistor gain here is the model bench's own conversion run, which reads as the conversion
 bench does at every corner. Five faults are planted and caught, each in a copy of the project:
@@ -138,33 +142,130 @@ with the parallel fingers of the amplifier and the followers merged (doc/ta_layo
 
 ### CPU time
 
-The whole `.ci/run` of commit 30a72ef took 56.0 CPU-min (user plus system, children included,
-as `.ci/run` prints at its end) and 17 minutes of wall time on this 8-core machine, with
-`signoff run -j 4`, within the budget of 140 CPU-min that keeps CI within 120 minutes on a
-2-core machine. A run of signoff/holsa.toml makes 35 conversion runs (five corners and 30
-mismatch samples), five model runs that each hold a conversion run of their own, five of each
-other bench, one flow run and three fault runs, all of them short: the fault that moves the
-model's gm and G is caught by the noise bench. signoff/holsa_sc_core.toml makes three more
-conversion runs and its layout fault, signoff/holsa_ta.toml four noise runs and its layout
-fault, and signoff/holsa_sf_buffer.toml three power-down runs.
+The whole `.ci/run` of commit 80ac7cc took 113.8 CPU-min (user plus system, children included,
+as `.ci/run` prints at its end) and 34 minutes of wall time on this 8-core machine, with
+`signoff run -j 4`, within the budget of 150 CPU-min (about 90 minutes on a 2-core machine).
+signoff/holsa.toml took 985 s of it and signoff/holsa_iq.toml 818 s. A run of
+signoff/holsa.toml makes 35 conversion runs (five corners and 30 mismatch samples), five model
+runs that each hold a conversion run of their own, five of each other bench, one flow run and
+three fault runs, all of them short: the fault that moves the model's gm and G is caught by the
+noise bench. signoff/holsa_sc_core.toml makes three more conversion runs and its layout fault,
+signoff/holsa_ta.toml four noise runs and its layout fault, and signoff/holsa_sf_buffer.toml
+three power-down runs. signoff/holsa_iq.toml makes four runs of each of its benches, one
+wake-up run at ss_cold, one flow run and the logic benches.
 
 | Bench | Simulated | Time of one run |
 |---|---|---|
-| conversion | 425 ns transient of the whole macro | 49 s |
-| model | the same conversion run, .ac and .dc decks and the model in Icarus | 67 s |
-| wakeup | 520 ns transient of the whole macro | 65 s |
-| switch_overlap | 66 ns transient of the LO buffer, phase generator and core | 72 s |
-| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 16 s |
-| flow | the stock flow and OpenSTA at three Liberty corners | 85 s |
-| noise | .ac and .noise decks | 4 s |
+| conversion | 425 ns transient of the whole macro | 58 s |
+| model | the same conversion run, .ac and .dc decks and the model in Icarus | 91 s |
+| wakeup | 520 ns transient of the whole macro | 73 s |
+| switch_overlap | 66 ns transient of the LO buffer, phase generator and core | 68 s |
+| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 14 s |
+| flow | the stock flow and OpenSTA at three Liberty corners | 80 s |
+| noise | .ac and .noise decks | 3 s |
+| I/Q conversion | 425 ns transient of HOLSA-IQ, reltol 3e-4 | 494 s |
+| I/Q wakeup | 520 ns transient of HOLSA-IQ, ss_cold | 274 s |
+| I/Q powerdown | 1.27 us transient of HOLSA-IQ | 63 s |
+| I/Q flow | the I/Q phase generator through the stock flow | 105 s |
+| quadrature | 15 ns transient of holsa_lo_quad on both cores' LO switches | 8 s |
 
 Each time in the table is the mean wall time of the bench's runs in that CI run, from the
 files of each run's folder, where four runs shared eight cores, which is close to their CPU
-time. The drawn amplifier and followers are simulated with their parallel fingers merged
-(doc/ta_layout.md): Magic's own netlists, 394 transistors where the schematics have 20, took a
-conversion run at tt from 84 to 158 CPU-s. The CI run of bbff7c3, the same circuits with the
-model bench still on the kit's cell netlists, took 67.0 CPU-min. The CI run of af5ddd1, before
-this release, took 127.4 CPU-min, and the review of a92eb85 measured 101.7 CPU-min.
+time. An I/Q conversion run costs 8.5 times a single-path one, against the two times that the
+I/Q budget set: HOLSA-IQ has twice the transistors (a phase generator of 586 against 310, two
+cores and holsa_lo_quad), 1.6 times the time points, and needs a relative tolerance of 3e-4,
+because its image rejection moved by several dB with the time step at the default 1e-3
+(doc/failures/iq_image_rejection_tolerance.md). This stands in signoff/pending. The drawn
+amplifier and followers are simulated with their parallel fingers merged (doc/ta_layout.md).
+The CI run of 30a72ef, before HOLSA-IQ, took 56.0 CPU-min.
+
+## HOLSA-IQ
+
+HOLSA-IQ is the I/Q pair: one holsa_ta shared between two copies of holsa_sc_core, each
+with its own holsa_sf_buffer, so that a low-IF receiver can tell a signal above the LO
+from its image below it. holsa_lo_quad divides an 800 MHz lo2x by two in a pair of
+latches and decodes four non-overlapping 25% LO phases, so that at every instant each
+amplifier output feeds exactly one of the four X nodes. The I core's banks switch on
+clk_i, a rise of lo_0. The phase generator's Q side holds a shadow of the I ring clocked
+in the clk_q domain, so the Q core switches its banks a quarter LO period earlier, on a
+phase edge of its own LO cycle (doc/holsa_iq.md).
+
+```
+                         +-- holsa_sc_core (I) --- holsa_sf_buffer (I) --> outp_i, outn_i
+ rfp,rfn --> holsa_ta ---+   lo_0 / lo_180, phases of I
+                         +-- holsa_sc_core (Q) --- holsa_sf_buffer (Q) --> outp_q, outn_q
+                             lo_90 / lo_270, phases of Q
+ lo2x --> holsa_lo_quad --> lo_0, lo_90, lo_180, lo_270
+                       \--> clk_i, clk_q --> holsa_phase_gen_iq --> both cores' phases, sclk
+ pd ----> holsa_bias, holsa_lo_quad, holsa_phase_gen_iq
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| rfp, rfn | input | RF, differential, as holsa |
+| lo2x | input | 800 MHz, CMOS square wave, 50% duty |
+| pd | input | power-down, active high, asynchronous; every LO phase low |
+| outp_i, outn_i, outp_q, outn_q | output | baseband, 1 pF ADC load each, undriven in power-down |
+| sclk | output | 100 MHz sample clock; all four outputs hold at its rising edge |
+
+| Phase | High for (LO period) | ta_p to | ta_n to |
+|---|---|---|---|
+| lo_0 | [0, 1/4) | X_P of I | X_M of I |
+| lo_90 | [1/4, 1/2) | X_P of Q | X_M of Q |
+| lo_180 | [1/2, 3/4) | X_M of I | X_P of I |
+| lo_270 | [3/4, 1) | X_M of Q | X_P of Q |
+
+Read I and Q at the same rising edge of sclk. The Q core's phases follow the I core's by a
+quarter LO period, so the Q core mixes with the LO delayed by 90 degrees, and a tone above the
+LO (403.125 MHz against 400 MHz) comes out with the Q output leading the I output by 90
+degrees at the IF. The wanted sideband is then I - jQ and the image I + jQ of their complex IF
+samples. The image rejection
+is 20 log10(|I - jQ| / |I + jQ|) at the IF bin; a tone below the LO, or I and Q
+exchanged, reads negative.
+
+### Results
+
+The figures below come from the same CI run of 80ac7cc, which ran `signoff run` on
+signoff/holsa_iq.toml at tt, ss_cold, ss_hot and ff_hot (the wake-up at ss_cold, the logic and
+the flow once). It ended SIGNOFF OPEN: every row is met except the model's agreement, which has
+no bench yet, because the real-number model covers only the single path. In every transistor
+run the amplifier, both cores, all four followers and the phase generator's kit cells are
+simulated from their drawn and extracted layouts; holsa_bias and holsa_lo_quad are schematics,
+which is why signoff's own table says "met on the schematic".
+
+| Row | Limit | Worst | Where | Range over the run | Margin | Source |
+|---|---|---|---|---|---|---|
+| Gain of the weaker path, typical corner | at least 24 dB | 30.74 dB | tt, Q path |  | 6.74 dB | drawn blocks extracted |
+| Gain of the weaker path, every corner | at least 24 dB | 27.53 dB | ss_hot, I path | 27.53 to 30.74 dB | 3.53 dB | drawn blocks extracted |
+| Image rejection (the project's own) | at least 30 dB | 34.16 dB | ff_hot | 34.16 to 45.45 dB | 4.16 dB | drawn blocks extracted |
+| DSB noise figure of each path at 1 MHz IF (estimate) | at most 13 dB | 8.91 dB | ss_hot | 6.97 to 8.91 dB | 4.09 dB | drawn blocks extracted |
+| Active supply power | at most 10 mW | 9.88 mW | tt |  | 0.12 mW | drawn blocks extracted |
+| Power-down current, lo2x stopped high and low | at most 2 uA | 0.30 uA | ff_hot | 0.10 to 0.30 uA | 1.70 uA | drawn blocks extracted |
+| Wake-up to 1% of final (bias currents, both paths' common mode) | at most 500 ns | 350 ns | ss_cold |  | 150 ns | drawn blocks extracted |
+| CMFB phase margin, both cores as the load, each LO phase high | at least 45 deg | 95.95 deg | ss_cold | 95.95 to 104.52 deg | 50.95 deg | drawn blocks extracted |
+| Model gain of the I path minus the transistors' | within 1 dB | not measured |  |  |  | pending: no I/Q model yet |
+| Longest overlap of adjacent LO phases at the LO switch threshold (the project's own) | at most 0 ps | -6.1 ps | ff_hot | -43.3 to -6.1 ps | 6.1 ps | holsa_lo_quad schematic, extracted cores |
+| Logic bench failures and unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus |  |  | RTL and gate netlist |
+| Routing violations of the I/Q phase generator | 0 | 0 | stock flow |  |  | routed netlist |
+| Setup slack, 5% derate | at least 0 ns | 0.29 ns | ss_n40C_1v60 | 0.29 to 1.48 ns | 0.29 ns | routed netlist, OpenSTA |
+| Hold slack, 5% derate | at least 0 ns | 0.23 ns | ff_n40C_1v95 | 0.23 to 0.75 ns | 0.23 ns | routed netlist, OpenSTA |
+
+| Corner | Gain I (dB) | Gain Q (dB) | Image rejection (dB) | Phase of Q against I (deg) | Active power (mW) |
+|---|---|---|---|---|---|
+| tt | 30.89 | 30.74 | 35.79 | 88.41 | 9.88 |
+| ss_cold | 29.19 | 29.05 | 34.98 | 88.15 | 5.64 |
+| ss_hot | 27.53 | 27.57 | 45.45 | 90.56 | 8.10 |
+| ff_hot | 30.35 | 30.18 | 34.16 | 88.08 | 16.50 |
+
+What is left of the image is mostly the phase of Q against I, 1.6 to 1.9 degrees from 90 at three
+corners. holsa_lo_quad's own quadrature error is 0.14 to 0.22 degrees in the quadrature bench,
+whose four handovers are all gaps, 6 to 48 ps at the switch threshold (doc/lo_quad.md). The
+power at tt leaves 0.12 mW of margin, with the followers trimmed to six current-source units
+(doc/failures/iq_active_power.md). The quadrature bench over mismatch, the real-number model of
+the pair, its records and its planted faults are not built yet and stand in signoff/pending.
+
+![I and Q outputs at tt](doc/plots/conversion_iq_tt.png)
 
 ## Using it
 
@@ -180,11 +281,16 @@ typical corner:
 
     make sim BENCH=conversion CORNER=tt
 
+Run HOLSA-IQ's conversion bench, which prints each path's gain and the image rejection, the
+same way:
+
+    make sim CONFIG=signoff/holsa_iq.toml BENCH=conversion CORNER=tt
+
 Run the tests:
 
     make test
 
-`make signoff` runs the four sign-off configurations and `.ci/run` does what CI does. Outside CI,
+`make signoff` runs the five sign-off configurations and `.ci/run` does what CI does. Outside CI,
 `make flow` takes the phase generator through the stock OpenROAD flow, and `make records`,
 `make compression` and `make crossings` rerun the records.
 
@@ -193,6 +299,10 @@ Run the real-number model against the transistors at one corner (doc/model.md):
     signoff sim signoff/holsa.toml model --corner tt --samples 0
 
 ## Known limits
+
+- HOLSA-IQ has no real-number model yet, so its model row stands open, and its quadrature
+  bench has not run over mismatch. Its image rejection is judged at the four corners of its
+  configuration only. An I/Q conversion run costs 8.5 times a single-path one.
 
 - The noise figure is an estimate from .noise, not a periodic noise analysis. Its stretch goal
   is met by only 0.09 dB at ss_hot.
@@ -231,11 +341,11 @@ sclk, on its rising edge.
 |---|---|
 | xschem/ | leaf cells, one block a schematic |
 | layout/ | the Magic scripts that draw holsa_sc_core, holsa_ta and holsa_sf_buffer |
-| rtl/, synth/, scripts/ | the phase generator, its Yosys script, the gate-netlist writer, the finger merge of the extracted netlists and the plot, render, crossing, compression and record scripts |
+| rtl/, synth/, scripts/ | the phase generators of HOLSA and HOLSA-IQ, their Yosys scripts, the gate-netlist writer, the finger merge of the extracted netlists and the plot, render, crossing, compression and record scripts |
 | model/ | the real-number model of the macro and its conversion testbench, in SystemVerilog for Icarus |
-| flow/ | the phase generator's configuration, constraints and run script for the stock OpenROAD flow |
-| spice/ | the hand-written top level |
-| benches/ | ngspice decks and command benches (the model and the flow among them); benches/blocks/ holds each block's own bench, and benches/crossings.toml, compression.toml and transfer.toml the configurations of the records outside CI |
+| flow/ | the phase generators' configurations, constraints and run script for the stock OpenROAD flow |
+| spice/ | the hand-written top levels of HOLSA and HOLSA-IQ |
+| benches/ | ngspice decks and command benches (the model and the flow among them); benches/iq/ holds HOLSA-IQ's decks, benches/blocks/ each block's own bench, and benches/crossings.toml, compression.toml and transfer.toml the configurations of the records outside CI |
 | holsa_meas/ | measurement code of the post scripts and command benches |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | unit tests, logic benches, planted faults in tests/faults/, and test inputs in tests/cases/ |

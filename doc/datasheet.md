@@ -13,8 +13,9 @@ extractions, the schematic or the real-number model. "Drawn blocks extracted" me
 amplifier, the switched-capacitor core, the output followers and the phase generator's kit
 cells are simulated from their drawn and extracted layouts (capacitance only), with the bias
 block and the LO buffer from their schematics. The CI run is `.ci/run` on a clean clone of
-commit 30a72ef, which ran `signoff run` on signoff/holsa.toml, signoff/holsa_sc_core.toml,
-signoff/holsa_sf_buffer.toml and signoff/holsa_ta.toml at the corners below.
+commit 80ac7cc, which ran `signoff run` on signoff/holsa.toml, signoff/holsa_sc_core.toml,
+signoff/holsa_sf_buffer.toml and signoff/holsa_ta.toml at the corners below, with the
+followers at six current-source units.
 
 ## Ports
 
@@ -49,20 +50,20 @@ Gain is the differential output over the differential input at the pins, with 40
 
 | Row | Limit | Worst | Corner | Margin | Source and run |
 |---|---|---|---|---|---|
-| Conversion gain, typical corner | at least 24 dB | 30.63 dB | tt | 6.63 dB | drawn blocks extracted, CI run |
-| Conversion gain, every corner | at least 24 dB | 27.81 dB | ss_hot | 3.81 dB | drawn blocks extracted, CI run |
+| Conversion gain, typical corner | at least 24 dB | 30.64 dB | tt | 6.64 dB | drawn blocks extracted, CI run |
+| Conversion gain, every corner | at least 24 dB | 27.83 dB | ss_hot | 3.83 dB | drawn blocks extracted, CI run |
 | Conversion gain, the core's own configuration | at least 24 dB | 29.25 dB | ff_hot | 5.25 dB | extracted core and kit cells, CI run |
 | DSB noise figure at 1 MHz IF (estimate) | at most 13 dB | 8.91 dB | ss_hot | 4.09 dB | drawn blocks extracted, CI run |
 | Noise figure, the amplifier's own configuration | at most 13 dB | 8.95 dB | ss_hot | 4.05 dB | extracted amplifier, CI run |
 | Noise figure, stretch goal (gates nothing) | at most 9 dB | 8.91 dB | ss_hot | 0.09 dB | drawn blocks extracted, CI run |
-| Active supply power | at most 10 mW | 8.66 mW | tt | 1.34 mW | drawn blocks extracted, CI run |
+| Active supply power | at most 10 mW | 8.46 mW | tt | 1.54 mW | drawn blocks extracted, CI run |
 | Power-down supply current, LO stopped high and low | at most 2 uA | 0.47 uA | ff_hot | 1.53 uA | drawn blocks extracted, CI run |
 | Power-down current, the followers' own configuration | at most 2 uA | 0.43 uA | ff_hot | 1.57 uA | extracted followers, CI run |
-| Wake-up to 1% of final | at most 500 ns | 330 ns | ss_cold | 170 ns | drawn blocks extracted, CI run |
+| Wake-up to 1% of final | at most 500 ns | 320 ns | ss_cold | 180 ns | drawn blocks extracted, CI run |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 16.4 uA | schematic bias, extracted amplifier, CI run |
 | CMFB phase margin | at least 45 deg | 92.4 deg | ff_cold | 47.4 deg | drawn blocks extracted, CI run |
-| Gain in each of 30 mismatch samples | at least 22 dB | 28.76 dB | ss_cold | 6.76 dB | drawn blocks extracted, CI run |
-| Differential offset, mean and 3 sigma, 30 samples | within 30 mV | 5.97 mV | ss_cold | 24.0 mV | drawn blocks extracted, CI run |
+| Gain in each of 30 mismatch samples | at least 22 dB | 28.78 dB | ss_cold | 6.78 dB | drawn blocks extracted, CI run |
+| Differential offset, mean and 3 sigma, 30 samples | within 30 mV | 6.04 mV | ss_cold | 23.96 mV | drawn blocks extracted, CI run |
 | Model gain minus transistor gain | within 1 dB | -0.29 dB | ff_hot | 0.71 dB | model against drawn blocks extracted, CI run |
 | Worst switch handover (positive for an overlap) | at most 0 ps | -308 ps | ff_hot | 308 ps | extracted core and kit cells, CI run |
 | Logic bench failures | 0 | 0 | Icarus |  | RTL and gate netlist, CI run |
@@ -78,11 +79,11 @@ tracks 1/R, so size the supply for the fast hot corner:
 
 | Corner | Active power (mW) |
 |---|---|
-| ss_cold (1.62 V, -40 C) | 4.78 |
-| ss_hot (1.62 V, 85 C) | 7.10 |
-| tt (1.80 V, 27 C) | 8.66 |
-| ff_cold (1.98 V, -40 C) | 9.37 |
-| ff_hot (1.98 V, 85 C) | 14.76 |
+| ss_cold (1.62 V, -40 C) | 4.67 |
+| ss_hot (1.62 V, 85 C) | 6.93 |
+| tt (1.80 V, 27 C) | 8.46 |
+| ff_cold (1.98 V, -40 C) | 9.15 |
+| ff_hot (1.98 V, 85 C) | 14.41 |
 
 These are the supply power over the window of each corner's conversion run in the CI run,
 drawn blocks extracted.
@@ -121,7 +122,7 @@ corner.
 Release pd with the LO running. The phase generator takes the release through two flip-flops
 on the LO, and the first frame starts on the third rising LO edge after it. The amplifier's bias
 currents and the output common mode are within 1% of their final values within 500 ns of the
-release at every corner (330 ns at worst, ss_cold). Discard the samples of that time.
+release at every corner (320 ns at worst, ss_cold). Discard the samples of that time.
 
 ![wake-up at tt](plots/wakeup_tt.png)
 
@@ -168,11 +169,18 @@ at each corner from the same netlists and compares its gain with the transistors
 
 | Corner | Model (dB) | Transistors (dB) | Error (dB) |
 |---|---|---|---|
-| tt | 30.75 | 30.63 | 0.13 |
-| ss_cold | 30.53 | 30.39 | 0.14 |
-| ss_hot | 27.64 | 27.81 | -0.17 |
-| ff_cold | 32.76 | 32.66 | 0.09 |
-| ff_hot | 28.28 | 28.57 | -0.29 |
+| tt | 30.76 | 30.64 | 0.12 |
+| ss_cold | 30.54 | 30.41 | 0.14 |
+| ss_hot | 27.65 | 27.83 | -0.17 |
+| ff_cold | 32.77 | 32.68 | 0.09 |
+| ff_hot | 28.30 | 28.59 | -0.29 |
+
+## HOLSA-IQ
+
+HOLSA-IQ, the I/Q pair that shares one amplifier between two cores, is built at its four
+corners and described in the README's section on it, with its ports, its phase table, how to
+read I and Q, and its figures from the same CI run. Its own part of this datasheet, with its
+model and records, is not written yet.
 
 ## Known limits
 

@@ -34,3 +34,13 @@ sensitive to it.
 
 The I/Q conversion deck sets reltol to 3e-4, which reads within 0.6 dB of a run at 1e-4 at tt,
 ss_cold and ff_hot and costs about 1.3 times the run at 1e-3. A run at 1e-4 costs about 2.5 times.
+
+## Cost
+
+The I/Q conversion run costs several times a single-path one, and three attempts to make it
+cheaper failed. trtol 15 ran in 0.6 of the time at reltol 1e-3 and moved the image rejection by
+5 to 8 dB from the reference (table above). abstol 1e-10, vntol 10 uV and chgtol 1e-15 at
+reltol 1e-3 had not finished after 9 CPU-min at tt, against 5.6 for the default, and was
+stopped. A 50 ps maximum step cost about the same as the default and missed the reference by
+4.2 dB at tt and 5.5 dB at ff_hot. The deck keeps reltol 3e-4; in the CI run of 80ac7cc one
+I/Q conversion run took 494 s against 58 s for a single-path one.
