@@ -275,12 +275,11 @@ HOLSA-IQ
 --------
 
 The plan's part on the I/Q pair was reviewed before any of it was built (IQ-1 to
-IQ-5, worked by hand on the plan and the single path's documents). The design of
-holsa_lo_quad and of the Q register bank (doc/holsa_iq.md) was then given, with the
-specification and the plan, to one reviewer who had nothing else, and who showed
-each of IQR-1 to IQR-4 with a run of its own (OpenSTA on the kit's Liberty, Icarus,
-and ngspice on a transistor model of the divider with sizes of its own choosing) and
-stopped at four.
+IQ-5, cases worked by hand on the plan and the single path's documents). The design of
+holsa_lo_quad and of the Q register bank (doc/holsa_iq.md) was then reviewed with
+nothing but the specification and the plan beside it. Each of IQR-1 to IQR-4 was shown
+with a run of its own (OpenSTA on the kit's Liberty, Icarus, and ngspice on a transistor
+model of the divider whose sizes the review chose), and the review stopped at four.
 
 .. list-table::
    :header-rows: 1
