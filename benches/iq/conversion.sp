@@ -55,7 +55,11 @@ option klu
 option reltol=3e-4
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+
+* Print sixteen digits
+* At reltol 3e-4 two time points after a lo2x edge at 265.1 ns fell less than 0.01 fs
+* apart at ff_hot and printed alike with eleven, and the record reader stops on them.
+option numdgt=15
 save outp_i outn_i outp_q outn_q sclk vdd vdd#branch
 tran 100p 425n 0 200p
 meas tran idd_avg avg vdd#branch from=100n to=420n

@@ -30,9 +30,9 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-* Print ten digits, because two time points a fraction of a picosecond apart
-* near 300 ns print alike with seven, and the record reader stops on them.
-option numdgt=10
+* Print sixteen digits, because two time points next to a lo2x edge can fall closer
+* than ten digits resolve, and the record reader stops on them.
+option numdgt=15
 
 * save the input devices' drain currents and the outputs
 * These are the schematic's device names, which the merged extraction of the drawn
