@@ -267,7 +267,7 @@ that would show it is not built yet.
      - The active power was given at tt alone, while the constant-gm bias raises the
        amplifier's current with temperature and process.
      - The datasheet gives the active power at every corner, from the conversion runs.
-     - Conversion bench in the CI run of 80ac7cc, with the followers at six units:
+     - Conversion bench in the CI run of ffc7aa5, with the followers at six units:
        4.67 mW at ss_cold, 6.93 mW at ss_hot, 8.46 mW at tt, 9.15 mW at ff_cold and
        14.41 mW at ff_hot, in doc/datasheet.md.
 
@@ -300,8 +300,8 @@ model of the divider whose sizes the review chose), and the review stopped at fo
      - The Q core's phases are registered in the clk_q domain from the ring on
        clk_i, so that each core opens its banks on a phase edge of its own LO cycle,
        a quarter LO period from the other core.
-     - I/Q conversion bench in the CI run of 80ac7cc: image rejection 35.79 (tt),
-       34.98 (ss_cold), 45.45 (ss_hot) and 34.16 dB (ff_hot), met. The logic bench
+     - I/Q conversion bench in the CI run of ffc7aa5: image rejection 35.79 (tt),
+       34.97 (ss_cold), 44.81 (ss_hot) and 34.12 dB (ff_hot), met. The logic bench
        compares the Q ring with the I ring a quarter period later: 0 failures. One
        conversion run each at tt with ideal LO phases put a Q side ahead of the I side
        at 47.3 dB and one behind it at 58.5 dB (doc/holsa_iq.md).
@@ -315,7 +315,7 @@ model of the divider whose sizes the review chose), and the review stopped at fo
        senses its own core's lines.
      - The I/Q phase generator's gate netlist has a driver of its own for each of
        the 24 lines (doc/phase_gen.md), and the flow routes it with no violation and
-       0.29 ns of setup slack at ss_n40C_1v60 in the CI run of 80ac7cc. The switch
+       0.20 ns of setup slack at ss_n40C_1v60 in the CI run of ffc7aa5. The switch
        overlap deck with both cores is not built yet (iq_switch_overlap in
        signoff/pending).
    * - IQ-3
@@ -327,7 +327,7 @@ model of the divider whose sizes the review chose), and the review stopped at fo
        0.2 mW, followers and the CMFB's standing current to be trimmed if needed.
      - The first whole HOLSA-IQ drew 10.28 mW at tt, so the followers were trimmed
        to six current-source units (doc/failures/iq_active_power.md). CI run of
-       80ac7cc: 9.88 mW at tt, met with 0.12 mW of margin; 5.64 mW at ss_cold,
+       ffc7aa5: 9.88 mW at tt, met with 0.12 mW of margin; 5.64 mW at ss_cold,
        8.10 mW at ss_hot and 16.50 mW at ff_hot in the README.
    * - IQ-4
      - medium
@@ -335,8 +335,8 @@ model of the divider whose sizes the review chose), and the review stopped at fo
        150 CPU-min.
      - Budget set at 150 CPU-min for the whole CI; the I/Q wake-up runs at ss_cold
        alone and the model at tt.
-     - Whole ``.ci/run`` of 80ac7cc: 113.8 CPU-min, met. An I/Q conversion run took
-       494 s against 58 s for a single-path one, past the twice that the budget
+     - Whole ``.ci/run`` of ffc7aa5: 97.8 CPU-min, met. An I/Q conversion run took
+       427 s against 51 s for a single-path one, past the twice that the budget
        set, because the image rejection needs a relative tolerance of 3e-4
        (doc/failures/iq_image_rejection_tolerance.md); it stands in
        signoff/pending.
@@ -346,7 +346,7 @@ model of the divider whose sizes the review chose), and the review stopped at fo
        highest noise and, with the largest C0, the largest image term of IQ-1.
      - holsa_iq runs at tt, ss_cold, ss_hot and ff_hot.
      - Every row of signoff/holsa_iq.toml ran at the four corners in the CI run of
-       80ac7cc; the lowest gain is at ss_hot (27.53 dB) and the highest noise
+       ffc7aa5; the lowest gain is at ss_hot (27.53 dB) and the highest noise
        there too (8.91 dB), both met.
    * - IQR-1
      - high
@@ -357,9 +357,9 @@ model of the divider whose sizes the review chose), and the review stopped at fo
        period late, on the edge on which DUMP_Q rises (Icarus), joining X_Q to CB_Q.
      - The shadow makes its own entering bit from its own outputs; only flop outputs
        cross from clk_i to clk_q.
-     - The flow with clk_q defined a quarter period after clk_i: setup slack 0.50
-       (ss_100C_1v60), 0.29 (ss_n40C_1v60) and 1.48 ns (ff_n40C_1v95), hold 0.23 ns
-       at worst, in the CI run of 80ac7cc; the logic bench compares the Q bank with
+     - The flow with clk_q defined a quarter period after clk_i: setup slack 0.41
+       (ss_100C_1v60), 0.20 (ss_n40C_1v60) and 1.48 ns (ff_n40C_1v95), hold 0.22 ns
+       at worst, in the CI run of ffc7aa5; the logic bench compares the Q bank with
        the I bank a quarter period later, also after stray states: 0 failures.
        doc/failures/phase_gen_iq_q_feedback_cell.md has the cell that first missed.
    * - IQR-2
@@ -372,7 +372,7 @@ model of the divider whose sizes the review chose), and the review stopped at fo
      - Every decode of holsa_lo_quad has an enable and the divider's supply is cut
        in power-down (doc/lo_quad.md). The quadrature bench voids its run if a line
        rises above a tenth of the supply while pd is high with lo2x running. CI run
-       of 80ac7cc: power-down current 0.10 to 0.30 uA, met.
+       of ffc7aa5: power-down current 0.10 to 0.30 uA, met.
    * - IQR-3
      - high
      - Each decode took one literal from a latch's output and one from its storage
@@ -382,7 +382,7 @@ model of the divider whose sizes the review chose), and the review stopped at fo
      - Both polarities of each latch from matched nodes, or each phase blocked by the
        line of the phase before it.
      - Both polarities of each latch come from equal literal inverters with equal
-       loads. iq_lo_handover in the CI run of 80ac7cc: every handover a gap, the
+       loads. iq_lo_handover in the CI run of ffc7aa5: every handover a gap, the
        longest overlap -43.3 (ss_cold) to -6.1 ps (ff_hot), met.
    * - IQR-4
      - high
@@ -393,6 +393,6 @@ model of the divider whose sizes the review chose), and the review stopped at fo
      - Four identical decode paths, equal loads on the I and Q nodes, and the input
        pair's rise and fall balanced at every corner.
      - Four identical NAND3 decodes and equal clock inverters. Quadrature bench in
-       the CI run of 80ac7cc: 0.14 to 0.22 degrees of quadrature error, but a window
+       the CI run of ffc7aa5: 0.14 to 0.22 degrees of quadrature error, but a window
        gain error of -0.32 (ss_cold) to +0.17 dB (ss_hot) against the review's
-       0.1 dB; image rejection at least 34.16 dB at every corner.
+       0.1 dB; image rejection at least 34.12 dB at every corner.

@@ -26,14 +26,14 @@ sample-clock output that tells the ADC when the outputs hold.
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 80ac7cc (empty HOME,
+The figures below come from the `.ci/run` on a clean clone of commit ffc7aa5 (empty HOME,
 shared documents beside it), which ran `signoff run` on signoff/holsa.toml,
 signoff/holsa_sc_core.toml, signoff/holsa_sf_buffer.toml and signoff/holsa_ta.toml at their
 locked corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V
 -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch samples at ss_cold. All four ended
 SIGNOFF PASS. The same run signed off HOLSA-IQ (signoff/holsa_iq.toml) as SIGNOFF OPEN, with
 its model row pending; its figures are in the section on HOLSA-IQ below. The followers run at
-six current-source units since that commit (doc/failures/iq_active_power.md), which moved the
+six current-source units since commit c246795 (doc/failures/iq_active_power.md), which moved the
 single path's power at tt from 8.66 to 8.46 mW and its gains by 0.02 dB at most against the CI
 run of 30a72ef.
 
@@ -60,16 +60,16 @@ figure, which gates nothing, is met at every corner.
 | Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 320 ns | ss_cold | 210 to 320 ns | 180 ns | drawn blocks extracted |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA | 16.4 uA | schematic bias, extracted amplifier |
 | CMFB phase margin, LO static in either state | at least 45 deg | 92.4 deg | ff_cold | 92.4 to 104.7 deg | 47.4 deg | drawn blocks extracted |
-| Gain in every one of 30 mismatch samples | at least 22 dB | 28.78 dB | ss_cold, sample 11 | 28.78 to 31.11 dB | 6.78 dB | drawn blocks extracted |
-| Differential output offset, mean and 3 sigma | within 30 mV | 6.04 mV | ss_cold | -5.40 to 6.04 mV | 23.96 mV | drawn blocks extracted |
+| Gain in every one of 30 mismatch samples | at least 22 dB | 28.67 dB | ss_cold, sample 11 | 28.67 to 31.06 dB | 6.67 dB | drawn blocks extracted |
+| Differential output offset, mean and 3 sigma | within 30 mV | 6.10 mV | ss_cold | -5.67 to 6.10 mV | 23.90 mV | drawn blocks extracted |
 | Model gain minus transistor gain | within 1 dB | -0.29 dB | ff_hot | -0.29 to 0.14 dB | 0.71 dB | model against drawn blocks extracted |
 | Worst switch handover, positive for an overlap (the project's own) | at most 0 ps | -308 ps | ff_hot | -787 to -308 ps | 308 ps | extracted core and kit cells |
 | Logic bench failures, RTL and gate netlist, with the model | 0 | 0 | Icarus |  |  | RTL and gate netlist |
 | Unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus |  |  | RTL and gate netlist |
 | Routing violations of the phase generator | 0 | 0 | stock flow |  |  | routed netlist |
-| Setup slack, 5% derate | at least 0 ns | 0.52 ns | ss_100C_1v60 | 0.52 to 1.91 ns | 0.52 ns | routed netlist, OpenSTA |
-| Hold slack, 5% derate | at least 0 ns | 0.20 ns | ff_n40C_1v95 | 0.20 to 0.67 ns | 0.20 ns | routed netlist, OpenSTA |
-| Setup and hold slack at ss_n40C_1v60 (the project's own, printed) | none | 0.29 ns, 0.68 ns | ss_n40C_1v60 |  |  | routed netlist, OpenSTA |
+| Setup slack, 5% derate | at least 0 ns | 0.52 ns | ss_100C_1v60 | 0.52 to 1.90 ns | 0.52 ns | routed netlist, OpenSTA |
+| Hold slack, 5% derate | at least 0 ns | 0.19 ns | ff_n40C_1v95 | 0.19 to 0.65 ns | 0.19 ns | routed netlist, OpenSTA |
+| Setup and hold slack at ss_n40C_1v60 (the project's own, printed) | none | 0.32 ns, 0.65 ns | ss_n40C_1v60 |  |  | routed netlist, OpenSTA |
 | Areas (gate nothing) | none | core 14,083 um2, amplifier 17,928 um2, followers 2,131 um2 |  |  |  | layout |
 
 The worst gain margin is 3.83 dB, at ss_hot. The gain is the IF bin of 32 samples from 100 ns
@@ -142,10 +142,11 @@ with the parallel fingers of the amplifier and the followers merged (doc/ta_layo
 
 ### CPU time
 
-The whole `.ci/run` of commit 80ac7cc took 113.8 CPU-min (user plus system, children included,
-as `.ci/run` prints at its end) and 34 minutes of wall time on this 8-core machine, with
+The whole `.ci/run` of commit ffc7aa5 took 97.8 CPU-min (user plus system, children included,
+as `.ci/run` prints at its end) and 30 minutes of wall time on this 8-core machine, with
 `signoff run -j 4`, within the budget of 150 CPU-min (about 90 minutes on a 2-core machine).
-signoff/holsa.toml took 985 s of it and signoff/holsa_iq.toml 818 s. A run of
+signoff/holsa.toml took 807 s of it and signoff/holsa_iq.toml 743 s. The CI run of 80ac7cc, with
+the same benches, took 113.8 CPU-min. A run of
 signoff/holsa.toml makes 35 conversion runs (five corners and 30 mismatch samples), five model
 runs that each hold a conversion run of their own, five of each other bench, one flow run and
 three fault runs, all of them short: the fault that moves the model's gm and G is caught by the
@@ -156,22 +157,22 @@ wake-up run at ss_cold, one flow run and the logic benches.
 
 | Bench | Simulated | Time of one run |
 |---|---|---|
-| conversion | 425 ns transient of the whole macro | 58 s |
-| model | the same conversion run, .ac and .dc decks and the model in Icarus | 91 s |
-| wakeup | 520 ns transient of the whole macro | 73 s |
-| switch_overlap | 66 ns transient of the LO buffer, phase generator and core | 68 s |
-| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 14 s |
-| flow | the stock flow and OpenSTA at three Liberty corners | 80 s |
+| conversion | 425 ns transient of the whole macro | 51 s |
+| model | the same conversion run, .ac and .dc decks and the model in Icarus | 71 s |
+| wakeup | 520 ns transient of the whole macro | 57 s |
+| switch_overlap | 66 ns transient of the LO buffer, phase generator and core | 63 s |
+| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 15 s |
+| flow | the stock flow and OpenSTA at three Liberty corners | 81 s |
 | noise | .ac and .noise decks | 3 s |
-| I/Q conversion | 425 ns transient of HOLSA-IQ, reltol 3e-4 | 494 s |
-| I/Q wakeup | 520 ns transient of HOLSA-IQ, ss_cold | 274 s |
-| I/Q powerdown | 1.27 us transient of HOLSA-IQ | 63 s |
-| I/Q flow | the I/Q phase generator through the stock flow | 105 s |
-| quadrature | 15 ns transient of holsa_lo_quad on both cores' LO switches | 8 s |
+| I/Q conversion | 425 ns transient of HOLSA-IQ, reltol 3e-4 | 427 s |
+| I/Q wakeup | 520 ns transient of HOLSA-IQ, ss_cold | 269 s |
+| I/Q powerdown | 1.27 us transient of HOLSA-IQ | 51 s |
+| I/Q flow | the I/Q phase generator through the stock flow | 98 s |
+| quadrature | 15 ns transient of holsa_lo_quad on both cores' LO switches | 10 s |
 
 Each time in the table is the mean wall time of the bench's runs in that CI run, from the
 files of each run's folder, where four runs shared eight cores, which is close to their CPU
-time. An I/Q conversion run costs 8.5 times a single-path one, against the two times that the
+time. An I/Q conversion run costs 8.4 times a single-path one, against the two times that the
 I/Q budget set: HOLSA-IQ has twice the transistors (a phase generator of 586 against 310, two
 cores and holsa_lo_quad), 1.6 times the time points, and needs a relative tolerance of 3e-4,
 because its image rejection moved by several dB with the time step at the default 1e-3
@@ -226,7 +227,7 @@ exchanged, reads negative.
 
 ### Results
 
-The figures below come from the same CI run of 80ac7cc, which ran `signoff run` on
+The figures below come from the same CI run of ffc7aa5, which ran `signoff run` on
 signoff/holsa_iq.toml at tt, ss_cold, ss_hot and ff_hot (the wake-up at ss_cold, the logic and
 the flow once). It ended SIGNOFF OPEN: every row is met except the model's agreement, which has
 no bench yet, because the real-number model covers only the single path. In every transistor
@@ -238,27 +239,27 @@ which is why signoff's own table says "met on the schematic".
 |---|---|---|---|---|---|---|
 | Gain of the weaker path, typical corner | at least 24 dB | 30.74 dB | tt, Q path |  | 6.74 dB | drawn blocks extracted |
 | Gain of the weaker path, every corner | at least 24 dB | 27.53 dB | ss_hot, I path | 27.53 to 30.74 dB | 3.53 dB | drawn blocks extracted |
-| Image rejection (the project's own) | at least 30 dB | 34.16 dB | ff_hot | 34.16 to 45.45 dB | 4.16 dB | drawn blocks extracted |
+| Image rejection (the project's own) | at least 30 dB | 34.12 dB | ff_hot | 34.12 to 44.81 dB | 4.12 dB | drawn blocks extracted |
 | DSB noise figure of each path at 1 MHz IF (estimate) | at most 13 dB | 8.91 dB | ss_hot | 6.97 to 8.91 dB | 4.09 dB | drawn blocks extracted |
 | Active supply power | at most 10 mW | 9.88 mW | tt |  | 0.12 mW | drawn blocks extracted |
 | Power-down current, lo2x stopped high and low | at most 2 uA | 0.30 uA | ff_hot | 0.10 to 0.30 uA | 1.70 uA | drawn blocks extracted |
-| Wake-up to 1% of final (bias currents, both paths' common mode) | at most 500 ns | 350 ns | ss_cold |  | 150 ns | drawn blocks extracted |
+| Wake-up to 1% of final (bias currents, both paths' common mode) | at most 500 ns | 340 ns | ss_cold |  | 160 ns | drawn blocks extracted |
 | CMFB phase margin, both cores as the load, each LO phase high | at least 45 deg | 95.95 deg | ss_cold | 95.95 to 104.52 deg | 50.95 deg | drawn blocks extracted |
 | Model gain of the I path minus the transistors' | within 1 dB | not measured |  |  |  | pending: no I/Q model yet |
 | Longest overlap of adjacent LO phases at the LO switch threshold (the project's own) | at most 0 ps | -6.1 ps | ff_hot | -43.3 to -6.1 ps | 6.1 ps | holsa_lo_quad schematic, extracted cores |
 | Logic bench failures and unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus |  |  | RTL and gate netlist |
 | Routing violations of the I/Q phase generator | 0 | 0 | stock flow |  |  | routed netlist |
-| Setup slack, 5% derate | at least 0 ns | 0.29 ns | ss_n40C_1v60 | 0.29 to 1.48 ns | 0.29 ns | routed netlist, OpenSTA |
-| Hold slack, 5% derate | at least 0 ns | 0.23 ns | ff_n40C_1v95 | 0.23 to 0.75 ns | 0.23 ns | routed netlist, OpenSTA |
+| Setup slack, 5% derate | at least 0 ns | 0.20 ns | ss_n40C_1v60 | 0.20 to 1.48 ns | 0.20 ns | routed netlist, OpenSTA |
+| Hold slack, 5% derate | at least 0 ns | 0.22 ns | ff_n40C_1v95 | 0.22 to 0.74 ns | 0.22 ns | routed netlist, OpenSTA |
 
 | Corner | Gain I (dB) | Gain Q (dB) | Image rejection (dB) | Phase of Q against I (deg) | Active power (mW) |
 |---|---|---|---|---|---|
 | tt | 30.89 | 30.74 | 35.79 | 88.41 | 9.88 |
-| ss_cold | 29.19 | 29.05 | 34.98 | 88.15 | 5.64 |
-| ss_hot | 27.53 | 27.57 | 45.45 | 90.56 | 8.10 |
-| ff_hot | 30.35 | 30.18 | 34.16 | 88.08 | 16.50 |
+| ss_cold | 29.19 | 29.05 | 34.97 | 88.15 | 5.64 |
+| ss_hot | 27.53 | 27.56 | 44.81 | 90.61 | 8.10 |
+| ff_hot | 30.35 | 30.18 | 34.12 | 88.04 | 16.50 |
 
-What is left of the image is mostly the phase of Q against I, 1.6 to 1.9 degrees from 90 at three
+What is left of the image is mostly the phase of Q against I, 1.6 to 2.0 degrees from 90 at three
 corners. holsa_lo_quad's own quadrature error is 0.14 to 0.22 degrees in the quadrature bench,
 whose four handovers are all gaps, 6 to 48 ps at the switch threshold (doc/lo_quad.md). The
 power at tt leaves 0.12 mW of margin, with the followers trimmed to six current-source units
@@ -302,7 +303,8 @@ Run the real-number model against the transistors at one corner (doc/model.md):
 
 - HOLSA-IQ has no real-number model yet, so its model row stands open, and its quadrature
   bench has not run over mismatch. Its image rejection is judged at the four corners of its
-  configuration only. An I/Q conversion run costs 8.5 times a single-path one.
+  configuration only. An I/Q conversion run costs 8.4 times a single-path one, and at ss_hot its
+  output common mode moves by 0.84 mV across the window, against the post's 1 mV.
 
 - The noise figure is an estimate from .noise, not a periodic noise analysis. Its stretch goal
   is met by only 0.09 dB at ss_hot.

@@ -13,7 +13,7 @@ extractions, the schematic or the real-number model. "Drawn blocks extracted" me
 amplifier, the switched-capacitor core, the output followers and the phase generator's kit
 cells are simulated from their drawn and extracted layouts (capacitance only), with the bias
 block and the LO buffer from their schematics. The CI run is `.ci/run` on a clean clone of
-commit 80ac7cc, which ran `signoff run` on signoff/holsa.toml, signoff/holsa_sc_core.toml,
+commit ffc7aa5, which ran `signoff run` on signoff/holsa.toml, signoff/holsa_sc_core.toml,
 signoff/holsa_sf_buffer.toml and signoff/holsa_ta.toml at the corners below, with the
 followers at six current-source units.
 
@@ -62,15 +62,15 @@ Gain is the differential output over the differential input at the pins, with 40
 | Wake-up to 1% of final | at most 500 ns | 320 ns | ss_cold | 180 ns | drawn blocks extracted, CI run |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 16.4 uA | schematic bias, extracted amplifier, CI run |
 | CMFB phase margin | at least 45 deg | 92.4 deg | ff_cold | 47.4 deg | drawn blocks extracted, CI run |
-| Gain in each of 30 mismatch samples | at least 22 dB | 28.78 dB | ss_cold | 6.78 dB | drawn blocks extracted, CI run |
-| Differential offset, mean and 3 sigma, 30 samples | within 30 mV | 6.04 mV | ss_cold | 23.96 mV | drawn blocks extracted, CI run |
+| Gain in each of 30 mismatch samples | at least 22 dB | 28.67 dB | ss_cold | 6.67 dB | drawn blocks extracted, CI run |
+| Differential offset, mean and 3 sigma, 30 samples | within 30 mV | 6.10 mV | ss_cold | 23.90 mV | drawn blocks extracted, CI run |
 | Model gain minus transistor gain | within 1 dB | -0.29 dB | ff_hot | 0.71 dB | model against drawn blocks extracted, CI run |
 | Worst switch handover (positive for an overlap) | at most 0 ps | -308 ps | ff_hot | 308 ps | extracted core and kit cells, CI run |
 | Logic bench failures | 0 | 0 | Icarus |  | RTL and gate netlist, CI run |
 | Unknown outputs after reset | 0 | 0 | Icarus |  | RTL and gate netlist, CI run |
 | Routing violations, phase generator | 0 | 0 | stock flow |  | routed netlist, CI run |
 | Setup slack, 5% derate | at least 0 ns | 0.52 ns | ss_100C_1v60 | 0.52 ns | routed netlist, OpenSTA, CI run |
-| Hold slack, 5% derate | at least 0 ns | 0.20 ns | ff_n40C_1v95 | 0.20 ns | routed netlist, OpenSTA, CI run |
+| Hold slack, 5% derate | at least 0 ns | 0.19 ns | ff_n40C_1v95 | 0.19 ns | routed netlist, OpenSTA, CI run |
 | Areas (gate nothing) | none | core 14,083 um2, amplifier 17,928 um2, followers 2,131 um2 |  |  | layout, CI run |
 
 The active power is held to 10 mW at the typical corner. It grows with the amplifier's bias

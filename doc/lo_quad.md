@@ -64,7 +64,7 @@ Every device has L = 0.15 um except the decoupling devices.
 
 The quadrature bench (benches/iq/quadrature.sp) loads the block with both cores' LO switches: two extracted holsa_sc_core with their banks static (bank A on X), ta_p and ta_n 20 mV above VCM through 12 kohm and 40 fF, 8 fF of wire on each phase line, and 15 fF of wire plus 2 fF a pin on each clock. It starts with pd high and lo2x running, releases pd at 2.3 ns, and times two LO periods one period after the first lo_0 window. The switch threshold is VCM plus the vth of a replica LO switch (nfet_01v8_lvt, W = 4, L = 0.15, source at VCM, body at vss, 50 mV across it) at its operating point. The quadrature error is the phase of the fundamental of the Q windows (lo_90 against lo_270) less that of the I windows (lo_0 against lo_180), less 90 degrees, and gain_error_db is the ratio of their amplitudes. The bench prints overlap_worst_ps only when every crossing was found, no line rose above a tenth of the supply while pd was high, the first pulse of each line after the release was a whole one, and no two phases conducted outside the timed handovers. It then holds pd with lo2x stopped high and stopped low for 20 ns each and prints the supply current.
 
-Every figure below is from the schematic of holsa_lo_quad with the extracted cores as the load, made by `signoff sim signoff/holsa_iq.toml quadrature --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/lo_quad_corners -j 4`. The quadrature bench of the CI run of 80ac7cc printed the same figures. A negative overlap is a gap.
+Every figure below is from the schematic of holsa_lo_quad with the extracted cores as the load, made by `signoff sim signoff/holsa_iq.toml quadrature --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/lo_quad_corners -j 4`. The quadrature benches of the CI runs of 80ac7cc and ffc7aa5 printed the same figures. A negative overlap is a gap.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|

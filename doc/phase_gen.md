@@ -236,12 +236,14 @@ Each switch line is loaded with 60 fF and sclk with 20 fF.
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 |
 |---|---|---|---|
-| Setup slack (ns) | 0.52 | 1.91 | 0.29 |
-| Hold slack (ns) | 0.67 | 0.20 | 0.68 |
+| Setup slack (ns) | 0.52 | 1.90 | 0.32 |
+| Hold slack (ns) | 0.64 | 0.19 | 0.65 |
 
-The detailed router left 0 violations (`signoff sim signoff/holsa.toml flow` at commit
-f86c229). The ring's feedback through an a211oi and an o21ai is now the longest path,
-which took the setup slack at ss_n40C_1v60 from 1.12 ns (CI run of af5ddd1) to 0.29 ns. Every path starts
+The detailed router left 0 violations (the flow bench of the CI run of ffc7aa5). The ring's
+feedback through an a211oi and an o21ai is the longest path, which took the setup slack at
+ss_n40C_1v60 from 1.12 ns (CI run of af5ddd1) to 0.29 ns (commit f86c229); the netlist with
+the parts shared with the I/Q generator, the same cells under other net names, routes to the
+figures above. Every path starts
 on a rising clock edge, so the half-period path of DR-5 does not exist. The stock flow's
 `make lvs` is not run, because it fails as installed. With the flow's own synthesis every line
 was driven by inv_1 and each port had a delay cell. With 60 fF on sclk, as on the switch lines,
@@ -363,15 +365,15 @@ The SDC defines clk_i with a 2.5 ns period and clk_q with the same period and it
 
 | Figure | ss_100C_1v60 | ff_n40C_1v95 | ss_n40C_1v60 |
 |---|---|---|---|
-| Setup slack (ns) | 0.50 | 1.48 | 0.29 |
-| Hold slack (ns) | 0.73 | 0.23 | 0.75 |
-| Setup slack, clk_q paths (ns) | 0.50 | 1.48 | 0.35 |
-| Setup slack, clk_i to clk_q (ns) | 0.50 | 1.48 | 0.51 |
-| Hold slack, clk_i to clk_q (ns) | 1.04 | 0.75 | 0.93 |
-| Slew slack (ns) | 0.66 | 1.13 | 0.39 |
-| Capacitance slack (pF) | 0.020 | 0.063 | 0.009 |
+| Setup slack (ns) | 0.41 | 1.48 | 0.20 |
+| Hold slack (ns) | 0.72 | 0.22 | 0.74 |
+| Setup slack, clk_q paths (ns) | 0.49 | 1.48 | 0.37 |
+| Setup slack, clk_i to clk_q (ns) | 0.49 | 1.48 | 0.51 |
+| Hold slack, clk_i to clk_q (ns) | 1.04 | 0.74 | 0.93 |
+| Slew slack (ns) | 0.67 | 1.14 | 0.39 |
+| Capacitance slack (pF) | 0.020 | 0.063 | 0.010 |
 
-The detailed router left 0 violations, and the routed netlist kept every cell of the
-project's own on its nets. The worst setup path at ss_n40C_1v60 is the I ring's feedback,
+These are the flow bench's figures in the CI run of ffc7aa5. The detailed router left 0
+violations, and the routed netlist kept every cell of the project's own on its nets. The worst setup path at ss_n40C_1v60 is the I ring's feedback,
 as in the single path. The crossing keeps about 0.5 ns at both slow corners, which is the
 margin for a divider whose clk_i rise to clk_q fall is shorter than 1.875 ns.

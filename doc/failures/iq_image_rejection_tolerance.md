@@ -42,5 +42,5 @@ cheaper failed. trtol 15 ran in 0.6 of the time at reltol 1e-3 and moved the ima
 5 to 8 dB from the reference (table above). abstol 1e-10, vntol 10 uV and chgtol 1e-15 at
 reltol 1e-3 had not finished after 9 CPU-min at tt, against 5.6 for the default, and was
 stopped. A 50 ps maximum step cost about the same as the default and missed the reference by
-4.2 dB at tt and 5.5 dB at ff_hot. The deck keeps reltol 3e-4; in the CI run of 80ac7cc one
-I/Q conversion run took 494 s against 58 s for a single-path one.
+4.2 dB at tt and 5.5 dB at ff_hot. The deck keeps reltol 3e-4; in the CI run of ffc7aa5 one
+I/Q conversion run took 427 s against 51 s for a single-path one.

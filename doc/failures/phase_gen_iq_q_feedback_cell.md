@@ -22,4 +22,6 @@ The top-level ABC call in synth/holsa_phase_gen_iq.ys excludes a2111oi and the N
 cells. The Q feedback is now o21ai_0 and and3_1, and the generator uses one kit cell
 more than holsa_phase_gen besides the Q ring's dfrtn_1. After routing, the Q ring's
 own path has 0.35 ns of setup slack at ss_n40C_1v60 and the worst setup slack of the
-block is 0.29 ns, on the I ring, as in the single path.
+block is 0.29 ns, on the I ring, as in the single path (`python3 benches/flow.py --iq` at the
+first cut; 0.37 and 0.20 ns in the CI run of ffc7aa5, after the two generators came to share
+their ring and lines).
