@@ -71,17 +71,20 @@ def folded_noise_factor(excess, source):
     return folded / source[0]
 
 
+def dump_response(frequency, cr, cb, fs):
+    """Magnitude of the dump into CB, the IIR of section 2, eq. (3), with N = 1 at the output rate."""
+    z1 = np.exp(-2j * np.pi * frequency / fs)
+    return abs(cr / (cr + cb * (1 - z1)))
+
+
 def conversion_gain(frequency, gm, c0, g, ch, cr, cb, flo=400e6, fs=100e6):
     """Differential gain from the RF pins to CB at an IF, from the plan's charge model.
 
-    1/Reff = 4 fLO C0 + fs CR + G per side; X carries CH + CR; the dump into CB
-    is the IIR of section 2, eq. (3), with N = 1 at the output rate.
+    1/Reff = 4 fLO C0 + fs CR + G per side; X carries CH + CR; then the dump into CB.
     """
     reff = 1.0 / (4 * flo * c0 + fs * cr + g)
     history = 1.0 / abs(1 + 2j * np.pi * frequency * reff * (ch + cr))
-    z1 = np.exp(-2j * np.pi * frequency / fs)
-    dump = abs(cr / (cr + cb * (1 - z1)))
-    return 2 / np.pi * gm * reff * history * dump
+    return 2 / np.pi * gm * reff * history * dump_response(frequency, cr, cb, fs)
 
 
 def conversion_gain_iq(frequency, gm, c0, g, ch, cr, cb, flo=400e6, fs=100e6):
@@ -94,8 +97,7 @@ def conversion_gain_iq(frequency, gm, c0, g, ch, cr, cb, flo=400e6, fs=100e6):
     response by 2 fLO C0 / (2 pi (CH + CR)), up for one sideband and down for the other.
     """
     reff = 1.0 / (2 * flo * c0 + fs * cr + g / 2)
-    z1 = np.exp(-2j * np.pi * frequency / fs)
-    dump = abs(cr / (cr + cb * (1 - z1)))
+    dump = dump_response(frequency, cr, cb, fs)
     gains = []
     for sign in (1, -1):
         history = 1.0 / abs(1 + 1j * (2 * np.pi * frequency * (ch + cr) - sign * 2 * flo * c0) * reff)
