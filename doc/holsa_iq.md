@@ -75,3 +75,41 @@ core (the same names with _q) and sclk. The single path keeps holsa_phase_gen.
    both cores, and that each Q line changes a quarter LO period before its I line.
    The flow times the clk_i to clk_q paths with clk_q defined a quarter period after
    clk_i.
+
+## Image rejection under mismatch
+
+The image rejection of two paths with an amplitude ratio g and a phase of Q against I that
+departs from 90 degrees by an angle e is
+
+    IRR = (1 + g^2 + 2 g cos e) / (1 + g^2 - 2 g cos e)
+
+so 30 dB holds while e stays below a limit that depends only on g. The conversion run gives g
+and e at each corner, with holsa_lo_quad's nominal quadrature error already inside e. Mismatch
+in holsa_lo_quad and in the LO switches that load it adds a quadrature error that the
+quadrature bench measures. The bound takes the bench's whole figure, nominal part included, as
+adding to e in the same direction, which counts the nominal part twice and errs on the safe
+side. Figures from the CI run of ffc7aa5:
+
+| Corner | Gain I - Q (dB) | e, conversion run (deg) | IRR from g and e (dB) | IRR measured (dB) | Largest e for 30 dB (deg) | Room for quadrature error (deg) | IRR with 1.4 deg more (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.15 | 1.59 | 35.73 | 35.79 | 3.48 | 1.89 | 31.22 |
+| ss_cold | 0.14 | 1.85 | 34.87 | 34.97 | 3.50 | 1.65 | 30.61 |
+| ss_hot | -0.03 | 0.61 | 45.04 | 44.81 | 3.62 | 3.01 | 35.08 |
+| ff_hot | 0.17 | 1.96 | 34.11 | 34.12 | 3.44 | 1.48 | 30.20 |
+
+The formula reproduces the measured image rejection within 0.25 dB, so the phase and the gain
+difference are all that the conversion run's image holds. The tightest room is 1.48 degrees at
+ff_hot, so the row iq_quadrature_mismatch of signoff/holsa_iq.toml bounds the quadrature
+error of every one of 30 mismatch samples at ss_cold to within 1.4 degrees, and
+iq_lo_handover_mismatch requires every handover of every sample to be a gap.
+
+In a run of the quadrature bench over the 30 samples at ss_cold on the working tree of
+75d6f8e (`signoff sim signoff/holsa_iq.toml quadrature --corner ss_cold --samples 30`, the
+cores extracted, holsa_lo_quad from its schematic), the quadrature error spans -0.67 to
++0.98 degrees (sigma 0.43) and the worst handover is a gap of 27.5 ps (sample 7). The worst
+sample, added to each corner's conversion run, leaves at least 31.2 dB.
+
+The bound does not hold the two cores' and the four followers' own mismatch, which moves g and
+e of the conversion run. Their gain is held over 30 samples in the single path's
+configuration (mismatch_gain), but no run takes the I/Q gain and phase difference over
+mismatch.
