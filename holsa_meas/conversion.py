@@ -12,6 +12,7 @@ from .records import read_wrdata, rising_edges
 
 SAMPLES = 32
 START = 100e-9
+START_IQ = 150e-9
 SETTLE_LIMIT_V = 1e-3
 
 
@@ -113,7 +114,8 @@ def measure_iq(time, outputs, sclk, vdd, start, amplitude, bin_index=1):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", default=None)
-    parser.add_argument("--start", type=float, default=START)
+    parser.add_argument("--start", type=float, default=None,
+                        help=f"first sample after this time, default {START} s or {START_IQ} s with --iq")
     parser.add_argument("--amplitude", type=float, default=1e-3)
     parser.add_argument("--bin", type=int, default=1, help="IF bin of the 32 samples")
     parser.add_argument("--iq", action="store_true", help="read the I/Q pair's four outputs")
@@ -123,6 +125,8 @@ def main(argv=None):
         return 1
     record = args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "conversion.dat"
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if args.start is None:
+        args.start = START_IQ if args.iq else START
     if args.iq:
         return main_iq(record, vdd, args)
     try:

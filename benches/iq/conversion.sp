@@ -61,9 +61,14 @@ set wr_vecnames
 * apart at ff_hot and printed alike with eleven, and the record reader stops on them.
 option numdgt=15
 save outp_i outn_i outp_q outn_q sclk vdd vdd#branch
-tran 100p 425n 0 200p
-meas tran idd_avg avg vdd#branch from=100n to=420n
-meas tran vdd_avg avg v(vdd) from=100n to=420n
+
+* Open the window at 150 ns
+* The two cores' resets lift VCM where the amplifier's output common mode runs high,
+* and at ff, 1.62 V, 85 C the outputs were still moving by 1.1 mV across a window
+* opened at 100 ns.
+tran 100p 475n 0 200p
+meas tran idd_avg avg vdd#branch from=150n to=470n
+meas tran vdd_avg avg v(vdd) from=150n to=470n
 let active_mw = -idd_avg*vdd_avg*1e3
 echo "active_mw = $&active_mw"
 wrdata conversion.dat outp_i outn_i outp_q outn_q sclk

@@ -91,3 +91,82 @@ The crossing set of commit 705ff69 took 14.8 CPU-min (36 runs, with the tt compa
 8.5 minutes of wall time with two runs at once, beside other runs. The crossing sets of commits
 99d783f and 8e26de9, with the longer conversion and power-down runs, took 18.0 and 19.9
 CPU-min, and the probe runs of the second about 56 CPU-min.
+
+## HOLSA-IQ
+
+HOLSA-IQ was run at the same three crossings with the shortest bench of holsa_lo_quad
+(benches/iq/quadrature.sp) and the I/Q macro's two shortest benches, conversion
+(benches/iq/conversion.sp with the post `python3 -m holsa_meas.conversion --iq`) and
+power-down (benches/iq/powerdown.sp). The configuration is benches/crossings_iq.toml. It copies
+the cells of signoff/holsa_iq.toml with the same layout and extracted keys, so the amplifier,
+both cores and the four followers are extracted as in CI. The phase generator's kit cells are
+simulated from their extracted layouts, and holsa_bias and holsa_lo_quad are schematics. It
+names only the three crossings and leaves out the locked limits, as benches/crossings.toml
+does.
+
+### Running the I/Q crossings
+
+Build the netlists, the layouts and the Python environment (`make all venv`). Each run was made
+with the following command, for BENCH in quadrature, conversion and powerdown and CORNER in the
+three crossings, at most three at once:
+
+    export PATH=$PWD/build/venv/bin:$PATH
+    signoff sim benches/crossings_iq.toml BENCH --corner CORNER --samples 0 -j 1 --out build/C/BENCH_CORNER
+
+The runner makes the same runs, two different benches at once, and writes
+build/crossings_iq/crossings.md, figures.csv and the logs. Add `--tt` to run each bench at tt
+with signoff/holsa_iq.toml too:
+
+    PATH=$PWD/build/venv/bin:$PATH python3 scripts/run_crossings.py --iq
+
+### Results
+
+The quadrature and power-down runs were made on the working tree of commit 75d6f8e, in which
+no file that they read differs from the commit. The first conversion runs, on the same tree,
+opened their window at 100 ns, and at ff_low_hot the post stopped at its settling check: the
+output common mode moved by 0.99 mV (I) and 1.14 mV (Q) across the window, against 1 mV. The
+deck now opens the window at 150 ns (*I/Q conversion run not settled at ff_low_hot*), and the
+conversion column below comes from a second run of the three crossings with that deck, on the
+working tree of dc0f7a1. The tt column is the CI run of ffc7aa5 as the README and
+doc/lo_quad.md give it, with the window at 100 ns.
+
+| Bench | Figure | Limit | tt | ff_low_hot | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|
+| conversion | conversion gain of the weaker path (dB) | at least 24 (specification) | 30.74 | 27.90 | 30.81 | 30.05 |
+| conversion | gain of the I and Q paths (dB) | | 30.89, 30.74 | 28.00, 27.90 | 30.84, 30.81 | 30.18, 30.05 |
+| conversion | image rejection (dB) | at least 30 (project) | 35.79 | 35.17 | 36.25 | 36.62 |
+| conversion | phase of Q against I (deg) | | 88.41 | 88.10 | 88.25 | 88.56 |
+| conversion | output common-mode drift over the window, I and Q (mV) | at most 1 (post) | not given | 0.15, 0.16 | 0.04, 0.06 | 0.19, 0.23 |
+| conversion | the same, window at 100 ns (mV) | at most 1 (post) | not given | 0.99, 1.14, missed | 0.12, 0.12 | 0.67, 0.73 |
+| conversion | active supply power (mW) | at most 10 at tt (specification) | 9.88 | 11.05 | 8.00 | 10.86 |
+| powerdown | supply current, lo2x stopped high or low (uA) | at most 2 (specification) | not given | 0.220 | 0.090 | 0.303 |
+| quadrature | worst overlap of adjacent LO phases (ps) | at most 0 (project) | -13.5 | -20.4 | -42.9 | -6.2 |
+| quadrature | quadrature error (deg) | | 0.14 | 0.17 | 0.16 | 0.14 |
+| quadrature | window gain error, Q against I (dB) | | -0.10 | -0.14 | -0.33 | -0.08 |
+| quadrature | supply current, running (mA) | | 0.441 | 0.401 | 0.383 | 0.508 |
+
+The README gives the CI run's common-mode drift only at ss_hot (0.84 mV) and its power-down
+current only over the four corners (0.10 to 0.30 uA), so the tt column has no figure there.
+
+Every row is met at the three crossings with the window at 150 ns. The miss at 100 ns came from
+the start of the run, not from the circuit's operation: the floating X and bank nodes start far
+below their running level, and VCM is lifted by the two cores' reset charge where the
+amplifier's output common mode sits high. The active power exceeds 10 mW at ff_low_hot and
+ff_hot_rc_high, but that limit holds at tt only, and the locked ff_hot corner draws 16.50 mW.
+The shortest LO handover gap is at ff_hot_rc_high (6.2 ps), as at the locked ff_hot corner
+(6.1 ps). The Q windows are 0.33 dB narrower than the I windows at ss_cold_rc_low, as at
+ss_cold, so the low passives do not move the window balance.
+
+### CPU time
+
+CPU time is that of the whole `signoff sim` command (extraction, ngspice and post), measured
+with /usr/bin/time while other runs shared the machine.
+
+| Bench | ff_low_hot (s) | ss_cold_rc_low (s) | ff_hot_rc_high (s) |
+|---|---|---|---|
+| conversion | 280 | 277 | 315 |
+| powerdown | 34 | 47 | 48 |
+| quadrature | 8 | 8 | 9 |
+
+The nine runs took 17.1 CPU-min. The probe runs of the miss (two 120 ns start-up runs and one
+conversion run with the later window, all at one ngspice process each) took 7.3 CPU-min.
