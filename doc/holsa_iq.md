@@ -111,5 +111,24 @@ sample, added to each corner's conversion run, leaves at least 31.2 dB.
 
 The bound does not hold the two cores' and the four followers' own mismatch, which moves g and
 e of the conversion run. Their gain is held over 30 samples in the single path's
-configuration (mismatch_gain), but no run takes the I/Q gain and phase difference over
-mismatch.
+configuration (mismatch_gain), but CI runs no I/Q conversion over mismatch, because one run
+costs about 6 CPU-min. Six samples of the whole macro were run once outside CI at ss_cold
+(`signoff sim` of the I/Q conversion bench with a scratch row of 30 samples, `--samples 6`,
+the first six of the fixed draw, on the working tree of 1f01cb4):
+
+| Sample | Gain I (dB) | Gain Q (dB) | Image rejection (dB) | Q against I (deg) |
+|---|---|---|---|---|
+| nominal | 29.17 | 29.07 | 34.34 | 87.90 |
+| 1 | 29.06 | 28.98 | 33.66 | 87.68 |
+| 2 | 29.37 | 29.37 | 43.52 | 89.24 |
+| 3 | 28.87 | 28.72 | 31.62 | 87.15 |
+| 4 | 29.66 | 29.58 | 35.84 | 88.23 |
+| 5 | 29.03 | 29.12 | 44.50 | 90.26 |
+| 6 | 28.03 | 28.05 | 41.85 | 89.08 |
+
+The phase of Q against I spreads by 1.1 degrees (sigma of the six samples) around a mean
+1.4 degrees short of 90, more than the 0.43 degrees that holsa_lo_quad's mismatch alone gives,
+and the gain difference stays within 0.15 dB. The worst sample keeps 31.6 dB. Six samples do
+not bound the tail: with a normal spread of that sigma, about one sample in 35 would fall
+short of the 3.57 degrees that 30 dB allows at ss_cold. The image rejection over the whole
+macro's mismatch is therefore not signed off, and stands in signoff/pending.
