@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conversion
 CORNER ?= tt
 
-.PHONY: all netlists logic layout extracted layout_png venv sim signoff crossings compression records flow test clean
+.PHONY: all netlists logic layout extracted layout_png venv sim signoff crossings compression records iq_records flow test clean
 
 all: netlists logic layout extracted
 
@@ -100,6 +100,10 @@ compression: all venv
 # the model's transfer function and gain against CR, with transistor points, outside CI
 records: all venv
 	$(WITH_VENV) python3 scripts/model_records.py
+
+# the I/Q model's image rejection and sideband gains, with transistor points at two lo2x duties, outside CI
+iq_records: all venv
+	$(WITH_VENV) python3 scripts/iq_records.py
 
 # unit tests of the measurement code, the model and the logic benches
 test: logic venv

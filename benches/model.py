@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """HOLSA real-number model against the transistors."""
 
+import argparse
 import os
 import re
 import sys
@@ -23,9 +24,21 @@ FLO = 400e6
 FRF = 403.125e6
 IF = FRF - FLO
 CAPACITANCE_FREQUENCY = 1e6
+IQ_LINES = ("lo_0", "lo_90", "lo_180", "lo_270", "sa", "sb", "sa_q", "sb_q")
+IQ_START = conversion.START_IQ
 SWEEP = "ac dec 10 100e6 13e9"
 AMPLITUDE = 1e-3
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# the single path's core on the amplifier outputs, and the I/Q pair's Q core beside it
+SINGLE_LOAD = """\
+xcore tap tan lo_p lo_n sa sa_b sb sb_b dump_a dump_a_b dump_b dump_b_b res_a res_a_b
++ res_b res_b_b vcm cb_p cb_n 0 holsa_sc_core
+"""
+Q_CORE = """\
+xcore_q tap tan 0 0 sa sa_b sb sb_b dump_a dump_a_b dump_b dump_b_b res_a res_a_b
++ res_b res_b_b vcm cb_p_q cb_n_q 0 holsa_sc_core
+"""
 
 TRANSCONDUCTANCE = PREAMBLE + STATIC_PHASES + """\
 * 50 ohm differential source, amplifier outputs held at vcm
@@ -132,6 +145,7 @@ echo "threshold_v = $&threshold_v"
 .end
 """
 
+GATE_NETLISTS = ("holsa_phase_gen.spice", "holsa_phase_gen_iq.spice")
 CELL_INCLUDE = re.compile(r"^\.include\s+\$ROOT/build/xschem/\S+\.spice\s*$", re.IGNORECASE)
 ROOT_INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
@@ -164,9 +178,9 @@ def kit_cells(netlist, given, folder):
     return path
 
 
-def conversion_deck(settings, folder):
-    """The conversion bench's deck, with this corner's header and netlists."""
-    lines = (ROOT / "benches/conversion.sp").read_text().splitlines()
+def conversion_deck(settings, folder, bench="benches/conversion.sp"):
+    """A conversion bench's deck, with this corner's header and netlists."""
+    lines = (ROOT / bench).read_text().splitlines()
     out = [lines[0], f".include {settings['header']}", f".include {settings['netlist']}"]
     for line in lines[1:]:
         if CELL_INCLUDE.match(line):
@@ -177,7 +191,7 @@ def conversion_deck(settings, folder):
             if not path.is_file():
                 raise MeasurementError(f"{path} not found")
             out.append(f".include {path}")
-            copies = kit_cells(path, settings["netlist"], folder) if path.name == "holsa_phase_gen.spice" else None
+            copies = kit_cells(path, settings["netlist"], folder) if path.name in GATE_NETLISTS else None
             if copies:
                 out.append(f".include {copies}")
             continue
@@ -216,18 +230,57 @@ def transistor_gain(settings, folder):
     return gain, figures["ta_offset"], figures["vcm_level"]
 
 
-def switch_timing(settings, folder, level):
-    """Switch threshold, LO dead time and bank switch delays of the transistor run.
+def transistor_gain_iq(settings, folder):
+    """Figures of HOLSA-IQ on transistors, with the running levels and the lines for the timing.
 
-    The threshold is the gate voltage at which one core switch, with its source at the
-    running level of X, carries 100 nA times W/L, as the switch overlap deck takes it. Every
-    LO and bank line is timed where it crosses that threshold.
+    Returns the conversion post's figures of the I/Q pair (gain_i_db, gain_q_db,
+    image_rejection_db, q_phase_deg and the rest), the mean common mode of the amplifier
+    outputs against vcm over the window, and vcm itself.
     """
+    record = Path(folder) / "conversion.dat"
+    timing = Path(folder) / "timing.dat"
+    for path in (record, timing):
+        path.unlink(missing_ok=True)
+    deck = conversion_deck(settings, folder, "benches/iq/conversion.sp")
+    window = f"from={IQ_START} to={IQ_START + 320e-9}"
+    lines = " ".join(f"xmacro.{name}" for name in IQ_LINES)
+    saves = f"save xmacro.ta_p xmacro.ta_n xmacro.vcm {lines}\n"
+    measures = (f"let ta_level = (v(xmacro.ta_p) + v(xmacro.ta_n))/2\n"
+                f"meas tran ta_cm avg ta_level {window}\n"
+                f"meas tran vcm_level avg v(xmacro.vcm) {window}\n"
+                "let ta_offset = ta_cm - vcm_level\n"
+                "echo \"ta_offset = $&ta_offset\"\n"
+                "echo \"vcm_level = $&vcm_level\"\n"
+                f"wrdata timing.dat {lines}\n")
+    if "\ntran " not in deck or "\nwrdata " not in deck:
+        raise MeasurementError("the I/Q conversion deck has no tran or wrdata line")
+    deck = deck.replace("\ntran ", "\n" + saves + "tran ", 1)
+    deck = deck.replace("\nwrdata ", "\n" + measures + "wrdata ", 1)
+    figures = run_deck(deck, folder, "conversion", ["active_mw", "ta_offset", "vcm_level"])
+    columns = read_wrdata(record, ["outp_i", "outn_i", "outp_q", "outn_q", "sclk"])
+    outputs = {path: (columns[f"outp_{path}"], columns[f"outn_{path}"]) for path in ("i", "q")}
+    pair = conversion.measure_iq(columns["time"], outputs, columns["sclk"], settings["vdd"],
+                                 IQ_START, AMPLITUDE)
+    return pair, figures["ta_offset"], figures["vcm_level"]
+
+
+def switch_threshold(settings, folder, level):
+    """Gate voltage at which one core switch, with its source at the running level of X,
+    carries 100 nA times W/L, as the switch overlap deck takes it."""
     deck = THRESHOLD.format(header=settings["header"], level=f"{level:.6f}", vdd=settings["vdd"],
                             criterion=f"{100e-9 * 4 / 0.15:.6e}")
     threshold = run_deck(deck, folder, "threshold", ["threshold_v"])["threshold_v"]
     if not level < threshold < settings["vdd"]:
         raise MeasurementError(f"threshold: no conduction found between {level:.3f} V and the supply")
+    return threshold
+
+
+def switch_timing(settings, folder, level):
+    """Switch threshold, LO dead time and bank switch delays of the transistor run.
+
+    Every LO and bank line is timed where it crosses the switch threshold.
+    """
+    threshold = switch_threshold(settings, folder, level)
     names = ["xmacro.lo_p", "xmacro.lo_n", "xmacro.sa", "xmacro.sb"]
     lines = read_wrdata(Path(folder) / "timing.dat", names)
     timing = model.switch_delays(lines["time"], *(lines[name] for name in names), threshold,
@@ -243,9 +296,9 @@ def at_operating_point(deck):
     return deck.replace(line, "ecm mid offset vcm 0 1\nvoffset offset 0 {ta_offset}\n")
 
 
-def admittance_sweep(settings, folder):
+def admittance_sweep(settings, folder, load=lambda deck: deck):
     """The amplifier's output admittance from 100 MHz to 13 GHz at the running level."""
-    deck = at_operating_point(OUTPUT_ADMITTANCE).format(**settings)
+    deck = load(at_operating_point(OUTPUT_ADMITTANCE).format(**settings))
     line = f"ac lin 1 {settings['flo']} {settings['flo']}\n"
     if line not in deck:
         raise MeasurementError("the admittance deck has no single-point ac line")
@@ -269,9 +322,9 @@ def admittance_sweep(settings, folder):
     return model.admittance_network(data[:, 0], data[:, 1] + 1j * data[:, 2])
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    settings = {
+def corner_settings():
+    """Header, netlists and supply of the corner that signoff runs."""
+    return {
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "blocks": block_includes(os.environ["SIGNOFF_NETLIST"]),
@@ -279,6 +332,23 @@ def main():
         "temp": float(os.environ["SIGNOFF_TEMP"]),
         "flo": FLO,
     }
+
+
+def iq_load(deck):
+    """The deck with the Q core beside the I core, its LO switches open."""
+    if SINGLE_LOAD not in deck:
+        raise MeasurementError("the deck has no single core to add the Q core to")
+    return deck.replace(SINGLE_LOAD, SINGLE_LOAD + Q_CORE)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--iq", action="store_true", help="HOLSA-IQ: two cores and four LO phases")
+    args = parser.parse_args(argv)
+    if args.iq:
+        return main_iq()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    settings = corner_settings()
 
     # Transistors first, for the amplifier's running level
     # The amplifier's output conductance changes by a third for 50 mV of output
@@ -292,14 +362,42 @@ def main():
     print("model: switch threshold")
     threshold, (gap, opening, closing) = switch_timing(settings, folder, vcm + offset)
 
+    parameters, blocks = block_parameters(settings, folder, "spice/holsa.spice", ("cb_p", "cb_n"))
+
+    # Model and transistors at the same input
+    print("model: real-number model in Icarus")
+    print(f"model: LO dead time {gap * 1e12:.0f} ps, bank switches open {opening * 1e12:.0f} ps and "
+          f"close {closing * 1e12:.0f} ps after the LO switch, all through {threshold:.3f} V")
+    time, outp, outn = model.run(parameters, folder, frequency=FRF, amplitude=AMPLITUDE,
+                                 break_ns=opening * 1e9, make_ns=closing * 1e9, gap_ns=gap * 1e9)
+    model_gain = model.gain_db(time, outp, outn, conversion.START, AMPLITUDE)
+
+    print("gain_db comes from the real-number model; transistor_gain_db from the whole macro in ngspice")
+    print_blocks(blocks, offset, threshold)
+    print(f"lo_dead_time_ps = {gap * 1e12:.1f}")
+    print(f"switch_open_ps = {opening * 1e12:.0f}")
+    print(f"switch_close_ps = {closing * 1e12:.0f}")
+    print_capacitances(blocks)
+    print(f"gain_db = {model_gain:.3f}")
+    print(f"transistor_gain_db = {transistor:.3f}")
+    print(f"gain_error_db = {model_gain - transistor:.3f}")
+    return 0
+
+
+def block_parameters(settings, folder, top_level, cb_wires, load=lambda deck: deck):
+    """The model's parameters from the block decks at the running level, and what the decks read.
+
+    top_level is the netlist whose wire loads go on the amplifier outputs and CB, cb_wires
+    the names of CB's wires there, and load changes the amplifier decks' core load.
+    """
     # Amplifier halves as Norton sources
-    print(f"model: amplifier output admittance, outputs {offset * 1e3:.1f} mV from vcm")
-    admittance = run_deck(at_operating_point(OUTPUT_ADMITTANCE).format(**settings), folder,
+    print(f"model: amplifier output admittance, outputs {settings['ta_offset'] * 1e3:.1f} mV from vcm")
+    admittance = run_deck(load(at_operating_point(OUTPUT_ADMITTANCE).format(**settings)), folder,
                           "admittance", ["g_us", "c0_ff"])
     print("model: amplifier output admittance from 100 MHz to 13 GHz")
-    g0, c_inf, c_branch, r_branch = admittance_sweep(settings, folder)
+    g0, c_inf, c_branch, r_branch = admittance_sweep(settings, folder, load)
     print("model: amplifier transconductance")
-    gm = run_deck(at_operating_point(TRANSCONDUCTANCE).format(frequency=FRF, **settings), folder,
+    gm = run_deck(load(at_operating_point(TRANSCONDUCTANCE).format(frequency=FRF, **settings)), folder,
                   "transconductance", ["gm_ms"])
 
     # LO switch between each amplifier half and its X node, bank switch behind X
@@ -324,8 +422,8 @@ def main():
                         ["follower_gain", "follower_cin_ff"])
 
     # Wire loads of the top level on the amplifier outputs and CB
-    top = (ROOT / "spice/holsa.spice").read_text()
-    wires = {node: model.wire_capacitance(top, node) for node in ("ta_p", "ta_n", "cb_p", "cb_n")}
+    top = (ROOT / top_level).read_text()
+    wires = {node: model.wire_capacitance(top, node) for node in ("ta_p", "ta_n", *cb_wires)}
 
     parameters = {
         "gm": gm["gm_ms"] * 1e-3,
@@ -337,26 +435,24 @@ def main():
         "ron_lo": ron_lo,
         "ron_bank": ron_bank,
     }
-    for side in ("p", "n"):
+    for side, wire in zip(("p", "n"), cb_wires):
         parameters[f"ch_{side}"] = sides[side]["ch"]
         parameters[f"cr_a_{side}"] = sides[side]["cr_a"]
         parameters[f"cr_b_{side}"] = sides[side]["cr_b"]
-        parameters[f"cb_{side}"] = (sides[side]["cb"] + wires[f"cb_{side}"]
+        parameters[f"cb_{side}"] = (sides[side]["cb"] + wires[wire]
                                     + follower["follower_cin_ff"] * 1e-15)
+    blocks = {"gm": gm, "admittance": admittance, "network": (g0, c_inf, c_branch, r_branch),
+              "switches": (ron_lo, cx, ron_bank, cr), "sides": sides, "follower": follower}
+    return parameters, blocks
 
-    # Model and transistors at the same input
-    print("model: real-number model in Icarus")
-    print(f"model: LO dead time {gap * 1e12:.0f} ps, bank switches open {opening * 1e12:.0f} ps and "
-          f"close {closing * 1e12:.0f} ps after the LO switch, all through {threshold:.3f} V")
-    time, outp, outn = model.run(parameters, folder, frequency=FRF, amplitude=AMPLITUDE,
-                                 break_ns=opening * 1e9, make_ns=closing * 1e9, gap_ns=gap * 1e9)
-    model_gain = model.gain_db(time, outp, outn, conversion.START, AMPLITUDE)
 
-    print("gain_db comes from the real-number model; transistor_gain_db from the whole macro in ngspice")
+def print_blocks(blocks, offset, threshold):
+    g0, c_inf, c_branch, r_branch = blocks["network"]
+    ron_lo, cx, ron_bank, cr = blocks["switches"]
     print(f"ta_offset_mv = {offset * 1e3:.2f}")
-    print(f"gm_ms = {gm['gm_ms']:.3f}")
-    print(f"g_us = {admittance['g_us']:.2f}")
-    print(f"c0_ff = {admittance['c0_ff']:.2f}")
+    print(f"gm_ms = {blocks['gm']['gm_ms']:.3f}")
+    print(f"g_us = {blocks['admittance']['g_us']:.2f}")
+    print(f"c0_ff = {blocks['admittance']['c0_ff']:.2f}")
     print(f"g0_us = {g0 * 1e6:.2f}")
     print(f"c_inf_ff = {c_inf * 1e15:.2f}")
     print(f"c_branch_ff = {c_branch * 1e15:.2f}")
@@ -366,17 +462,71 @@ def main():
     print(f"ron_bank_ohm = {ron_bank:.1f}")
     print(f"cr_behind_ff = {cr * 1e15:.1f}")
     print(f"switch_threshold_v = {threshold:.4f}")
-    print(f"follower_gain = {follower['follower_gain']:.4f}")
-    print(f"follower_cin_ff = {follower['follower_cin_ff']:.2f}")
-    print(f"lo_dead_time_ps = {gap * 1e12:.1f}")
-    print(f"switch_open_ps = {opening * 1e12:.0f}")
-    print(f"switch_close_ps = {closing * 1e12:.0f}")
+    print(f"follower_gain = {blocks['follower']['follower_gain']:.4f}")
+    print(f"follower_cin_ff = {blocks['follower']['follower_cin_ff']:.2f}")
+
+
+def print_capacitances(blocks):
     for side in ("p", "n"):
         for key in ("ch", "cr_a", "cr_b", "cb"):
-            print(f"{key}_{side}_ff = {sides[side][key] * 1e15:.1f}")
-    print(f"gain_db = {model_gain:.3f}")
-    print(f"transistor_gain_db = {transistor:.3f}")
-    print(f"gain_error_db = {model_gain - transistor:.3f}")
+            print(f"{key}_{side}_ff = {blocks['sides'][side][key] * 1e15:.1f}")
+
+
+def main_iq():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    settings = corner_settings()
+
+    # Transistors first, for the running level and the timing
+    print("model: I/Q transistor conversion run")
+    pair, offset, vcm = transistor_gain_iq(settings, folder)
+    settings["ta_offset"] = offset
+
+    # LO phases and both cores' bank switches timed where they start to conduct
+    print("model: switch threshold")
+    threshold = switch_threshold(settings, folder, vcm + offset)
+    lines = read_wrdata(Path(folder) / "timing.dat", [f"xmacro.{name}" for name in IQ_LINES])
+    timing = model.iq_timing(lines["time"], [lines[f"xmacro.{name}"] for name in IQ_LINES[:4]],
+                             [lines[f"xmacro.{name}"] for name in IQ_LINES[4:]], threshold, IQ_START)
+
+    # Amplifier loaded by both cores, switches and capacitors of one core
+    parameters, blocks = block_parameters(settings, folder, "spice/holsa_iq.spice", ("cb_p_i", "cb_n_i"),
+                                          iq_load)
+
+    # Model and transistors at the same input
+    print("model: real-number model of the I/Q pair in Icarus")
+    print(f"model: LO dead time {timing['gap'] * 1e12:.0f} ps, I bank switches open {timing['open'] * 1e12:.0f} ps "
+          f"and close {timing['close'] * 1e12:.0f} ps after lo_0, Q bank switches {timing['open_q'] * 1e12:.0f} "
+          f"and {timing['close_q'] * 1e12:.0f} ps after lo_270, lo2x duty {timing['duty'] * 100:.2f}%, "
+          f"all through {threshold:.3f} V")
+    time, outputs = model.run_iq(parameters, folder, frequency=FRF, amplitude=AMPLITUDE,
+                                 stop_ns=(IQ_START + 330e-9) * 1e9,
+                                 break_ns=timing["open"] * 1e9, make_ns=timing["close"] * 1e9,
+                                 gap_ns=timing["gap"] * 1e9, duty=timing["duty"],
+                                 break_q_ns=timing["open_q"] * 1e9, make_q_ns=timing["close_q"] * 1e9)
+    figures = model.iq_figures(time, outputs, IQ_START, AMPLITUDE)
+
+    print("gain_db is the I path of the real-number model; transistor_gain_db the I path of HOLSA-IQ in ngspice")
+    print_blocks(blocks, offset, threshold)
+    for name, value in zip(("0_90", "90_180", "180_270", "270_0"), timing["gaps"]):
+        print(f"dead_time_{name}_ps = {value * 1e12:.1f}")
+    for name, value in zip(("0", "90", "180", "270"), timing["widths"]):
+        print(f"width_{name}_ps = {value * 1e12:.1f}")
+    print(f"lo_dead_time_ps = {timing['gap'] * 1e12:.1f}")
+    print(f"lo2x_duty_pct = {timing['duty'] * 100:.3f}")
+    print(f"switch_open_ps = {timing['open'] * 1e12:.0f}")
+    print(f"switch_close_ps = {timing['close'] * 1e12:.0f}")
+    print(f"switch_open_q_ps = {timing['open_q'] * 1e12:.0f}")
+    print(f"switch_close_q_ps = {timing['close_q'] * 1e12:.0f}")
+    print_capacitances(blocks)
+    print(f"gain_q_db = {figures['gain_q_db']:.3f}")
+    print(f"transistor_gain_q_db = {pair['gain_q_db']:.3f}")
+    print(f"image_rejection_db = {figures['image_rejection_db']:.2f}")
+    print(f"transistor_image_rejection_db = {pair['image_rejection_db']:.2f}")
+    print(f"q_phase_deg = {figures['q_phase_deg']:.3f}")
+    print(f"transistor_q_phase_deg = {pair['q_phase_deg']:.3f}")
+    print(f"gain_db = {figures['gain_i_db']:.3f}")
+    print(f"transistor_gain_db = {pair['gain_i_db']:.3f}")
+    print(f"gain_error_db = {figures['gain_i_db'] - pair['gain_i_db']:.3f}")
     return 0
 
 

@@ -8,12 +8,14 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
-from .conversion import SAMPLES, tone
+from .conversion import SAMPLES, gain_in_db, image_rejection_db, phasor, tone
 from .records import rising_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model/holsa_model.sv", ROOT / "model/tb_holsa_model.sv",
            ROOT / "rtl/holsa_phase_gen.sv"]
+SOURCES_IQ = [ROOT / "model/holsa_model.sv", ROOT / "model/tb_holsa_model_iq.sv",
+              ROOT / "rtl/holsa_phase_gen.sv", ROOT / "rtl/holsa_phase_gen_iq.sv"]
 PARAMETERS = ("gm", "g", "c0", "ch_p", "ch_n", "cr_a_p", "cr_b_p", "cr_a_n", "cr_b_n",
               "cb_p", "cb_n", "follower_gain")
 
@@ -159,6 +161,12 @@ def switch_delays(time, lo_p, lo_n, sa, sb, level, start):
                 gaps.append(instant - nearest)
     if len(gaps) < 8:
         raise MeasurementError(f"only {len(gaps)} LO handovers found through {level:.3f} V after {start * 1e9:.0f} ns")
+    opening, closing = bank_delays(time, lo_rises, sa, sb, level, start)
+    return float(np.mean(gaps)), opening, closing
+
+
+def bank_delays(time, lo_rises, sa, sb, level, start):
+    """Mean delays (s) from the LO rise before SA or SB opens to that opening and to the other closing."""
     breaks, makes = [], []
     for opening, closing in ((sa, sb), (sb, sa)):
         opens = rising_edges(time, -opening, -level, start)
@@ -172,7 +180,66 @@ def switch_delays(time, lo_p, lo_n, sa, sb, level, start):
             makes.append(after[0] - before[-1])
     if len(breaks) < 4:
         raise MeasurementError(f"only {len(breaks)} switch handovers found after {start * 1e9:.0f} ns")
-    return float(np.mean(gaps)), float(np.mean(breaks)), float(np.mean(makes))
+    return float(np.mean(breaks)), float(np.mean(makes))
+
+
+def phase_gaps(time, phases, level, start):
+    """Mean dead time (s) of each handover of the four LO phases, lo_0 to lo_90 first.
+
+    phases holds lo_0, lo_90, lo_180 and lo_270 in that order. A handover's dead time runs
+    from the outgoing phase falling through level to the incoming one rising through it,
+    so an overlap is negative.
+    """
+    gaps = []
+    for index, outgoing in enumerate(phases):
+        incoming = phases[(index + 1) % len(phases)]
+        falls = rising_edges(time, -outgoing, -level, start)
+        found = []
+        for instant in rising_edges(time, incoming, level, start):
+            if len(falls) == 0:
+                break
+            nearest = falls[np.argmin(np.abs(falls - instant))]
+            if abs(instant - nearest) < 0.125 / FLO:
+                found.append(instant - nearest)
+        if len(found) < 4:
+            raise MeasurementError(f"only {len(found)} handovers of phase {index} to the next found "
+                                   f"through {level:.3f} V after {start * 1e9:.0f} ns")
+        gaps.append(float(np.mean(found)))
+    return gaps
+
+
+def window_widths(time, phases, level, start):
+    """Mean time (s) that each phase spends above level, each window from its rise to its fall."""
+    widths = []
+    for index, phase in enumerate(phases):
+        rises = rising_edges(time, phase, level, start)
+        falls = rising_edges(time, -phase, -level, start)
+        found = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+        if len(found) < 4:
+            raise MeasurementError(f"only {len(found)} windows of phase {index} found through {level:.3f} V")
+        widths.append(float(np.mean(found)))
+    return widths
+
+
+def iq_timing(time, phases, banks, level, start):
+    """LO and bank switch timing of an I/Q run (s), every line taken through level.
+
+    phases holds lo_0, lo_90, lo_180 and lo_270, banks the lines (sa, sb, sa_q, sb_q). Returns
+    the mean dead time of the four handovers and each of them, the I core's bank delays
+    after lo_0 rises and the Q core's after lo_270 rises (as switch_delays takes them), and
+    the lo2x duty that gives the model's divider the same difference between the I and Q
+    windows: each window is duty T/2 or (1 - duty) T/2 less the dead time, so
+    duty = 1/2 + (wI - wQ) / T.
+    """
+    gaps = phase_gaps(time, phases, level, start)
+    opening, closing = bank_delays(time, rising_edges(time, phases[0], level), banks[0], banks[1],
+                                   level, start)
+    opening_q, closing_q = bank_delays(time, rising_edges(time, phases[3], level), banks[2], banks[3],
+                                       level, start)
+    widths = window_widths(time, phases, level, start)
+    duty = 0.5 + ((widths[0] + widths[2]) - (widths[1] + widths[3])) / 2 * FLO
+    return {"gap": float(np.mean(gaps)), "gaps": gaps, "open": opening, "close": closing,
+            "open_q": opening_q, "close_q": closing_q, "widths": widths, "duty": float(duty)}
 
 
 def read_samples(path):
@@ -192,9 +259,8 @@ def read_samples(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
-def run(parameters, folder, frequency=403.125e6, amplitude=1e-3, phase_deg=73.0, stop_ns=425.0,
-        swap_lo=False, break_ns=0.0, make_ns=0.0, gap_ns=0.0):
-    """Simulate the model in Icarus and return its samples (time, outp, outn)."""
+def simulate(parameters, folder, sources, settings):
+    """Compile the model with its testbench, run it with the settings as plusargs, return the samples' file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     parameter_file = folder / "model_parameters.txt"
@@ -206,21 +272,96 @@ def run(parameters, folder, frequency=403.125e6, amplitude=1e-3, phase_deg=73.0,
     samples = folder / "model_samples.txt"
     samples.unlink(missing_ok=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
-                               *map(str, SOURCES)], capture_output=True, text=True)
+                               *map(str, sources)], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasurementError(f"iverilog failed: {compiled.stderr.strip()}")
-    arguments = [f"+params={parameter_file}", f"+samples={samples}", f"+frequency={frequency}",
-                 f"+amplitude={amplitude}", f"+phase={phase_deg}", f"+stop={stop_ns}",
-                 f"+break={break_ns}", f"+make={make_ns}", f"+gap={gap_ns}"]
-    if swap_lo:
-        arguments.append("+swap_lo")
+    arguments = [f"+params={parameter_file}", f"+samples={samples}"]
+    arguments += [f"+{name}" if value is True else f"+{name}={value}"
+                  for name, value in settings.items() if value is not False]
     result = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         lines = (result.stdout + result.stderr).splitlines()
-        reasons = [line.strip() for line in lines if "holsa_model:" in line] or lines[-1:]
+        reasons = [line.strip() for line in lines if "holsa_model" in line] or lines[-1:]
         raise MeasurementError(f"model run failed: {' '.join(reasons) or 'no output'}")
-    return read_samples(samples)
+    return samples
+
+
+def run(parameters, folder, frequency=403.125e6, amplitude=1e-3, phase_deg=73.0, stop_ns=425.0,
+        swap_lo=False, break_ns=0.0, make_ns=0.0, gap_ns=0.0):
+    """Simulate the model in Icarus and return its samples (time, outp, outn)."""
+    settings = {"frequency": frequency, "amplitude": amplitude, "phase": phase_deg, "stop": stop_ns,
+                "break": break_ns, "make": make_ns, "gap": gap_ns, "swap_lo": bool(swap_lo)}
+    return read_samples(simulate(parameters, folder, SOURCES, settings))
+
+
+def run_iq(parameters, folder, frequency=403.125e6, amplitude=1e-3, phase_deg=73.0, stop_ns=425.0,
+           break_ns=0.0, make_ns=0.0, gap_ns=0.0, duty=0.5, skew_ns=0.0, break_q_ns=None,
+           make_q_ns=None):
+    """Simulate the I/Q pair's model in Icarus; return the time and {"i": (outp, outn), "q": ...}.
+
+    duty is lo2x's high time over its period. A positive skew_ns delays the Q core's phases
+    and a negative one the I core's. The Q core's bank lines take break_ns and make_ns
+    unless break_q_ns and make_q_ns are given.
+    """
+    settings = {"frequency": frequency, "amplitude": amplitude, "phase": phase_deg, "stop": stop_ns,
+                "break": break_ns, "make": make_ns, "gap": gap_ns, "duty": duty, "skew": skew_ns}
+    if (break_q_ns is None) != (make_q_ns is None):
+        raise MeasurementError("the Q core's switch delays go together")
+    if break_q_ns is not None:
+        settings.update(break_q=break_q_ns, make_q=make_q_ns)
+    path = simulate(parameters, folder, SOURCES_IQ, settings)
+    time, columns = read_columns(path, ["outp_i", "outn_i", "outp_q", "outn_q"])
+    return time, {side: (columns[f"outp_{side}"], columns[f"outn_{side}"]) for side in ("i", "q")}
+
+
+def read_columns(path, names):
+    """Times and the named columns of a model samples file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: model samples not found")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["time", *names]:
+        raise MeasurementError(f"{path}: no header line 'time {' '.join(names)}'")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]], ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: garbled sample ({error})") from None
+    if data.size == 0 or data.shape[1] != len(names) + 1 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: no usable samples")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def phasors_iq(time, outputs, start, count=SAMPLES, bin_index=1):
+    """Complex IF phasors (V) of the I and Q outputs over count samples from start."""
+    chosen = time >= start
+    if np.count_nonzero(chosen) < count:
+        raise MeasurementError(f"only {np.count_nonzero(chosen)} model samples after {start * 1e9:.0f} ns")
+    if not 0 < bin_index < count / 2:
+        raise MeasurementError(f"bin {bin_index} is not inside the band of {count} samples")
+    return {side: phasor((outp - outn)[chosen][:count], bin_index)
+            for side, (outp, outn) in outputs.items()}
+
+
+def iq_figures(time, outputs, start, amplitude, count=SAMPLES, bin_index=1):
+    """Gains of both paths, image rejection and phase of Q against I, as the I/Q conversion post takes them."""
+    phasors = phasors_iq(time, outputs, start, count, bin_index)
+    figures = {f"gain_{side}_db": gain_in_db(phasors[side], amplitude) for side in ("i", "q")}
+    figures["image_rejection_db"] = float(image_rejection_db(phasors["i"], phasors["q"]))
+    figures["q_phase_deg"] = float(np.degrees(np.angle(phasors["q"] / phasors["i"])))
+    return figures
+
+
+def sideband_gains(time, outputs, start, amplitude, count=SAMPLES, bin_index=1):
+    """Gains (dB) of the wanted I - jQ and the image I + jQ, each over the input amplitude.
+
+    With the input above the LO the first is the upper sideband's own gain and the second
+    what leaks into the lower; with the input below the LO the roles swap.
+    """
+    phasors = phasors_iq(time, outputs, start, count, bin_index)
+    upper = abs(phasors["i"] - 1j * phasors["q"]) / 2
+    lower = abs(phasors["i"] + 1j * phasors["q"]) / 2
+    return tuple(20 * math.log10(value / amplitude) if value > 0 else -math.inf for value in (upper, lower))
 
 
 def gain_db(time, outp, outn, start, amplitude, count=SAMPLES, bin_index=1):
@@ -254,3 +395,29 @@ def ideal_gain(intermediate, gm, ch, cr, cb, follower_gain=1.0, flo=FLO, n=N):
     fir = (1 - z ** -n) / (1 - z ** -1)
     iir2 = cr / (cr + cb * (1 - z ** -n))
     return 2 * gm * period / math.pi * abs(iir1 * fir * iir2) * follower_gain
+
+
+def iq_sideband_gains(intermediate, gm, g, c0, ch, cr, cb, follower_gain=1.0, flo=FLO, fs=100e6):
+    """Conductance estimate of one path's gain for a tone above the LO and one below it.
+
+    Each X node meets an amplifier half for half of the LO period, so G loads it by G/2,
+    and C0 carries charge from the node that the half left a quarter period before, the
+    other core's. With z = vI + j vQ per X node,
+
+        (CH + CR) dz/dt = gm/2 drive - (G/2 + fs CR + 2 fLO C0) z + j 2 fLO C0 z,
+
+    so the response is that of the single path with 1/Reff = 2 fLO C0 + fs CR + G/2,
+    shifted up by 2 fLO C0 / (2 pi (CH + CR)). A tone above the LO drives z at -IF (Q leads
+    I) and one below it at +IF, so the tone below the LO sees the higher gain. The 25%
+    window's fundamental is 1/sqrt(2) of the 50% window's. Returns (upper, lower) from the
+    RF pins to the outputs, the dump into CB included.
+    """
+    reff = 1.0 / (2 * flo * c0 + fs * cr + g / 2)
+    omega = 2 * math.pi * intermediate * (ch + cr)
+    dump = abs(cr / (cr + cb * (1 - np.exp(-2j * math.pi * intermediate / fs))))
+    gains = []
+    for drive in (-omega, omega):
+        history = 1.0 / abs(1 + 1j * (drive - 2 * flo * c0) * reff)
+        gains.append(math.sqrt(2) / math.pi * gm * reff * history * dump * follower_gain)
+    return tuple(gains)
+

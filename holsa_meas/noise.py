@@ -94,12 +94,13 @@ def conversion_gain_iq(frequency, gm, c0, g, ch, cr, cb, flo=400e6, fs=100e6):
     amplifier output half the time, so G loads it half as much, and C0 carries the other
     core's node: per X node C dz/dt = -2 fLO C0 (1 - j) z for z = v_I + j v_Q. The real
     part sets 1/Reff = 2 fLO C0 + fs CR + G/2, and the imaginary part moves the baseband
-    response by 2 fLO C0 / (2 pi (CH + CR)), up for one sideband and down for the other.
+    response by 2 fLO C0 / (2 pi (CH + CR)) towards the lower sideband, which therefore
+    sees the higher gain.
     """
     reff = 1.0 / (2 * flo * c0 + fs * cr + g / 2)
     dump = dump_response(frequency, cr, cb, fs)
     gains = []
-    for sign in (1, -1):
+    for sign in (-1, 1):
         history = 1.0 / abs(1 + 1j * (2 * np.pi * frequency * (ch + cr) - sign * 2 * flo * c0) * reff)
         gains.append(2 / np.pi / np.sqrt(2) * gm * reff * history * dump)
     return tuple(gains)

@@ -3,7 +3,8 @@
 
 module holsa_model #(
     parameter real STEP = 0.025,
-    parameter real SETTLE = 0.001
+    parameter real SETTLE = 0.001,
+    parameter int  CORES = 1
 ) (
     input  real  rf,
     input  logic lo_p,
@@ -15,15 +16,29 @@ module holsa_model #(
     input  logic res_a,
     input  logic res_b,
     output real  outp,
-    output real  outn
+    output real  outn,
+    input  logic lo_p_q,
+    input  logic lo_n_q,
+    input  logic sa_q,
+    input  logic sb_q,
+    input  logic dump_a_q,
+    input  logic dump_b_q,
+    input  logic res_a_q,
+    input  logic res_b_q,
+    output real  outp_q,
+    output real  outn_q
 );
 
     // Charge nodes
     // Voltages are deviations from VCM. Each node is one capacitor; the ideal
     // switches join nodes into groups, and a group holding VCM sits at zero.
+    // The single path has one core (CORES = 1). HOLSA-IQ has two, the I core
+    // first, both on the same amplifier halves; the _q ports drive the second.
+    // Core k's nodes are X_P to CB_M plus PER_CORE times k.
     localparam int TA_P = 0, TA_N = 1, X_P = 2, X_M = 3, A_P = 4, B_P = 5,
-                   A_M = 6, B_M = 7, CB_P = 8, CB_M = 9, VCM = 10, BRANCH_P = 11,
-                   BRANCH_N = 12, NODES = 13;
+                   A_M = 6, B_M = 7, CB_P = 8, CB_M = 9, PER_CORE = 8,
+                   VCM = 2 + PER_CORE * CORES, BRANCH_P = VCM + 1,
+                   BRANCH_N = VCM + 2, NODES = VCM + 3;
 
     real gm, g, c0, ron_lo, ron_bank, r_branch, follower_gain;
     real capacitance [NODES];
@@ -106,14 +121,16 @@ module holsa_model #(
             $fatal(1, "holsa_model: %s: a branch needs c0 above zero", file);
         capacitance[TA_P] = c0;
         capacitance[TA_N] = c0;
-        capacitance[X_P] = values[3];
-        capacitance[X_M] = values[4];
-        capacitance[A_P] = values[5];
-        capacitance[B_P] = values[6];
-        capacitance[A_M] = values[7];
-        capacitance[B_M] = values[8];
-        capacitance[CB_P] = values[9];
-        capacitance[CB_M] = values[10];
+        for (int core = 0; core < CORES; core++) begin
+            capacitance[X_P + PER_CORE * core] = values[3];
+            capacitance[X_M + PER_CORE * core] = values[4];
+            capacitance[A_P + PER_CORE * core] = values[5];
+            capacitance[B_P + PER_CORE * core] = values[6];
+            capacitance[A_M + PER_CORE * core] = values[7];
+            capacitance[B_M + PER_CORE * core] = values[8];
+            capacitance[CB_P + PER_CORE * core] = values[9];
+            capacitance[CB_M + PER_CORE * core] = values[10];
+        end
         capacitance[VCM] = 0.0;
         capacitance[BRANCH_P] = r_branch > 0.0 ? values[14] : 0.0;
         capacitance[BRANCH_N] = capacitance[BRANCH_P];
@@ -129,41 +146,67 @@ module holsa_model #(
         group[root(first)] = root(second);
     endtask
 
+    // Join the switches of one core
+    // With more than one LO line high, or ideal LO switches, the closed LO
+    // switches join their nodes; a single one with a resistance only sets the
+    // links. SA and SB never close together, and if they did, their banks
+    // would share one switch resistance.
+    task automatic close_core(input int core, input logic lo_p_line, input logic lo_n_line,
+                              input logic sa_line, input logic sb_line, input logic dump_a_line,
+                              input logic dump_b_line, input logic res_a_line, input logic res_b_line,
+                              input bit joined);
+        int first;
+
+        first = PER_CORE * core;
+        if (joined) begin
+            if (lo_p_line === 1'b1) begin connect(TA_P, X_P + first); connect(TA_N, X_M + first); end
+            if (lo_n_line === 1'b1) begin connect(TA_P, X_M + first); connect(TA_N, X_P + first); end
+        end else if (lo_p_line === 1'b1) begin
+            link[TA_P] = X_P + first;
+            link[TA_N] = X_M + first;
+        end else if (lo_n_line === 1'b1) begin
+            link[TA_P] = X_M + first;
+            link[TA_N] = X_P + first;
+        end
+        if (ron_bank == 0.0) begin
+            if (sa_line === 1'b1) begin connect(A_P + first, X_P + first); connect(A_M + first, X_M + first); end
+            if (sb_line === 1'b1) begin connect(B_P + first, X_P + first); connect(B_M + first, X_M + first); end
+        end else begin
+            if (sa_line === 1'b1) begin bank[X_P + first] = A_P + first; bank[X_M + first] = A_M + first; end
+            if (sb_line === 1'b1 && sa_line === 1'b1) begin
+                connect(B_P + first, A_P + first);
+                connect(B_M + first, A_M + first);
+            end else if (sb_line === 1'b1) begin
+                bank[X_P + first] = B_P + first;
+                bank[X_M + first] = B_M + first;
+            end
+        end
+        if (dump_a_line === 1'b1) begin connect(A_P + first, CB_P + first); connect(A_M + first, CB_M + first); end
+        if (dump_b_line === 1'b1) begin connect(B_P + first, CB_P + first); connect(B_M + first, CB_M + first); end
+        if (res_a_line === 1'b1) begin connect(A_P + first, VCM); connect(A_M + first, VCM); end
+        if (res_b_line === 1'b1) begin connect(B_P + first, VCM); connect(B_M + first, VCM); end
+    endtask
+
     // Share charge within every group
     // Each group takes sum(C V) / sum(C); a group with VCM in it is reset.
     // LO, SA and SB switches with a resistance join nothing. They only set the
     // links, and the charge moves through them as the amplifier halves are
-    // driven. SA and SB never close together, and if they did, their banks
-    // would share one switch resistance.
+    // driven.
     task share();
+        int high;
+
         for (int node = 0; node < NODES; node++) begin
             group[node] = node;
             bank[node] = -1;
         end
         link[TA_P] = -1;
         link[TA_N] = -1;
-        if (lo_p === 1'b1 && lo_n === 1'b1 || ron_lo == 0.0) begin
-            if (lo_p === 1'b1) begin connect(TA_P, X_P); connect(TA_N, X_M); end
-            if (lo_n === 1'b1) begin connect(TA_P, X_M); connect(TA_N, X_P); end
-        end else if (lo_p === 1'b1) begin
-            link[TA_P] = X_P;
-            link[TA_N] = X_M;
-        end else if (lo_n === 1'b1) begin
-            link[TA_P] = X_M;
-            link[TA_N] = X_P;
-        end
-        if (ron_bank == 0.0) begin
-            if (sa === 1'b1) begin connect(A_P, X_P); connect(A_M, X_M); end
-            if (sb === 1'b1) begin connect(B_P, X_P); connect(B_M, X_M); end
-        end else begin
-            if (sa === 1'b1) begin bank[X_P] = A_P; bank[X_M] = A_M; end
-            if (sb === 1'b1 && sa === 1'b1) begin connect(B_P, A_P); connect(B_M, A_M); end
-            else if (sb === 1'b1) begin bank[X_P] = B_P; bank[X_M] = B_M; end
-        end
-        if (dump_a === 1'b1) begin connect(A_P, CB_P); connect(A_M, CB_M); end
-        if (dump_b === 1'b1) begin connect(B_P, CB_P); connect(B_M, CB_M); end
-        if (res_a === 1'b1) begin connect(A_P, VCM); connect(A_M, VCM); end
-        if (res_b === 1'b1) begin connect(B_P, VCM); connect(B_M, VCM); end
+        high = (lo_p === 1'b1) + (lo_n === 1'b1);
+        if (CORES > 1) high += (lo_p_q === 1'b1) + (lo_n_q === 1'b1);
+        close_core(0, lo_p, lo_n, sa, sb, dump_a, dump_b, res_a, res_b, high > 1 || ron_lo == 0.0);
+        if (CORES > 1)
+            close_core(1, lo_p_q, lo_n_q, sa_q, sb_q, dump_a_q, dump_b_q, res_a_q, res_b_q,
+                       high > 1 || ron_lo == 0.0);
 
         for (int node = 0; node < NODES; node++) begin
             charge[node] = 0.0;
@@ -289,6 +332,52 @@ module holsa_model #(
             step_half(TA_P, gm * rf / 2.0, span);
             step_half(TA_N, -gm * rf / 2.0, span);
         end
+        if (CORES > 1) settle_banks(span);
+    endtask
+
+    // Settle each undriven X node with the bank behind it
+    // No amplifier half reaches an X node while its LO switches are open, but
+    // it still shares charge through ron_bank with the bank that samples it.
+    // The pair, or X alone into a bank held at VCM, is solved exactly. In the
+    // I/Q pair this is three quarters of every LO period. The single path
+    // skips it, because there it is only the dead time (4e-5 dB at tt), and
+    // its figures stay those of the runs on record.
+    function automatic bit driven(input int head);
+        if (head == group[TA_P] || head == group[TA_N]) return 1'b1;
+        if (link[TA_P] >= 0 && head == group[link[TA_P]]) return 1'b1;
+        if (link[TA_N] >= 0 && head == group[link[TA_N]]) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    task automatic settle_banks(input real span);
+        int  head, behind;
+        real cx, cr, mean, difference, at_x, at_bank;
+
+        for (int node = X_P; node < X_P + PER_CORE * CORES; node++) begin
+            if (bank[node] < 0) continue;
+            head = group[node];
+            behind = group[bank[node]];
+            if (behind == head || head == group[VCM] || driven(head) || driven(behind)) continue;
+            // Settle a group only once when X_P and X_M are joined
+            if (node == X_M + PER_CORE * ((node - X_P) / PER_CORE) && group[node - 1] == head) continue;
+            cx = total[head];
+            cr = total[behind];
+            if (cx == 0.0) continue;
+            if (behind == group[VCM]) begin
+                at_x = voltage[head] * $exp(-span / (ron_bank * cx));
+                at_bank = 0.0;
+            end else begin
+                if (cr == 0.0) continue;
+                mean = (cx * voltage[head] + cr * voltage[behind]) / (cx + cr);
+                difference = (voltage[head] - voltage[behind])
+                           * $exp(-span * (cx + cr) / (ron_bank * cx * cr));
+                at_x = mean + difference * cr / (cx + cr);
+                at_bank = mean - difference * cx / (cx + cr);
+            end
+            for (int other = 0; other < NODES; other++)
+                if (group[other] == head) voltage[other] = at_x;
+                else if (group[other] == behind) voltage[other] = at_bank;
+        end
     endtask
 
     // Drive a chain of groups from an amplifier half
@@ -394,11 +483,13 @@ module holsa_model #(
     endtask
 
     function automatic int bank_behind(input int head);
-        if (bank[X_P] >= 0 && group[X_P] == head && group[bank[X_P]] != head)
-            return group[bank[X_P]];
-        if (bank[X_M] >= 0 && group[X_M] == head && group[bank[X_M]] != head)
-            return group[bank[X_M]];
-        return -1;
+        int behind;
+
+        behind = -1;
+        for (int node = X_P + PER_CORE * CORES - 1; node >= X_P; node--)
+            if (bank[node] >= 0 && group[node] == head && group[bank[node]] != head)
+                behind = group[bank[node]];
+        return behind;
     endfunction
 
     task automatic step_half(input int half, input real current, input real span);
@@ -427,6 +518,8 @@ module holsa_model #(
     task update_outputs();
         outp = follower_gain * voltage[CB_P];
         outn = follower_gain * voltage[CB_M];
+        outp_q = CORES > 1 ? follower_gain * voltage[CB_P + PER_CORE * (CORES - 1)] : 0.0;
+        outn_q = CORES > 1 ? follower_gain * voltage[CB_M + PER_CORE * (CORES - 1)] : 0.0;
     endtask
 
     initial begin
@@ -452,7 +545,8 @@ module holsa_model #(
     // taken together after SETTLE, because the order in which a simulator
     // updates them (lo_p before lo_n, say) would otherwise join nodes that
     // never close at once.
-    always @(lo_p, lo_n, sa, sb, dump_a, dump_b, res_a, res_b) begin
+    always @(lo_p, lo_n, sa, sb, dump_a, dump_b, res_a, res_b,
+             lo_p_q, lo_n_q, sa_q, sb_q, dump_a_q, dump_b_q, res_a_q, res_b_q) begin
         if (ready) begin
             integrate();
             #(SETTLE);

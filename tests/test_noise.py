@@ -73,13 +73,13 @@ def test_iq_conversion_gain_of_the_plan_arithmetic():
     assert upper == pytest.approx(expected, rel=1e-3)
     assert 20 * np.log10(upper) == pytest.approx(32.44, abs=0.02)
 
-    # one sideband peaks where 2 pi f (CH + CR) = 2 fLO C0, at 8.49 MHz
+    # the lower sideband peaks where 2 pi f (CH + CR) = 2 fLO C0, at 8.49 MHz
     peak = 80e-6 / (2 * np.pi * 1.5e-12)
     upper, lower = noise.conversion_gain_iq(peak, 15e-3, 100e-15, 20e-6, 1e-12, 0.5e-12, 1e-12)
     z1 = np.exp(-2j * np.pi * peak / 100e6)
     dump = abs(0.5e-12 / (0.5e-12 + 1e-12 * (1 - z1)))
-    assert upper == pytest.approx(2 / np.pi / np.sqrt(2) * 15e-3 * 7142.86 * dump, rel=1e-3)
-    assert lower == pytest.approx(upper / np.sqrt(1 + (2 * 0.5714) ** 2), rel=1e-3)
+    assert lower == pytest.approx(2 / np.pi / np.sqrt(2) * 15e-3 * 7142.86 * dump, rel=1e-3)
+    assert upper == pytest.approx(lower / np.sqrt(1 + (2 * 0.5714) ** 2), rel=1e-3)
 
 
 def test_switch_noise_sums_the_sides():

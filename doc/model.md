@@ -167,6 +167,101 @@ ss_cold it shrinks to a few femtofarads. The branch in the model differs from th
 first round: it keeps G at the LO frequency and changes only how the output node answers the
 edges of the chopped signal.
 
+## HOLSA-IQ
+
+The I/Q pair runs on the same model with two cores (parameter CORES = 2 of holsa_model, with
+model/tb_holsa_model_iq.sv as its testbench). Both cores hang on the same amplifier halves and
+take the same capacitances, and the _q ports of the model carry the Q core's LO and bank lines.
+Each core has its own X_P and X_M, banks A and B, CB, dump and reset, and the phase generator's
+RTL (rtl/holsa_phase_gen_iq.sv, the source of the synthesised netlist) drives both cores' lines.
+
+| Phase | High for (LO period) | ta_p to | ta_n to |
+|---|---|---|---|
+| lo_0 | [0, 1/4) | X_P of I | X_M of I |
+| lo_90 | [1/4, 1/2) | X_P of Q | X_M of Q |
+| lo_180 | [1/2, 3/4) | X_M of I | X_P of I |
+| lo_270 | [3/4, 1) | X_M of Q | X_P of Q |
+
+The chains between events are those of the single path. What is new is the time that an X
+node spends with no amplifier half on it, three quarters of every LO period. There it still
+shares charge with the bank behind its closed SA or SB through Rbank, and the model solves
+that pair exactly. Two phases high at once (an overlap) join their nodes with no switch
+resistance, as two LO lines of the single path do.
+
+### Conductance estimate
+
+Each X node meets an amplifier half for half of the LO period, so G loads it by G/2, and at
+every LO edge C0 brings the charge of the node that the half left a quarter period before,
+which belongs to the other core. With z = vI + j vQ for one X node of each core,
+
+    (CH + CR) dz/dt = gm/2 drive - (G/2 + fs CR + 2 fLO C0) z + j 2 fLO C0 z
+
+so 1/Reff = 2 fLO C0 + fs CR + G/2, against 4 fLO C0 + fs CR + G for the single path, and
+the baseband response is shifted up by 2 fLO C0 / (2 pi (CH + CR)), 12.4 MHz at tt. A tone
+above the LO makes Q lead I, which puts z at minus the IF, so a tone below the LO gains more.
+The gain of one path is
+
+    sqrt(2)/pi gm Reff / |1 + j (w (CH + CR) - 2 fLO C0) Reff| x dump into CB x followers
+
+with w = -2 pi fIF for the upper sideband and +2 pi fIF for the lower. The 25% window's
+fundamental is 1/sqrt(2) of the 50% window's (model.iq_sideband_gains). Note that
+noise.conversion_gain_iq returns the same two gains in the other order. The tests in
+tests/test_model_iq.py hold the model to these known answers:
+
+| Piece | Known answer | Tolerance |
+|---|---|---|
+| Ideal pair (G, C0 at zero), 3.125 MHz IF | each path the single path's ideal gain over sqrt(2), Q 90 degrees ahead of I | 0.1 dB, 1 degree |
+| Zero IF, G of 200 uS, C0 of 50 fF, or both (CH 2 pF, CR and CB 0.1 pF) | the estimate above; the single path's conductances miss by a third or more | 4% |
+| C0 of 150 fF, G of 80 uS, 3.125 MHz IF | lower sideband over upper as the estimate gives it (0.97 dB) | 0.1 dB |
+| lo2x at 55% duty, ideal pair | I over Q as sin(0.275 pi) / sin(0.225 pi), 1.37 dB, centres a quarter period apart | 0.05 dB |
+| Q phases 20 ps late inside a 30 ps dead time | Q moved by 2.88 degrees, image rejection 20 log10(cot(e/2)) | 0.1 degree, 0.5 dB |
+
+The model reads 2 to 3% above the estimate at zero IF, because the estimate leaves out the
+ripple on X and the part of each edge's charge that C0 keeps.
+
+### Divider
+
+The testbench divides lo2x (800 MHz, its duty a setting) by two as holsa_lo_quad does. I
+changes on every rise of lo2x and Q on every fall, each phase is the AND of one I and one Q
+literal, and clk_i and clk_q are I and Q. A duty error of lo2x therefore widens one core's
+windows and narrows the other's, with their centres still a quarter period apart. The
+outgoing phase's switches open at the edge and the incoming one's close the dead time later.
+lo_270 waits for the first rise of I, and the divider starts on the second fall of lo2x after
+pd falls. Each core's bank lines follow the rise of the phase that clocks them (lo_0 for the
+I core, lo_270 for the Q core) by that core's delays. A skew setting delays both edges of one
+core's phases, for a quadrature error at the switches.
+
+### Parameters and agreement
+
+The I/Q model bench is `python3 benches/model.py --iq`, with the flow of the single path. Its
+transistor run is benches/iq/conversion.sp at the corner, with its reltol of 3e-4, and it reads
+the I path's gain as the I/Q conversion post does. Where it differs from the single path:
+
+| Parameter | Taken from |
+|---|---|
+| gm, G, C0, r_branch, c_branch | the single path's decks with the Q core beside the I core, its LO switches open; C0 gets the I/Q top level's 25 fF wire load |
+| Ron, Rbank, CH, CR, CB, followers | the single path's decks; CB gets the 10 fF wire load of cb_p_i |
+| Output level | mean common mode of ta_p and ta_n against vcm in the I/Q transistor run |
+| LO dead time | mean of the four handovers, each from the outgoing phase falling through the switch threshold to the incoming one rising through it |
+| Switch timing | the I core's SA and SB after lo_0 rises, the Q core's after lo_270 rises |
+| lo2x duty | 1/2 + (wI - wQ) / T from the mean widths of the I and Q windows at the threshold |
+
+The Q core's own timing and the duty moved the model's image rejection from 48.5 dB to that of
+the transistors (doc/failures/model_iq_q_bank_timing.md). The row iq_model_agreement holds the
+I path within 1 dB at tt. The bench's run in `make iq_records` (a copy of signoff/holsa_iq.toml
+with the bench added, `signoff sim ... model --corner tt --samples 0`), on the working tree on
+top of 1f01cb4 with the conversion window at 150 ns, read:
+
+| Figure | Model | Transistors |
+|---|---|---|
+| Gain of the I path (dB) | 30.808 | 30.866 |
+| Gain of the Q path (dB) | 30.736 | 30.762 |
+| Image rejection (dB) | 36.39 | 36.56 |
+| Phase of Q against I (deg) | 88.33 | 88.44 |
+
+gain_error_db was -0.058 dB. The bench takes about 300 CPU-s at tt, nearly all of it the
+transistor run. `make iq_records` sweeps the model with these parameters for the records of doc/iq_records.md.
+
 ## Running it
 
 The model bench runs the transistor conversion run, the parameter decks and the model at each
