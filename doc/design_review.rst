@@ -300,11 +300,14 @@ model of the divider whose sizes the review chose), and the review stopped at fo
      - The Q core's phases are registered in the clk_q domain from the ring on
        clk_i, so that each core opens its banks on a phase edge of its own LO cycle,
        a quarter LO period from the other core.
-     - I/Q conversion bench in the CI run of ffc7aa5: image rejection 35.79 (tt),
-       34.97 (ss_cold), 44.81 (ss_hot) and 34.12 dB (ff_hot), met. The logic bench
-       compares the Q ring with the I ring a quarter period later: 0 failures. One
-       conversion run each at tt with ideal LO phases put a Q side ahead of the I side
-       at 47.3 dB and one behind it at 58.5 dB (doc/holsa_iq.md).
+     - I/Q conversion bench in the CI run of c121d18, window at 150 ns: image rejection
+       36.56 (tt), 34.34 (ss_cold), 45.10 (ss_hot) and 34.59 dB (ff_hot), met. The
+       logic bench compares the Q ring with the I ring a quarter period later:
+       0 failures, and the planted fault q_ring_wrong_slice is caught there. The
+       I/Q model, with each core's own bank timing, reads 36.39 dB at tt against the
+       transistors' 36.56 dB (doc/model.md). One conversion run each at tt with
+       ideal LO phases put a Q side ahead of the I side at 47.3 dB and one behind it
+       at 58.5 dB (doc/holsa_iq.md). Closed.
    * - IQ-2
      - high
      - Line drivers sized for one core and shared by two would stretch the DUMP to
@@ -315,9 +318,16 @@ model of the divider whose sizes the review chose), and the review stopped at fo
        senses its own core's lines.
      - The I/Q phase generator's gate netlist has a driver of its own for each of
        the 24 lines (doc/phase_gen.md), and the flow routes it with no violation and
-       0.20 ns of setup slack at ss_n40C_1v60 in the CI run of ffc7aa5. The switch
-       overlap deck with both cores is not built yet (iq_switch_overlap in
-       signoff/pending).
+       0.20 ns of setup slack at ss_n40C_1v60. The switch overlap deck
+       (benches/iq/switch_overlap.sp: holsa_lo_quad, the I/Q phase generator's
+       extracted kit cells and both extracted cores) is the row iq_switch_handover
+       at every corner. CI run of c121d18: every handover of each core's switches a
+       gap of at least 308 ps (ff_hot), every LO handover a gap, the worst
+       -2.7 ps at ff_hot, met. The DUMP to RES gap at ss_cold is 0.97 ns in both
+       cores, every line swings the whole supply, and each is within 4.8% of its
+       rail one period after its edge (res_b_q_b at ss_cold, against the deck's
+       10%). RES_B_Q falls 0.2 to 0.5 ns later than RES_B, each timed from its own
+       core's clock, which costs no handover. Closed.
    * - IQ-3
      - medium
      - The power budget was 10.0 mW with the second follower pair at 0.8 mW (it is
@@ -327,27 +337,31 @@ model of the divider whose sizes the review chose), and the review stopped at fo
        0.2 mW, followers and the CMFB's standing current to be trimmed if needed.
      - The first whole HOLSA-IQ drew 10.28 mW at tt, so the followers were trimmed
        to six current-source units (doc/failures/iq_active_power.md). CI run of
-       ffc7aa5: 9.88 mW at tt, met with 0.12 mW of margin; 5.64 mW at ss_cold,
-       8.10 mW at ss_hot and 16.50 mW at ff_hot in the README.
+       c121d18: 9.88 mW at tt, met with 0.12 mW of margin; 5.64 mW at ss_cold,
+       8.11 mW at ss_hot and 16.50 mW at ff_hot in the README and the datasheet.
+       Closed.
    * - IQ-4
      - medium
      - The I/Q runs, at about twice a single-path run, would take the whole CI past
        150 CPU-min.
      - Budget set at 150 CPU-min for the whole CI; the I/Q wake-up runs at ss_cold
        alone and the model at tt.
-     - Whole ``.ci/run`` of ffc7aa5: 97.8 CPU-min, met. An I/Q conversion run took
-       427 s against 51 s for a single-path one, past the twice that the budget
-       set, because the image rejection needs a relative tolerance of 3e-4
-       (doc/failures/iq_image_rejection_tolerance.md); it stands in
-       signoff/pending.
+     - Whole ``.ci/run`` of c121d18, with the I/Q model bench, the switch overlap
+       deck at four corners, the quadrature bench over 30 samples and both I/Q
+       faults: 83.1 CPU-min, met. An I/Q conversion run took 271 s against 40 s
+       for a single-path one, past the twice that the budget set, because the image
+       rejection needs a relative tolerance of 3e-4
+       (doc/failures/iq_image_rejection_tolerance.md); that stands in
+       signoff/pending with its three attempts. Closed for the whole CI.
    * - IQ-5
      - medium
      - The I/Q lock left out ss_hot, where the single path has its lowest gain and
        highest noise and, with the largest C0, the largest image term of IQ-1.
      - holsa_iq runs at tt, ss_cold, ss_hot and ff_hot.
      - Every row of signoff/holsa_iq.toml ran at the four corners in the CI run of
-       ffc7aa5; the lowest gain is at ss_hot (27.53 dB) and the highest noise
-       there too (8.91 dB), both met.
+       c121d18, which ended SIGNOFF PASS; the lowest gain is at ss_hot (27.51 dB) and
+       the highest noise there too (8.91 dB), and the image rejection there is
+       45.10 dB, all met. Closed.
    * - IQR-1
      - high
      - A shadow flop taking ring_next (the I ring's longest path) on the fall of

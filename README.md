@@ -31,8 +31,10 @@ shared documents beside it), which ran `signoff run` on signoff/holsa.toml,
 signoff/holsa_sc_core.toml, signoff/holsa_sf_buffer.toml and signoff/holsa_ta.toml at their
 locked corners (tt 1.80 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V
 -40 C; ff_hot 1.98 V 85 C), with 30 fixed-seed mismatch samples at ss_cold. All four ended
-SIGNOFF PASS. The same run signed off HOLSA-IQ (signoff/holsa_iq.toml) as SIGNOFF OPEN, with
-its model row pending; its figures are in the section on HOLSA-IQ below. The followers run at
+SIGNOFF PASS. The CI run of c121d18, after HOLSA-IQ's model, mismatch rows and faults were
+added, gave every figure of these four configurations again, identical to the last digit, and
+signed off HOLSA-IQ (signoff/holsa_iq.toml) as SIGNOFF PASS; its figures are in the section on
+HOLSA-IQ below. The followers run at
 six current-source units since commit c246795 (doc/failures/iq_active_power.md), which moved the
 single path's power at tt from 8.66 to 8.46 mW and its gains by 0.02 dB at most against the CI
 run of 30a72ef.
@@ -108,7 +110,9 @@ CI are make targets, whose last results are committed: the model's transfer func
 gain against CR (`make records`, doc/records.md), the gain against input amplitude with the
 1 dB compression point (`make compression`, doc/compression.md) and the corner crossings
 (`make crossings`, doc/crossings.md). They were last run before the drawn amplifier and
-followers and before the model gained its switch resistances, dead time and branch.
+followers and before the model gained its switch resistances, dead time and branch. HOLSA-IQ's
+records (`make iq_records`, doc/iq_records.md) and its crossings (doc/crossings.md) were run on
+the drawn blocks, after the pair was built.
 
 ![conversion at tt](doc/plots/conversion_tt.png)
 
@@ -142,43 +146,48 @@ with the parallel fingers of the amplifier and the followers merged (doc/ta_layo
 
 ### CPU time
 
-The whole `.ci/run` of commit ffc7aa5 took 97.8 CPU-min (user plus system, children included,
+The whole `.ci/run` of commit c121d18 took 83.1 CPU-min (user plus system, children included,
 as `.ci/run` prints at its end) and 30 minutes of wall time on this 8-core machine, with
 `signoff run -j 4`, within the budget of 150 CPU-min (about 90 minutes on a 2-core machine).
-signoff/holsa.toml took 807 s of it and signoff/holsa_iq.toml 743 s. The CI run of 80ac7cc, with
-the same benches, took 113.8 CPU-min. A run of
-signoff/holsa.toml makes 35 conversion runs (five corners and 30 mismatch samples), five model
-runs that each hold a conversion run of their own, five of each other bench, one flow run and
-three fault runs, all of them short: the fault that moves the model's gm and G is caught by the
-noise bench. signoff/holsa_sc_core.toml makes three more conversion runs and its layout fault,
+signoff/holsa.toml took 618 s of wall time and signoff/holsa_iq.toml 640 s. Earlier CI runs of
+the same single path took 97.8 (ffc7aa5) and 113.4 CPU-min (75d6f8e) while other work shared
+the machine, so allow for about a third more on a loaded machine. A run of signoff/holsa.toml
+makes 35 conversion runs (five corners and 30 mismatch samples), five model runs that each hold
+a conversion run of their own, five of each other bench, one flow run and three fault runs,
+all of them short: the fault that moves the model's gm and G is caught by the noise bench.
+signoff/holsa_sc_core.toml makes three more conversion runs and its layout fault,
 signoff/holsa_ta.toml four noise runs and its layout fault, and signoff/holsa_sf_buffer.toml
-three power-down runs. signoff/holsa_iq.toml makes four runs of each of its benches, one
-wake-up run at ss_cold, one flow run and the logic benches.
+three power-down runs. signoff/holsa_iq.toml makes four runs of each of its benches, one model
+run and one wake-up run, 34 quadrature runs (four corners and 30 mismatch samples), one flow
+run and the logic benches, and its two faults rerun the quadrature bench at four corners and
+the logic bench once.
 
 | Bench | Simulated | Time of one run |
 |---|---|---|
-| conversion | 425 ns transient of the whole macro | 51 s |
-| model | the same conversion run, .ac and .dc decks and the model in Icarus | 71 s |
-| wakeup | 520 ns transient of the whole macro | 57 s |
-| switch_overlap | 66 ns transient of the LO buffer, phase generator and core | 63 s |
-| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 15 s |
-| flow | the stock flow and OpenSTA at three Liberty corners | 81 s |
-| noise | .ac and .noise decks | 3 s |
-| I/Q conversion | 425 ns transient of HOLSA-IQ, reltol 3e-4 | 427 s |
-| I/Q wakeup | 520 ns transient of HOLSA-IQ, ss_cold | 269 s |
-| I/Q powerdown | 1.27 us transient of HOLSA-IQ | 51 s |
-| I/Q flow | the I/Q phase generator through the stock flow | 98 s |
-| quadrature | 15 ns transient of holsa_lo_quad on both cores' LO switches | 10 s |
+| conversion | 425 ns transient of the whole macro | 40 s |
+| model | the same conversion run, .ac and .dc decks and the model in Icarus | 47 s |
+| wakeup | 520 ns transient of the whole macro | 52 s |
+| switch_overlap | 66 ns transient of the LO buffer, phase generator and core | 43 s |
+| powerdown | 1.27 us transient of the whole macro, mostly in power-down | 10 s |
+| flow | the stock flow and OpenSTA at three Liberty corners | 55 s |
+| noise | .ac and .noise decks | 2 s |
+| I/Q conversion | 475 ns transient of HOLSA-IQ, reltol 3e-4 | 271 s |
+| I/Q model | the I/Q conversion run, the parameter decks and the pair's model in Icarus | 292 s |
+| I/Q wakeup | 520 ns transient of HOLSA-IQ, ss_cold | 169 s |
+| I/Q switch_overlap | 64 ns transient of holsa_lo_quad, the I/Q phase generator and both cores | 73 s |
+| I/Q powerdown | 1.27 us transient of HOLSA-IQ | 29 s |
+| I/Q flow | the I/Q phase generator through the stock flow | 73 s |
+| quadrature | 15 ns transient of holsa_lo_quad on both cores' LO switches | 7 s |
 
 Each time in the table is the mean wall time of the bench's runs in that CI run, from the
 files of each run's folder, where four runs shared eight cores, which is close to their CPU
-time. An I/Q conversion run costs 8.4 times a single-path one, against the two times that the
+time. An I/Q conversion run costs 6.8 times a single-path one, against the two times that the
 I/Q budget set: HOLSA-IQ has twice the transistors (a phase generator of 586 against 310, two
-cores and holsa_lo_quad), 1.6 times the time points, and needs a relative tolerance of 3e-4,
-because its image rejection moved by several dB with the time step at the default 1e-3
-(doc/failures/iq_image_rejection_tolerance.md). This stands in signoff/pending. The drawn
-amplifier and followers are simulated with their parallel fingers merged (doc/ta_layout.md).
-The CI run of 30a72ef, before HOLSA-IQ, took 56.0 CPU-min.
+cores and holsa_lo_quad), 1.6 times the time points, a window that opens 50 ns later, and needs
+a relative tolerance of 3e-4, because its image rejection moved by several dB with the time step
+at the default 1e-3 (doc/failures/iq_image_rejection_tolerance.md). This stands in
+signoff/pending. The drawn amplifier and followers are simulated with their parallel fingers
+merged (doc/ta_layout.md). The CI run of 30a72ef, before HOLSA-IQ, took 56.0 CPU-min.
 
 ## HOLSA-IQ
 
@@ -227,44 +236,64 @@ exchanged, reads negative.
 
 ### Results
 
-The figures below come from the same CI run of ffc7aa5, which ran `signoff run` on
-signoff/holsa_iq.toml at tt, ss_cold, ss_hot and ff_hot (the wake-up at ss_cold, the logic and
-the flow once). It ended SIGNOFF OPEN: every row is met except the model's agreement, which has
-no bench yet, because the real-number model covers only the single path. In every transistor
-run the amplifier, both cores, all four followers and the phase generator's kit cells are
-simulated from their drawn and extracted layouts; holsa_bias and holsa_lo_quad are schematics,
-which is why signoff's own table says "met on the schematic".
+The figures below come from the `.ci/run` on a clean clone of commit c121d18, which ran
+`signoff run` on signoff/holsa_iq.toml at tt, ss_cold, ss_hot and ff_hot (the wake-up at
+ss_cold, the model at tt, the quadrature bench's mismatch rows over 30 fixed-seed samples at
+ss_cold, the logic and the flow once). It ended SIGNOFF PASS, and its two planted faults (a
+narrow decode pull-up in holsa_lo_quad and a wrong slice in the Q register bank) were caught.
+In every transistor run the amplifier, both cores, all four followers and the phase
+generator's kit cells are simulated from their drawn and extracted layouts; holsa_bias and
+holsa_lo_quad are schematics, which is why signoff's own table says "met on the schematic".
 
 | Row | Limit | Worst | Where | Range over the run | Margin | Source |
 |---|---|---|---|---|---|---|
-| Gain of the weaker path, typical corner | at least 24 dB | 30.74 dB | tt, Q path |  | 6.74 dB | drawn blocks extracted |
-| Gain of the weaker path, every corner | at least 24 dB | 27.53 dB | ss_hot, I path | 27.53 to 30.74 dB | 3.53 dB | drawn blocks extracted |
-| Image rejection (the project's own) | at least 30 dB | 34.12 dB | ff_hot | 34.12 to 44.81 dB | 4.12 dB | drawn blocks extracted |
+| Gain of the weaker path, typical corner | at least 24 dB | 30.76 dB | tt, Q path |  | 6.76 dB | drawn blocks extracted |
+| Gain of the weaker path, every corner | at least 24 dB | 27.51 dB | ss_hot, I path | 27.51 to 30.76 dB | 3.51 dB | drawn blocks extracted |
+| Image rejection (the project's own) | at least 30 dB | 34.34 dB | ss_cold | 34.34 to 45.10 dB | 4.34 dB | drawn blocks extracted |
 | DSB noise figure of each path at 1 MHz IF (estimate) | at most 13 dB | 8.91 dB | ss_hot | 6.97 to 8.91 dB | 4.09 dB | drawn blocks extracted |
 | Active supply power | at most 10 mW | 9.88 mW | tt |  | 0.12 mW | drawn blocks extracted |
 | Power-down current, lo2x stopped high and low | at most 2 uA | 0.30 uA | ff_hot | 0.10 to 0.30 uA | 1.70 uA | drawn blocks extracted |
 | Wake-up to 1% of final (bias currents, both paths' common mode) | at most 500 ns | 340 ns | ss_cold |  | 160 ns | drawn blocks extracted |
 | CMFB phase margin, both cores as the load, each LO phase high | at least 45 deg | 95.95 deg | ss_cold | 95.95 to 104.52 deg | 50.95 deg | drawn blocks extracted |
-| Model gain of the I path minus the transistors' | within 1 dB | not measured |  |  |  | pending: no I/Q model yet |
-| Longest overlap of adjacent LO phases at the LO switch threshold (the project's own) | at most 0 ps | -6.1 ps | ff_hot | -43.3 to -6.1 ps | 6.1 ps | holsa_lo_quad schematic, extracted cores |
+| Model gain of the I path minus the transistors' | within 1 dB | -0.058 dB | tt |  | 0.94 dB | model against drawn blocks extracted |
+| Longest overlap of adjacent LO phases, quadrature bench (the project's own) | at most 0 ps | -6.1 ps | ff_hot | -43.3 to -6.1 ps | 6.1 ps | holsa_lo_quad schematic, extracted cores |
+| The same, each of 30 mismatch samples (the project's own) | at most 0 ps | -27.5 ps | ss_cold, sample 7 | -48.9 to -27.5 ps | 27.5 ps | holsa_lo_quad schematic, extracted cores |
+| Quadrature error, each of 30 mismatch samples (the project's own) | within 1.4 deg | 0.98 deg | ss_cold, sample 17 | -0.67 to 0.98 deg | 0.42 deg | holsa_lo_quad schematic, extracted cores |
+| Longest overlap of two switches of one core, or of two LO phases, I/Q phase generator on both cores (the project's own) | at most 0 ps | -2.7 ps | ff_hot | -31.7 to -2.7 ps | 2.7 ps | extracted cores and kit cells, holsa_lo_quad schematic |
 | Logic bench failures and unknown outputs after reset, RTL and gate netlist | 0 | 0 | Icarus |  |  | RTL and gate netlist |
 | Routing violations of the I/Q phase generator | 0 | 0 | stock flow |  |  | routed netlist |
 | Setup slack, 5% derate | at least 0 ns | 0.20 ns | ss_n40C_1v60 | 0.20 to 1.48 ns | 0.20 ns | routed netlist, OpenSTA |
-| Hold slack, 5% derate | at least 0 ns | 0.22 ns | ff_n40C_1v95 | 0.22 to 0.74 ns | 0.22 ns | routed netlist, OpenSTA |
+| Hold slack, 5% derate | at least 0 ns | 0.22 ns | ff_n40C_1v95 | 0.22 to 0.72 ns | 0.22 ns | routed netlist, OpenSTA |
 
 | Corner | Gain I (dB) | Gain Q (dB) | Image rejection (dB) | Phase of Q against I (deg) | Active power (mW) |
 |---|---|---|---|---|---|
-| tt | 30.89 | 30.74 | 35.79 | 88.41 | 9.88 |
-| ss_cold | 29.19 | 29.05 | 34.97 | 88.15 | 5.64 |
-| ss_hot | 27.53 | 27.56 | 44.81 | 90.61 | 8.10 |
-| ff_hot | 30.35 | 30.18 | 34.12 | 88.04 | 16.50 |
+| tt | 30.87 | 30.76 | 36.56 | 88.44 | 9.88 |
+| ss_cold | 29.17 | 29.07 | 34.34 | 87.90 | 5.64 |
+| ss_hot | 27.51 | 27.58 | 45.10 | 90.48 | 8.11 |
+| ff_hot | 30.33 | 30.19 | 34.59 | 88.10 | 16.50 |
 
-What is left of the image is mostly the phase of Q against I, 1.6 to 2.0 degrees from 90 at three
-corners. holsa_lo_quad's own quadrature error is 0.14 to 0.22 degrees in the quadrature bench,
-whose four handovers are all gaps, 6 to 48 ps at the switch threshold (doc/lo_quad.md). The
-power at tt leaves 0.12 mW of margin, with the followers trimmed to six current-source units
-(doc/failures/iq_active_power.md). The quadrature bench over mismatch, the real-number model of
-the pair, its records and its planted faults are not built yet and stand in signoff/pending.
+What is left of the image is mostly the phase of Q against I, 1.6 to 2.1 degrees from 90 at
+three corners. holsa_lo_quad's own quadrature error is 0.14 to 0.22 degrees in the quadrature
+bench, and over 30 mismatch samples at ss_cold it spans -0.67 to +0.98 degrees. doc/holsa_iq.md
+shows that with each corner's gain difference and phase, any quadrature error within 1.4
+degrees keeps 30 dB, which is the bound of the mismatch row. That bound holds holsa_lo_quad's
+mismatch only: six mismatch samples of the whole macro at ss_cold, run outside CI, read 31.6 to
+44.5 dB, and the tail of that spread is not signed off (iq_image_rejection_mismatch in
+signoff/pending). The I/Q conversion run opens its window at 150 ns, because at ff, 1.62 V,
+85 C the outputs were still settling at 100 ns (doc/failures/iq_conversion_vcm_settling.md).
+The power at tt leaves 0.12 mW of margin, with the followers trimmed to six current-source units
+(doc/failures/iq_active_power.md).
+
+The real-number model of the pair (doc/model.md) reads the I path 0.058 dB below the
+transistors at tt, and the image rejection at 36.39 dB against their 36.56 dB. Its records
+(doc/iq_records.md, `make iq_records`) show what the image rejection needs from lo2x: 30 dB
+holds at tt for a duty of about 47% to 51% only, and at 45% and 55% the transistors read
+25.8 and 21.5 dB. The lower sideband sees about 1 dB more gain than the upper, because C0 moves
+the pair's baseband response by about 12 MHz. The three corner crossings meet every row
+(doc/crossings.md).
+
+The datasheet's HOLSA-IQ part (doc/datasheet.md) gives the ports, the phase table and how to
+read I and Q, with the plots of this run.
 
 ![I and Q outputs at tt](doc/plots/conversion_iq_tt.png)
 
@@ -293,19 +322,22 @@ Run the tests:
 
 `make signoff` runs the five sign-off configurations and `.ci/run` does what CI does. Outside CI,
 `make flow` takes the phase generator through the stock OpenROAD flow, and `make records`,
-`make compression` and `make crossings` rerun the records.
+`make iq_records`, `make compression` and `make crossings` rerun the records
+(`python3 scripts/run_crossings.py --iq` for HOLSA-IQ's crossings).
 
-Run the real-number model against the transistors at one corner (doc/model.md):
+Run the real-number model against the transistors at one corner (doc/model.md), for the single
+path or the I/Q pair:
 
     signoff sim signoff/holsa.toml model --corner tt --samples 0
+    signoff sim signoff/holsa_iq.toml model --corner tt --samples 0
 
 ## Known limits
 
-- HOLSA-IQ has no real-number model yet, so its model row stands open, and its quadrature
-  bench has not run over mismatch. Its image rejection is judged at the four corners of its
-  configuration only. An I/Q conversion run costs 8.4 times a single-path one, and at ss_hot its
-  output common mode moves by 0.84 mV across the window, against the post's 1 mV.
-
+- HOLSA-IQ's image rejection is signed off at its four corners and over holsa_lo_quad's
+  mismatch, not over the whole macro's: six samples at ss_cold read 31.6 to 44.5 dB, and at
+  their spread about one sample in 35 would fall below 30 dB (doc/holsa_iq.md). It needs lo2x
+  within about 47% to 51% duty for 30 dB at tt (doc/iq_records.md). An I/Q conversion run costs
+  6.8 times a single-path one, against the plan's twice.
 - The noise figure is an estimate from .noise, not a periodic noise analysis. Its stretch goal
   is met by only 0.09 dB at ss_hot.
 - The CMFB holds the common mode within 35 to 38 mV against a 3% imbalance step, against the

@@ -127,26 +127,22 @@ opened their window at 100 ns, and at ff_low_hot the post stopped at its settlin
 output common mode moved by 0.99 mV (I) and 1.14 mV (Q) across the window, against 1 mV. The
 deck now opens the window at 150 ns (*I/Q conversion run not settled at ff_low_hot*), and the
 conversion column below comes from a second run of the three crossings with that deck, on the
-working tree of dc0f7a1. The tt column is the CI run of ffc7aa5 as the README and
-doc/lo_quad.md give it, with the window at 100 ns.
+working tree of dc0f7a1. The tt column is the CI run of c121d18, with the same decks.
 
 | Bench | Figure | Limit | tt | ff_low_hot | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
-| conversion | conversion gain of the weaker path (dB) | at least 24 (specification) | 30.74 | 27.90 | 30.81 | 30.05 |
-| conversion | gain of the I and Q paths (dB) | | 30.89, 30.74 | 28.00, 27.90 | 30.84, 30.81 | 30.18, 30.05 |
-| conversion | image rejection (dB) | at least 30 (project) | 35.79 | 35.17 | 36.25 | 36.62 |
-| conversion | phase of Q against I (deg) | | 88.41 | 88.10 | 88.25 | 88.56 |
-| conversion | output common-mode drift over the window, I and Q (mV) | at most 1 (post) | not given | 0.15, 0.16 | 0.04, 0.06 | 0.19, 0.23 |
-| conversion | the same, window at 100 ns (mV) | at most 1 (post) | not given | 0.99, 1.14, missed | 0.12, 0.12 | 0.67, 0.73 |
+| conversion | conversion gain of the weaker path (dB) | at least 24 (specification) | 30.76 | 27.90 | 30.81 | 30.05 |
+| conversion | gain of the I and Q paths (dB) | | 30.87, 30.76 | 28.00, 27.90 | 30.84, 30.81 | 30.18, 30.05 |
+| conversion | image rejection (dB) | at least 30 (project) | 36.56 | 35.17 | 36.25 | 36.62 |
+| conversion | phase of Q against I (deg) | | 88.44 | 88.10 | 88.25 | 88.56 |
+| conversion | output common-mode drift over the window, I and Q (mV) | at most 1 (post) | 0.01, 0.02 | 0.15, 0.16 | 0.04, 0.06 | 0.19, 0.23 |
+| conversion | the same, window at 100 ns (mV) | at most 1 (post) | not run | 0.99, 1.14, missed | 0.12, 0.12 | 0.67, 0.73 |
 | conversion | active supply power (mW) | at most 10 at tt (specification) | 9.88 | 11.05 | 8.00 | 10.86 |
-| powerdown | supply current, lo2x stopped high or low (uA) | at most 2 (specification) | not given | 0.220 | 0.090 | 0.303 |
+| powerdown | supply current, lo2x stopped high or low (uA) | at most 2 (specification) | 0.109 | 0.220 | 0.090 | 0.303 |
 | quadrature | worst overlap of adjacent LO phases (ps) | at most 0 (project) | -13.5 | -20.4 | -42.9 | -6.2 |
 | quadrature | quadrature error (deg) | | 0.14 | 0.17 | 0.16 | 0.14 |
 | quadrature | window gain error, Q against I (dB) | | -0.10 | -0.14 | -0.33 | -0.08 |
 | quadrature | supply current, running (mA) | | 0.441 | 0.401 | 0.383 | 0.508 |
-
-The README gives the CI run's common-mode drift only at ss_hot (0.84 mV) and its power-down
-current only over the four corners (0.10 to 0.30 uA), so the tt column has no figure there.
 
 Every row is met at the three crossings with the window at 150 ns. The miss at 100 ns came from
 the start of the run, not from the circuit's operation: the floating X and bank nodes start far

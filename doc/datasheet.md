@@ -15,7 +15,8 @@ cells are simulated from their drawn and extracted layouts (capacitance only), w
 block and the LO buffer from their schematics. The CI run is `.ci/run` on a clean clone of
 commit ffc7aa5, which ran `signoff run` on signoff/holsa.toml, signoff/holsa_sc_core.toml,
 signoff/holsa_sf_buffer.toml and signoff/holsa_ta.toml at the corners below, with the
-followers at six current-source units.
+followers at six current-source units. The CI run of c121d18 gave every one of these figures
+again, identical to the last digit, and is the run of the HOLSA-IQ part.
 
 ## Ports
 
@@ -177,10 +178,131 @@ at each corner from the same netlists and compares its gain with the transistors
 
 ## HOLSA-IQ
 
-HOLSA-IQ, the I/Q pair that shares one amplifier between two cores, is built at its four
-corners and described in the README's section on it, with its ports, its phase table, how to
-read I and Q, and its figures from the same CI run. Its own part of this datasheet, with its
-model and records, is not written yet.
+HOLSA-IQ is the I/Q version of the macro for a low-IF receiver that must tell a signal above
+the LO from its image below it. One amplifier is shared between two switched-capacitor cores,
+each with its own followers. You drive it with lo2x at twice the LO frequency, and
+holsa_lo_quad divides it by two in a pair of latches and decodes four non-overlapping 25% LO
+phases, so that at every instant each amplifier output feeds exactly one of the four X nodes.
+The I core's banks switch at the rise of lo_0 and the Q core's a quarter LO period earlier, at
+the rise of lo_270, each on a phase edge of its own LO cycle (doc/holsa_iq.md). The figures of
+this part come from the CI run of c121d18 on signoff/holsa_iq.toml, with the amplifier, both
+cores, all four followers and the phase generator's kit cells drawn and extracted, and
+holsa_bias and holsa_lo_quad from their schematics.
+
+### Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, one domain for every block |
+| rfp, rfn | input | RF, differential, AC-coupled inside the amplifier, unterminated |
+| lo2x | input | 800 MHz, CMOS square wave, 50% duty within about 1%, through 50 ohm with 100 ps edges |
+| pd | input | power-down, active high, asynchronous; every LO phase and clock low |
+| outp_i, outn_i | output | I baseband, 1 pF ADC load each, undriven in power-down |
+| outp_q, outn_q | output | Q baseband, 1 pF ADC load each, undriven in power-down |
+| sclk | output | 100 MHz sample clock; all four outputs hold at its rising edge |
+
+### Phases
+
+| Phase | High for (LO period) | ta_p to | ta_n to |
+|---|---|---|---|
+| lo_0 | [0, 1/4) | X_P of I | X_M of I |
+| lo_90 | [1/4, 1/2) | X_P of Q | X_M of Q |
+| lo_180 | [1/2, 3/4) | X_M of I | X_P of I |
+| lo_270 | [3/4, 1) | X_M of Q | X_P of Q |
+
+I changes on rises of lo2x and Q on falls, so the quadrature of the phases is set by the
+duty cycle of lo2x (1% of duty moves the Q edges by 1.8 degrees of the LO period) and by
+mismatch, not by gate delays. Every
+handover between adjacent phases is a gap at the LO switch threshold, so an I node is never
+joined to a Q node.
+
+### Reading I and Q
+
+Sample all four outputs at the same rising edge of sclk. The Q core's outputs settle a quarter
+LO period (625 ps) before the I core's, and both hold while sclk is high. With the phases above,
+a tone above the LO (403.125 MHz against 400 MHz) comes out with Q leading I by 90 degrees at
+the IF. The wanted upper sideband is then I - jQ of the complex IF samples and the image
+I + jQ, and the image rejection is 20 log10(|I - jQ| / |I + jQ|) at the IF. To receive the
+lower sideband, take I + jQ, or exchange I and Q. Do not reverse the sideband by changing
+lo2x's duty: the phase order is fixed by the divider.
+
+Power-down and wake-up behave as in the single path. Release pd with lo2x running. The divider
+restarts from its reset on a fall of lo2x, the first frame follows, and the bias currents and
+both paths' output common mode are within 1% of final within 500 ns.
+
+### Performance
+
+Gain is each path's differential output over the differential input at the pins, 403.125 MHz
+in and 3.125 MHz out. "The project's own" marks rows that signoff/holsa_iq.toml adds to the
+specification's.
+
+| Row | Limit | Worst | Corner | Margin | Source and run |
+|---|---|---|---|---|---|
+| Gain of the weaker path, typical corner | at least 24 dB | 30.76 dB | tt | 6.76 dB | drawn blocks extracted, CI run |
+| Gain of the weaker path, every corner | at least 24 dB | 27.51 dB | ss_hot | 3.51 dB | drawn blocks extracted, CI run |
+| Image rejection, upper sideband (the project's own) | at least 30 dB | 34.34 dB | ss_cold | 4.34 dB | drawn blocks extracted, CI run |
+| DSB noise figure of each path at 1 MHz IF (estimate) | at most 13 dB | 8.91 dB | ss_hot | 4.09 dB | drawn blocks extracted, CI run |
+| Active supply power | at most 10 mW | 9.88 mW | tt | 0.12 mW | drawn blocks extracted, CI run |
+| Power-down supply current, lo2x stopped high and low | at most 2 uA | 0.30 uA | ff_hot | 1.70 uA | drawn blocks extracted, CI run |
+| Wake-up to 1% of final, bias currents and both paths' common mode | at most 500 ns | 340 ns | ss_cold | 160 ns | drawn blocks extracted, CI run |
+| CMFB phase margin, both cores as the load | at least 45 deg | 95.95 deg | ss_cold | 50.95 deg | drawn blocks extracted, CI run |
+| Model gain of the I path minus the transistors' | within 1 dB | -0.058 dB | tt | 0.94 dB | model against drawn blocks extracted, CI run |
+| Longest overlap of adjacent LO phases (the project's own) | at most 0 ps | -6.1 ps | ff_hot | 6.1 ps | holsa_lo_quad schematic, extracted cores, CI run |
+| The same, each of 30 mismatch samples (the project's own) | at most 0 ps | -27.5 ps | ss_cold | 27.5 ps | holsa_lo_quad schematic, extracted cores, CI run |
+| Quadrature error, each of 30 mismatch samples (the project's own) | within 1.4 deg | 0.98 deg | ss_cold | 0.42 deg | holsa_lo_quad schematic, extracted cores, CI run |
+| Longest overlap of two switches of one core or two LO phases (the project's own) | at most 0 ps | -2.7 ps | ff_hot | 2.7 ps | extracted cores and kit cells, holsa_lo_quad schematic, CI run |
+| Logic bench failures and unknown outputs after reset | 0 | 0 | Icarus |  | RTL and gate netlist, CI run |
+| Routing violations, I/Q phase generator | 0 | 0 | stock flow |  | routed netlist, CI run |
+| Setup slack, 5% derate | at least 0 ns | 0.20 ns | ss_n40C_1v60 | 0.20 ns | routed netlist, OpenSTA, CI run |
+| Hold slack, 5% derate | at least 0 ns | 0.22 ns | ff_n40C_1v95 | 0.22 ns | routed netlist, OpenSTA, CI run |
+
+| Corner | Gain I (dB) | Gain Q (dB) | Image rejection (dB) | Q against I (deg) | Noise figure (dB) | Active power (mW) | Power-down current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt (1.80 V, 27 C) | 30.87 | 30.76 | 36.56 | 88.44 | 7.50 | 9.88 | 0.11 |
+| ss_cold (1.62 V, -40 C) | 29.17 | 29.07 | 34.34 | 87.90 | 6.97 | 5.64 | 0.10 |
+| ss_hot (1.62 V, 85 C) | 27.51 | 27.58 | 45.10 | 90.48 | 8.91 | 8.11 | 0.15 |
+| ff_hot (1.98 V, 85 C) | 30.33 | 30.19 | 34.59 | 88.10 | 8.08 | 16.50 | 0.30 |
+
+The active power at tt leaves 0.12 mW of margin, because the divider, the Q registers and the
+second follower pair come on top of the single path's 8.46 mW; the followers are trimmed to six
+current-source units for it. As in the single path, the power grows with the amplifier's
+constant-gm bias, so size the supply from ff_hot.
+
+What remains of the image is mostly the phase of Q against I, 1.6 to 2.0 degrees from 90 at
+three corners, of which holsa_lo_quad's own quadrature error is 0.14 to 0.22 degrees. Over 30
+mismatch samples of holsa_lo_quad and the LO switches at ss_cold, the quadrature error stays
+within 1.4 degrees, which keeps 30 dB at every corner of the conversion run (doc/holsa_iq.md
+gives the arithmetic). The mismatch of the two cores and their followers is not in that bound.
+
+![I and Q outputs at tt](plots/conversion_iq_tt.png)
+
+![image rejection over corners and quadrature error over mismatch](plots/image_rejection_iq.png)
+
+### Image rejection against lo2x duty
+
+The quadrature of the phases comes from lo2x's duty, so the image rejection needs a lo2x close
+to 50%. In the model at tt (doc/iq_records.md, `make iq_records`), 30 dB holds for a duty of
+about 47% to 51%, and the transistor conversion run at tt reads 25.8 dB at 45% and 21.5 dB at
+55%. Drive lo2x from a source whose duty is within 1% of 50%, or trim it there. The model
+also shows that the lower sideband sees about 1 dB more gain than the upper at a 3.125 MHz IF,
+because C0 moves the pair's baseband response by about 12 MHz, and that the gain of the upper
+sideband falls to 23.4 dB at 12.5 MHz IF.
+
+![image rejection against lo2x duty and against a delay of the Q phases](plots/iq_image_rejection.png)
+
+![sideband gains against IF and C0](plots/iq_sidebands.png)
+
+### Model and records
+
+The real-number model of the pair (doc/model.md) runs both cores, the divider and the I/Q
+phase generator's RTL in Icarus, with its parameters from block simulations at the same corner
+and the timing of its own I/Q conversion run. At tt in the CI run it reads 30.81 dB for the I
+path against the transistors' 30.87 dB, and 36.39 dB of image rejection against 36.56 dB.
+
+Outside CI, the three corner crossings meet every row (doc/crossings.md), and six mismatch
+samples of the whole macro at ss_cold read 31.6 to 44.5 dB of image rejection (doc/holsa_iq.md).
+The image rejection over the whole macro's mismatch is not signed off: at that spread about one
+sample in 35 would fall below 30 dB.
 
 ## Known limits
 
@@ -193,3 +315,5 @@ model and records, is not written yet.
   the followers were drawn. At ff with 1.62 V and 85 C the gain was then 26.62 dB and the noise
   estimate 9.78 dB, above the stretch goal (doc/crossings.md), and the input 1 dB compression
   point at tt 14.0 mV peak differential (doc/compression.md).
+- HOLSA-IQ's image rejection is signed off at its four corners and over holsa_lo_quad's
+  mismatch, not over the whole macro's mismatch, and it needs lo2x within about 1% of 50% duty.

@@ -88,26 +88,27 @@ and e at each corner, with holsa_lo_quad's nominal quadrature error already insi
 in holsa_lo_quad and in the LO switches that load it adds a quadrature error that the
 quadrature bench measures. The bound takes the bench's whole figure, nominal part included, as
 adding to e in the same direction, which counts the nominal part twice and errs on the safe
-side. Figures from the CI run of ffc7aa5:
+side. Figures from the CI run of c121d18:
 
 | Corner | Gain I - Q (dB) | e, conversion run (deg) | IRR from g and e (dB) | IRR measured (dB) | Largest e for 30 dB (deg) | Room for quadrature error (deg) | IRR with 1.4 deg more (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.15 | 1.59 | 35.73 | 35.79 | 3.48 | 1.89 | 31.22 |
-| ss_cold | 0.14 | 1.85 | 34.87 | 34.97 | 3.50 | 1.65 | 30.61 |
-| ss_hot | -0.03 | 0.61 | 45.04 | 44.81 | 3.62 | 3.01 | 35.08 |
-| ff_hot | 0.17 | 1.96 | 34.11 | 34.12 | 3.44 | 1.48 | 30.20 |
+| tt | 0.10 | 1.56 | 36.56 | 36.56 | 3.56 | 2.00 | 31.53 |
+| ss_cold | 0.10 | 2.10 | 34.34 | 34.34 | 3.57 | 1.46 | 30.15 |
+| ss_hot | -0.06 | 0.48 | 45.06 | 45.10 | 3.60 | 3.12 | 35.50 |
+| ff_hot | 0.15 | 1.90 | 34.59 | 34.59 | 3.49 | 1.59 | 30.44 |
 
-The formula reproduces the measured image rejection within 0.25 dB, so the phase and the gain
-difference are all that the conversion run's image holds. The tightest room is 1.48 degrees at
-ff_hot, so the row iq_quadrature_mismatch of signoff/holsa_iq.toml bounds the quadrature
+The formula reproduces the measured image rejection within 0.05 dB, so the phase and the gain
+difference are all that the conversion run's image holds. The tightest room is 1.46 degrees at
+ss_cold, so the row iq_quadrature_mismatch of signoff/holsa_iq.toml bounds the quadrature
 error of every one of 30 mismatch samples at ss_cold to within 1.4 degrees, and
-iq_lo_handover_mismatch requires every handover of every sample to be a gap.
+iq_lo_handover_mismatch requires every handover of every sample to be a gap. (The bound was
+set at 1.4 degrees from the CI run of ffc7aa5, whose conversion window opened 50 ns earlier and
+left 1.48 degrees of room at ff_hot.)
 
-In a run of the quadrature bench over the 30 samples at ss_cold on the working tree of
-75d6f8e (`signoff sim signoff/holsa_iq.toml quadrature --corner ss_cold --samples 30`, the
-cores extracted, holsa_lo_quad from its schematic), the quadrature error spans -0.67 to
-+0.98 degrees (sigma 0.43) and the worst handover is a gap of 27.5 ps (sample 7). The worst
-sample, added to each corner's conversion run, leaves at least 31.2 dB.
+In the same CI run the quadrature error of the 30 samples spans -0.67 to +0.98 degrees
+(sigma 0.42), and the worst handover is a gap of 27.5 ps (sample 7); the cores are extracted and
+holsa_lo_quad is simulated from its schematic. The worst sample, added to each corner's
+conversion run, leaves at least 31.2 dB.
 
 The bound does not hold the two cores' and the four followers' own mismatch, which moves g and
 e of the conversion run. Their gain is held over 30 samples in the single path's

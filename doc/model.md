@@ -204,8 +204,8 @@ The gain of one path is
     sqrt(2)/pi gm Reff / |1 + j (w (CH + CR) - 2 fLO C0) Reff| x dump into CB x followers
 
 with w = -2 pi fIF for the upper sideband and +2 pi fIF for the lower. The 25% window's
-fundamental is 1/sqrt(2) of the 50% window's (model.iq_sideband_gains). Note that
-noise.conversion_gain_iq returns the same two gains in the other order. The tests in
+fundamental is 1/sqrt(2) of the 50% window's (model.iq_sideband_gains, and
+noise.conversion_gain_iq for the noise estimate). The tests in
 tests/test_model_iq.py hold the model to these known answers:
 
 | Piece | Known answer | Tolerance |
@@ -259,8 +259,8 @@ top of 1f01cb4 with the conversion window at 150 ns, read:
 | Image rejection (dB) | 36.39 | 36.56 |
 | Phase of Q against I (deg) | 88.33 | 88.44 |
 
-gain_error_db was -0.058 dB. The bench takes about 300 CPU-s at tt, nearly all of it the
-transistor run. `make iq_records` sweeps the model with these parameters for the records of doc/iq_records.md.
+gain_error_db was -0.058 dB, and the CI run of c121d18 printed the same figures for the row
+iq_model_agreement. The bench takes about 300 CPU-s at tt, nearly all of it the transistor run. `make iq_records` sweeps the model with these parameters for the records of doc/iq_records.md.
 
 ## Running it
 
