@@ -223,8 +223,7 @@ LO period (625 ps) before the I core's, and both hold while sclk is high. With t
 a tone above the LO (403.125 MHz against 400 MHz) comes out with Q leading I by 90 degrees at
 the IF. The wanted upper sideband is then I - jQ of the complex IF samples and the image
 I + jQ, and the image rejection is 20 log10(|I - jQ| / |I + jQ|) at the IF. To receive the
-lower sideband, take I + jQ, or exchange I and Q. Do not reverse the sideband by changing
-lo2x's duty: the phase order is fixed by the divider.
+lower sideband, take I + jQ, or exchange I and Q.
 
 Power-down and wake-up behave as in the single path. Release pd with lo2x running. The divider
 restarts from its reset on a fall of lo2x, the first frame follows, and the bias currents and
@@ -268,11 +267,12 @@ second follower pair come on top of the single path's 8.46 mW; the followers are
 current-source units for it. As in the single path, the power grows with the amplifier's
 constant-gm bias, so size the supply from ff_hot.
 
-What remains of the image is mostly the phase of Q against I, 1.6 to 2.0 degrees from 90 at
+What remains of the image is mostly the phase of Q against I, 1.6 to 2.1 degrees from 90 at
 three corners, of which holsa_lo_quad's own quadrature error is 0.14 to 0.22 degrees. Over 30
-mismatch samples of holsa_lo_quad and the LO switches at ss_cold, the quadrature error stays
-within 1.4 degrees, which keeps 30 dB at every corner of the conversion run (doc/holsa_iq.md
-gives the arithmetic). The mismatch of the two cores and their followers is not in that bound.
+mismatch samples of holsa_lo_quad and the LO switches at ss_cold, the quadrature error spans
+-0.67 to +0.98 degrees, inside the 1.4 degrees that keep 30 dB at every corner of the
+conversion run (doc/holsa_iq.md gives the arithmetic). The mismatch of the two cores and their
+followers is not in that bound.
 
 ![I and Q outputs at tt](plots/conversion_iq_tt.png)
 
