@@ -146,10 +146,12 @@ with the parallel fingers of the amplifier and the followers merged (doc/ta_layo
 
 ### CPU time
 
-The whole `.ci/run` of commit c121d18 took 83.1 CPU-min (user plus system, children included,
-as `.ci/run` prints at its end) and 30 minutes of wall time on this 8-core machine, with
-`signoff run -j 4`, within the budget of 150 CPU-min (about 90 minutes on a 2-core machine).
-signoff/holsa.toml took 618 s of wall time and signoff/holsa_iq.toml 640 s. Earlier CI runs of
+The whole `.ci/run` of commit 9f25579, on a clean clone, took 88.2 CPU-min (user plus system,
+children included, as `.ci/run` prints at its end) and 30 minutes of wall time on this 8-core
+machine, with `signoff run -j 4`, within the budget of 150 CPU-min (about 90 minutes on a 2-core
+machine); all five configurations ended SIGNOFF PASS and its HOLSA-IQ figures are those of the
+CI run of c121d18 quoted below. signoff/holsa.toml took 679 s of wall time and
+signoff/holsa_iq.toml 666 s. The CI run of c121d18 took 83.1 CPU-min. Earlier CI runs of
 the same single path took 97.8 (ffc7aa5) and 113.4 CPU-min (75d6f8e) while other work shared
 the machine, so allow for about a third more on a loaded machine. A run of signoff/holsa.toml
 makes 35 conversion runs (five corners and 30 mismatch samples), five model runs that each hold
