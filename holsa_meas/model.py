@@ -152,17 +152,28 @@ def switch_delays(time, lo_p, lo_n, sa, sb, level, start):
     lo_rises = rising_edges(time, lo_p, level)
     gaps = []
     for rising, falling in ((lo_p, lo_n), (lo_n, lo_p)):
-        falls = rising_edges(time, -falling, -level, start)
-        for instant in rising_edges(time, rising, level, start):
-            if len(falls) == 0:
-                break
-            nearest = falls[np.argmin(np.abs(falls - instant))]
-            if abs(instant - nearest) < 0.25 / FLO:
-                gaps.append(instant - nearest)
+        gaps += handover_gaps(time, falling, rising, level, start, 0.25 / FLO)
     if len(gaps) < 8:
         raise MeasurementError(f"only {len(gaps)} LO handovers found through {level:.3f} V after {start * 1e9:.0f} ns")
     opening, closing = bank_delays(time, lo_rises, sa, sb, level, start)
     return float(np.mean(gaps)), opening, closing
+
+
+def handover_gaps(time, outgoing, incoming, level, start, window):
+    """Dead times (s) from outgoing falling through level to incoming rising through it.
+
+    Each rise of incoming after start is paired with the nearest fall of outgoing; pairs
+    further apart than window are not handovers and are left out. An overlap is negative.
+    """
+    falls = rising_edges(time, -outgoing, -level, start)
+    gaps = []
+    if len(falls) == 0:
+        return gaps
+    for instant in rising_edges(time, incoming, level, start):
+        nearest = falls[np.argmin(np.abs(falls - instant))]
+        if abs(instant - nearest) < window:
+            gaps.append(instant - nearest)
+    return gaps
 
 
 def bank_delays(time, lo_rises, sa, sb, level, start):
@@ -193,14 +204,7 @@ def phase_gaps(time, phases, level, start):
     gaps = []
     for index, outgoing in enumerate(phases):
         incoming = phases[(index + 1) % len(phases)]
-        falls = rising_edges(time, -outgoing, -level, start)
-        found = []
-        for instant in rising_edges(time, incoming, level, start):
-            if len(falls) == 0:
-                break
-            nearest = falls[np.argmin(np.abs(falls - instant))]
-            if abs(instant - nearest) < 0.125 / FLO:
-                found.append(instant - nearest)
+        found = handover_gaps(time, outgoing, incoming, level, start, 0.125 / FLO)
         if len(found) < 4:
             raise MeasurementError(f"only {len(found)} handovers of phase {index} to the next found "
                                    f"through {level:.3f} V after {start * 1e9:.0f} ns")
