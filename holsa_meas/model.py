@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
+from . import noise
 from .conversion import SAMPLES, gain_in_db, image_rejection_db, phasor, tone
 from .records import rising_edges
 
@@ -414,14 +415,9 @@ def iq_sideband_gains(intermediate, gm, g, c0, ch, cr, cb, follower_gain=1.0, fl
     shifted up by 2 fLO C0 / (2 pi (CH + CR)). A tone above the LO drives z at -IF (Q leads
     I) and one below it at +IF, so the tone below the LO sees the higher gain. The 25%
     window's fundamental is 1/sqrt(2) of the 50% window's. Returns (upper, lower) from the
-    RF pins to the outputs, the dump into CB included.
+    RF pins to the outputs, the dump into CB included; the noise bench's estimate of the
+    pair's gain to CB is the same, before the follower.
     """
-    reff = 1.0 / (2 * flo * c0 + fs * cr + g / 2)
-    omega = 2 * math.pi * intermediate * (ch + cr)
-    dump = abs(cr / (cr + cb * (1 - np.exp(-2j * math.pi * intermediate / fs))))
-    gains = []
-    for drive in (-omega, omega):
-        history = 1.0 / abs(1 + 1j * (drive - 2 * flo * c0) * reff)
-        gains.append(math.sqrt(2) / math.pi * gm * reff * history * dump * follower_gain)
-    return tuple(gains)
+    upper, lower = noise.conversion_gain_iq(intermediate, gm, c0, g, ch, cr, cb, flo, fs)
+    return float(upper * follower_gain), float(lower * follower_gain)
 
