@@ -25,8 +25,8 @@ that would show it is not built yet.
      - No resistor to the output. Both input devices are biased open loop from
        the bias block (PMOS mirror, NMOS from a replica half). One CMFB loop senses
        (ta_p + ta_n)/2 and sinks a trim current from the PMOS cascode nodes.
-     - Loop bench (bias_loop_stability) at every corner: met, at least 94.2 deg in
-       the CI run of af5ddd1, with the extracted core as the load. The transient step with the LO running is
+     - Loop bench (bias_loop_stability) at every corner: met, at least 94.2 deg (read
+       high, RV-11) in the CI run of af5ddd1, with the extracted core as the load. The transient step with the LO running is
        recorded in doc/cmfb.md; it settles within 10 ns but moves 32 mV, against the
        plan's 20 mV (pending).
    * - DR-2
@@ -270,6 +270,13 @@ that would show it is not built yet.
      - Conversion bench in the CI run of ffc7aa5, with the followers at six units:
        4.67 mW at ss_cold, 6.93 mW at ss_hot, 8.46 mW at tt, 9.15 mW at ff_cold and
        14.41 mW at ff_hot, in doc/datasheet.md.
+   * - RV-11
+     - low
+     - The loop break takes Mt's gate capacitance off trim_d, so CMFB margins read
+       high; the merged extraction was said to match Magic's netlist, which lacks the
+       schematics' squares.
+     - Each margin and the squares are stated.
+     - Documents only; closed.
 
 HOLSA-IQ
 --------

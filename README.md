@@ -61,7 +61,7 @@ figure, which gates nothing, is met at every corner.
 | Power-down current, the followers' own configuration | at most 2 uA | 0.43 uA | ff_hot | 0.06 to 0.43 uA (tt, ss_cold, ff_hot) | 1.57 uA | extracted followers, other blocks schematic |
 | Wake-up to 1% of final (bias currents and output common mode) | at most 500 ns | 320 ns | ss_cold | 210 to 320 ns | 180 ns | drawn blocks extracted |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 18.4 to 46.0 uA | 16.4 uA | schematic bias, extracted amplifier |
-| CMFB phase margin, LO static in either state | at least 45 deg | 92.4 deg | ff_cold | 92.4 to 104.7 deg | 47.4 deg | drawn blocks extracted |
+| CMFB phase margin, LO static in either state, read with the loop broken between trim_d and trim_g, which takes Mt's gate capacitance off trim_d, so the figure reads high (doc/cmfb.md) | at least 45 deg | 92.4 deg | ff_cold | 92.4 to 104.7 deg | 47.4 deg | drawn blocks extracted |
 | Gain in every one of 30 mismatch samples | at least 22 dB | 28.67 dB | ss_cold, sample 11 | 28.67 to 31.06 dB | 6.67 dB | drawn blocks extracted |
 | Differential output offset, mean and 3 sigma | within 30 mV | 6.10 mV | ss_cold | -5.67 to 6.10 mV | 23.90 mV | drawn blocks extracted |
 | Model gain minus transistor gain | within 1 dB | -0.29 dB | ff_hot | -0.29 to 0.14 dB | 0.71 dB | model against drawn blocks extracted |
@@ -256,7 +256,7 @@ holsa_lo_quad are schematics, which is why signoff's own table says "met on the 
 | Active supply power | at most 10 mW | 9.88 mW | tt |  | 0.12 mW | drawn blocks extracted |
 | Power-down current, lo2x stopped high and low | at most 2 uA | 0.30 uA | ff_hot | 0.10 to 0.30 uA | 1.70 uA | drawn blocks extracted |
 | Wake-up to 1% of final (bias currents, both paths' common mode) | at most 500 ns | 340 ns | ss_cold |  | 160 ns | drawn blocks extracted |
-| CMFB phase margin, both cores as the load, each LO phase high | at least 45 deg | 95.95 deg | ss_cold | 95.95 to 104.52 deg | 50.95 deg | drawn blocks extracted |
+| CMFB phase margin, both cores as the load, each LO phase high, read with the loop broken between trim_d and trim_g, which takes Mt's gate capacitance off trim_d, so the figure reads high (doc/cmfb.md) | at least 45 deg | 95.95 deg | ss_cold | 95.95 to 104.52 deg | 50.95 deg | drawn blocks extracted |
 | Model gain of the I path minus the transistors' | within 1 dB | -0.058 dB | tt |  | 0.94 dB | model against drawn blocks extracted |
 | Longest overlap of adjacent LO phases, quadrature bench (the project's own) | at most 0 ps | -6.1 ps | ff_hot | -43.3 to -6.1 ps | 6.1 ps | holsa_lo_quad schematic, extracted cores |
 | The same, each of 30 mismatch samples (the project's own) | at most 0 ps | -27.5 ps | ss_cold, sample 7 | -48.9 to -27.5 ps | 27.5 ps | holsa_lo_quad schematic, extracted cores |
@@ -345,9 +345,12 @@ path or the I/Q pair:
 - The CMFB holds the common mode within 35 to 38 mV against a 3% imbalance step, against the
   plan's 20 mV (doc/cmfb.md).
 - The bias block and the LO buffer are not drawn. The amplifier's NMOS current comes from a
-  replica half in the bias block, and the extracted amplifier carries the schematic's
-  convention for the source and drain squares, which Magic does not extract
-  (doc/failures/ta_layout_source_drain_squares.md).
+  replica half in the bias block, and the extracted amplifier and followers carry the
+  schematics' convention for the source and drain squares, which Magic does not extract
+  (doc/failures/ta_layout_source_drain_squares.md). The signed-off figures take that
+  convention. With the models' default squares, the drawn PMOS inputs run about 3% off the
+  replica, HOLSA-IQ's active power at tt exceeds 10 mW and a mismatch sample at ss_cold can
+  fall below 22 dB.
 - The crossings, the compression sweep and the model's records were last run before the
   amplifier and the followers were drawn. At ff, 1.62 V, 85 C the gain was then 26.62 dB and
   the noise estimate 9.78 dB (doc/crossings.md), and the input 1 dB compression point at tt

@@ -11,7 +11,9 @@ the reference device.
 The loop bench breaks the loop at the trim gates with 1 H and 1 F and reads
 T = -v(trim_d)/v(trim_g) with the LO held in each of its states. In the
 `signoff run` of commit 2f01d42 the smaller phase margin is 95.9 deg (ff_cold) to
-106.3 deg, and at tt the DC loop gain is 20.2 dB with a 55 MHz crossing.
+106.3 deg, read with the loop broken between trim_d and trim_g, which takes Mt's
+gate capacitance off trim_d, so the figure reads high, and at tt the DC loop gain
+is 20.2 dB with a 55 MHz crossing.
 
 ## Step with the LO running
 

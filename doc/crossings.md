@@ -55,7 +55,7 @@ schematic. The tt column comes from signoff/holsa.toml.
 | noise | DSB noise figure, estimate (dB) | at most 13 (specification) | 7.41 | 9.78 | 6.63 | 8.24 |
 | noise | stretch, gates nothing (dB) | at most 9 (specification) | 7.41 | 9.78, missed | 6.63 | 8.24 |
 | noise | G, C0 per amplifier output (uS, fF) | | 85, 148 | 426, 264 | 88, 156 | 77, 135 |
-| loop | CMFB phase margin (deg) | at least 45 (specification) | 98.6 | 116.7 | 101.1 | 95.6 |
+| loop | CMFB phase margin (deg), read with the loop broken between trim_d and trim_g, which takes Mt's gate capacitance off trim_d, so the figure reads high | at least 45 (specification) | 98.6 | 116.7 | 101.1 | 95.6 |
 | startup | reference current after ramps and release (uA) | at least 2 (specification) | 29.5 | 40.8 | 28.8 | 27.9 |
 | switches | on-resistance LO, SA, DUMP, RES (ohm) | | 285, 286, 596, 287 | 345, 346, 716, 349 | 330, 331, 709, 335 | 256, 257, 528, 257 |
 | sf_buffer | follower gain (dB) | | -0.59 | -0.70 | -0.49 | -0.68 |

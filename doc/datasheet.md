@@ -62,7 +62,7 @@ Gain is the differential output over the differential input at the pins, with 40
 | Power-down current, the followers' own configuration | at most 2 uA | 0.43 uA | ff_hot | 1.57 uA | extracted followers, CI run |
 | Wake-up to 1% of final | at most 500 ns | 320 ns | ss_cold | 180 ns | drawn blocks extracted, CI run |
 | Bias reference current after supply ramps and pd release | at least 2 uA | 18.4 uA | ss_cold | 16.4 uA | schematic bias, extracted amplifier, CI run |
-| CMFB phase margin | at least 45 deg | 92.4 deg | ff_cold | 47.4 deg | drawn blocks extracted, CI run |
+| CMFB phase margin, read with the loop broken between trim_d and trim_g, which takes Mt's gate capacitance off trim_d, so the figure reads high (doc/cmfb.md) | at least 45 deg | 92.4 deg | ff_cold | 47.4 deg | drawn blocks extracted, CI run |
 | Gain in each of 30 mismatch samples | at least 22 dB | 28.67 dB | ss_cold | 6.67 dB | drawn blocks extracted, CI run |
 | Differential offset, mean and 3 sigma, 30 samples | within 30 mV | 6.10 mV | ss_cold | 23.90 mV | drawn blocks extracted, CI run |
 | Model gain minus transistor gain | within 1 dB | -0.29 dB | ff_hot | 0.71 dB | model against drawn blocks extracted, CI run |
@@ -244,7 +244,7 @@ specification's.
 | Active supply power | at most 10 mW | 9.88 mW | tt | 0.12 mW | drawn blocks extracted, CI run |
 | Power-down supply current, lo2x stopped high and low | at most 2 uA | 0.30 uA | ff_hot | 1.70 uA | drawn blocks extracted, CI run |
 | Wake-up to 1% of final, bias currents and both paths' common mode | at most 500 ns | 340 ns | ss_cold | 160 ns | drawn blocks extracted, CI run |
-| CMFB phase margin, both cores as the load | at least 45 deg | 95.95 deg | ss_cold | 50.95 deg | drawn blocks extracted, CI run |
+| CMFB phase margin, both cores as the load, read with the loop broken between trim_d and trim_g, which takes Mt's gate capacitance off trim_d, so the figure reads high (doc/cmfb.md) | at least 45 deg | 95.95 deg | ss_cold | 50.95 deg | drawn blocks extracted, CI run |
 | Model gain of the I path minus the transistors' | within 1 dB | -0.058 dB | tt | 0.94 dB | model against drawn blocks extracted, CI run |
 | Longest overlap of adjacent LO phases (the project's own) | at most 0 ps | -6.1 ps | ff_hot | 6.1 ps | holsa_lo_quad schematic, extracted cores, CI run |
 | The same, each of 30 mismatch samples (the project's own) | at most 0 ps | -27.5 ps | ss_cold | 27.5 ps | holsa_lo_quad schematic, extracted cores, CI run |

@@ -98,9 +98,10 @@ which the `extracted` key of every configuration names. A group of fingers that 
 describes with the same nets, model, length, finger width and total width takes that device's
 name, units and fingers, so the wake-up bench probes the input devices by their schematic
 names. Other groups (the CMFB's 3 um fingers) become one finger repeated by m. Every wiring
-capacitance is kept, signoff's LVS compares the merged netlist with the schematic, and a
-conversion run at tt reads the same gain within 0.002 dB as with Magic's own netlist, in
-half the CPU time (84 against 158 CPU-s).
+capacitance is kept, and signoff's LVS compares the merged netlist with the schematic. The
+merge also gives every transistor the schematics' source and drain squares (0.29 um / W),
+which Magic's own netlist lacks. A conversion run at tt took 84 CPU-s on the merged netlist
+against 158 CPU-s on Magic's own (doc/failures/extracted_fingers_cpu_time.md).
 
 ## Ports
 

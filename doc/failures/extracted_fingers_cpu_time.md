@@ -23,5 +23,8 @@ same nets, model, length, finger width and total width, otherwise one finger rep
 The configurations name the merged netlist with the `extracted` key, so signoff's LVS
 compares it with the schematic and checks that it holds Magic's wiring capacitance. The same
 conversion run, rerun from its own deck with Magic's netlist and with the merged one, read
-30.907 and 30.905 dB in 158 and 84 CPU-s. The whole `.ci/run` of commit 30a72ef took
+30.907 and 30.905 dB in 158 and 84 CPU-s. The merge now also gives every transistor the
+schematics' source and drain squares (0.29 um / W), which Magic's own netlist lacks, so that
+gain comparison does not describe the netlist that sign-off simulates
+(doc/failures/ta_layout_source_drain_squares.md). The whole `.ci/run` of commit 30a72ef took
 56.0 CPU-min.
