@@ -146,18 +146,19 @@ with the parallel fingers of the amplifier and the followers merged (doc/ta_layo
 
 ### CPU time
 
-The whole `.ci/run` of commit 9f25579, on a clean clone, took 88.2 CPU-min (user plus system,
-children included, as `.ci/run` prints at its end) and 30 minutes of wall time on this 8-core
-machine, with `signoff run -j 4`, within the budget of 150 CPU-min (about 90 minutes on a 2-core
-machine); all five configurations ended SIGNOFF PASS and its HOLSA-IQ figures are those of the
-CI run of c121d18 quoted below. signoff/holsa.toml took 679 s of wall time and
-signoff/holsa_iq.toml 666 s. The CI run of c121d18 took 83.1 CPU-min. Earlier CI runs of
-the same single path took 97.8 (ffc7aa5) and 113.4 CPU-min (75d6f8e) while other work shared
-the machine, so allow for about a third more on a loaded machine. A run of signoff/holsa.toml
-makes 35 conversion runs (five corners and 30 mismatch samples), five model runs that each hold
-a conversion run of their own, five of each other bench, one flow run and three fault runs,
-all of them short: the fault that moves the model's gm and G is caught by the noise bench.
-signoff/holsa_sc_core.toml makes three more conversion runs and its layout fault,
+The whole `.ci/run` of commit 383176c, on a clean clone with an empty HOME, took 97.9 CPU-min
+(user plus system, children included, as `.ci/run` prints at its end) and 29 minutes of wall
+time on this 8-core machine, with `signoff run -j 4`, within the budget of 150 CPU-min (on a
+2-core machine, 49 to 98 minutes of wall time while a core is always busy); 191 tests passed
+and all five configurations ended SIGNOFF PASS. That commit changed documents only; the figures
+quoted below name the runs that made them. signoff/holsa.toml took 674 s of wall time and
+signoff/holsa_iq.toml 806 s. The CI runs of 9f25579 and c121d18 took 88.2 and 83.1 CPU-min.
+Earlier CI runs of the same single path took 97.8 (ffc7aa5) and 113.4 CPU-min (75d6f8e) while
+other work shared the machine, so allow for about a third more on a loaded machine. A run of
+signoff/holsa.toml makes 35 conversion runs (five corners and 30 mismatch samples), five model
+runs that each hold a conversion run of their own, five of each other bench, one flow run and
+three fault runs, all of them short: the fault that moves the model's gm and G is caught by the
+noise bench. signoff/holsa_sc_core.toml makes three more conversion runs and its layout fault,
 signoff/holsa_ta.toml four noise runs and its layout fault, and signoff/holsa_sf_buffer.toml
 three power-down runs. signoff/holsa_iq.toml makes four runs of each of its benches, one model
 run and one wake-up run, 34 quadrature runs (four corners and 30 mismatch samples), one flow
